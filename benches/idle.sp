@@ -1,0 +1,44 @@
+Luzsh idle: IF offset, 5.6 GHz leakage into the RF source, supply current
+.include ../spice/luzsh_mixer.spice
+
+* supply, through a 0 V probe
+vdd vdd 0 {vdd}
+
+* RF port terminated in the source's 50 ohm each side, sources at zero
+vrfp rfsp 0 0
+vrfn rfsn 0 0
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+
+* LO: four phases at -2 dBm available each, 0.5 V open-circuit from 50 ohm
+vlo0 los0 0 dc 0 sin(0 0.5 2.8g 0 0 0)
+vlo90 los90 0 dc 0 sin(0 0.5 2.8g 0 0 -90)
+vlo180 los180 0 dc 0 sin(0 0.5 2.8g 0 0 -180)
+vlo270 los270 0 dc 0 sin(0 0.5 2.8g 0 0 -270)
+rlo0 los0 lo0 50
+rlo90 los90 lo90 50
+rlo180 los180 lo180 50
+rlo270 los270 lo270 50
+
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ifp ifn luzsh_mixer
+
+* baseband filter input
+rif ifp ifn 1k
+cif ifp ifn 1p
+
+* 50 to 60 ns holds 56 periods of 5.6 GHz
+.tran 2p 60n 0 2p
+.save v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+
+.control
+set num_threads=1
+run
+linearize v(ifp) v(ifn) v(rfp) v(rfn) i(vdd)
+let vif = v(ifp) - v(ifn)
+let vrf = v(rfp) - v(rfn)
+let isupply = -i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata idle.dat vif vrf isupply
+.endc
+.end

@@ -1,0 +1,84 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn up, and every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - .noise solves a DC point with the LO coupling caps open, so every switch gate sits at VB_LO, the quads split their current evenly and the transconductor's noise never reaches the IF. The bench would print about 3 dB.
+     - Serious
+     - The noise bench builds its own held-state top from the cells and holds the eight switch gates from bench sources at VB_LO + A cos(k 90 deg). It asserts the held state (winning switch at least 95 % of its half, transconductor Vds within 50 mV of its LO-on mean) and prints no figure otherwise.
+     - The assertions in ``benches/noise.sp``, at every corner of the row noise_figure.
+   * - R2
+     - A held-state .noise at 1 MHz counts the gate-bias resistors' baseband noise through the held switch, about 26 dB at every corner.
+     - Serious
+     - The source and every device ahead of the switches are taken at 5.61 GHz and counted in two sidebands. Only the switches, loads and IF load are taken at 1 MHz. Gc comes from a transient in the same deck.
+     - ``benches/noise.sp`` and the row noise_figure. The deck states what the estimate leaves out.
+   * - R3
+     - A start-up that never fires leaves IREF at leakage, which is "within 5 % of its final value" at once and prints 0 us.
+     - Serious
+     - The settle signal is IREF, timed from the end of the supply ramp, and a run whose reference never reaches its started band prints no figure.
+     - The row startup (1 us and 1 ms ramps, every corner) and the fault startup_drain_open.
+   * - R4
+     - Swapping LO90 and LO180 on quad N leaves the source-node ripple unchanged, so the leakage row cannot catch it.
+     - Serious
+     - The fault is aimed at the conversion gain. Quad N then commutates at the LO rate and the gain falls by about 6 dB.
+     - The fault quad_n_lo_swap, which must fail function_typ.
+   * - R5
+     - A load drawn a segment short moves IIP2 only to about +38 dBm, still above the limit.
+     - Serious
+     - The fault that must move a model figure removes the tail's common-mode rejection (the tail at minimum length), sized with the model first.
+     - Milestone three, with the model. Listed in ``signoff/pending`` as fault_tail_min_length.
+   * - R6
+     - The quad source node (0.2 to 0.35 pF) diverts about 1 dB of RF current, which neither the gain budget nor a memoryless model holds.
+     - Serious
+     - The switches are 50 um wide so the node stays small, and the model will take the complex transfer H_S from an AC run at each corner.
+     - The conv bench measures the loss on transistors now (row gain). The model's share is the row model_agreement, pending until milestone three.
+   * - R7
+     - With a constant-gm bias in strong inversion the stack needs 1.10 to 1.15 V at ss_hot, and three devices enter triode together.
+     - Serious
+     - The transconductor, switches and bias reference run near weak inversion, so the load drop follows temperature only.
+     - The rows gain and leakage at ss_hot, and the headroom run in ``doc/headroom_ss_hot.rst``. The crossings run comes with milestone two.
+   * - R8
+     - The leakage of an exactly symmetric schematic is zero, and its logarithm voids the run.
+     - Minor
+     - The power is floored at 1e-30 W before the logarithm.
+     - ``luzsh_measure.waveform.dbm`` and its test ``Power.test_floor``.
+   * - R9
+     - Two block runs of one cell with the same seed draw the same mismatch, which cancels the imbalance terms.
+     - Minor
+     - The model's block simulations will put both halves, both quads and both loads in one deck.
+     - Milestone three, row iip2_worst (pending).
+   * - R10
+     - The LO power window at ss_hot is only about +-1.5 dB.
+     - Minor
+     - The datasheet will state it, from a recorded LO-power sweep.
+     - Not run yet. Listed in ``signoff/pending`` as lo_power_sweep.
+   * - R11
+     - A configuration of kind models has no DRC or LVS check.
+     - Minor
+     - The drawn core gets its own configuration of kind analog, which also holds the layout fault.
+     - Milestone two. Listed in ``signoff/pending`` as luzsh_core.
+   * - R12
+     - The first noise arithmetic counted the source twice and referred it through the gain from the pins.
+     - Minor
+     - F = F_RF + N_IF / (2 Gc^2 4kT R_S), with Gc taken from the source's open-circuit voltage.
+     - ``benches/noise.sp``.
+   * - R13
+     - The LO coupling networks settle for about 11 ns after the sources start.
+     - Minor
+     - No measurement window starts before 50 ns.
+     - The windows of conv, idle and noise. ``luzsh_measure`` refuses a window outside the run.
+   * - R14
+     - 1 nH with 4.0 ohm is Q = 8.8 at 5.6 GHz, not 8.7.
+     - Minor
+     - The coil model uses 4.04 ohm (2 pi x 5.6 GHz x 1 nH / 4.04 ohm = 8.71).
+     - ``spice/luzsh_coil.spice``. No separate test, since the value is fixed.

@@ -1,0 +1,10 @@
+* luzsh_tail: NMOS mirror tail, 1:28
+
+.subckt luzsh_tail TAIL IREF VSS
+* 4u fingers throughout so the ratio is set by finger count
+* 6.25 uA/um keeps Vdsat near 0.12 V at L 0.5u
+XMD IREF IREF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
+* 112 fingers: 28 x IREF, 2.8 mA with 100 uA in
+* long L for output resistance, which sets the common-mode IM2 rejection
+XMO TAIL IREF VSS VSS sg13_lv_nmos w=448u l=0.5u ng=112
+.ends luzsh_tail
