@@ -1,7 +1,7 @@
 * luzsh_load: rppd load pair with IF capacitors
 
 .subckt luzsh_load VDD IFP IFN VSS
-* 250 ohm: gain against the 1 kohm differential IF load, drop 0.35 V at 1.4 mA
+* 250 ohm: gain against the 1 kohm differential IF load, drop 0.32 V at 1.27 mA
 * 23 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
 XRP VDD IFP VSS rppd w=5u l=4.6u
 XRN VDD IFN VSS rppd w=5u l=4.6u

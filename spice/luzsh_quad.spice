@@ -2,7 +2,7 @@
 
 .subckt luzsh_quad S LO0 LO90 LO180 LO270 DA DB VSS
 * 0/180 pair into DA, 90/270 pair into DB: the pairs take turns twice a LO period
-* 50u: the winning switch at 1.4 mA runs near gm/Id 12 (about 17 mS),
+* 50u: the winning switch at 1.27 mA runs near gm/Id 12 (about 15 mS),
 * small enough that the source node stays near 0.3 pF
 XM0 DA LO0 S VSS sg13_lv_nmos w=50u l=0.13u ng=10
 XM180 DA LO180 S VSS sg13_lv_nmos w=50u l=0.13u ng=10

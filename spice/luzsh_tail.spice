@@ -4,7 +4,8 @@
 * 4u fingers throughout so the ratio is set by finger count
 * 6.25 uA/um keeps Vdsat near 0.12 V at L 0.5u
 XMD IREF IREF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
-* 112 fingers: 28 x IREF, 2.8 mA with 100 uA in
+* 112 fingers, 28:1 by count; DIBL at the output's 0.25 V against the
+* diode's 0.45 V leaves about 25:1, 2.55 mA at tt
 * long L for output resistance, which sets the common-mode IM2 rejection
 XMO TAIL IREF VSS VSS sg13_lv_nmos w=448u l=0.5u ng=112
 .ends luzsh_tail
