@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn up, and every finding below c
      - With a constant-gm bias in strong inversion the stack needs 1.10 to 1.15 V at ss_hot, and three devices enter triode together.
      - Serious
      - The transconductor, switches and bias reference run near weak inversion, so the load drop follows temperature only.
-     - The rows gain and leakage at ss_hot, and the headroom run in ``doc/headroom_ss_hot.rst``. The crossings run comes with milestone two.
+     - The rows gain and leakage at ss_hot, and the headroom run in the note Headroom at ss_hot. The crossings run comes with milestone two.
    * - R8
      - The leakage of an exactly symmetric schematic is zero, and its logarithm voids the run.
      - Minor

@@ -72,4 +72,4 @@ The same corners in the conv and idle benches (``signoff sim signoff/luzsh.toml 
      - 1.58
      - 3.39
 
-Nothing misses a row at ss_hot, but the gain is thin there. It spreads by 1.7 dB over the corners, against the 1.5 dB that the plan leaves for corners and extraction together. The cause is that the bias is not constant-gm in practice (see ``doc/failure_tail_current_spread.rst``). The extracted core will take more, so the gain at the slow corners must be recovered in milestone two before the gain row can hold on the extracted core.
+Nothing misses a row at ss_hot, but the gain is thin there. It spreads by 1.7 dB over the corners, against the 1.5 dB that the plan leaves for corners and extraction together. The cause is that the bias is not constant-gm in practice (see the note Tail current spread over the corners). The extracted core will take more, so the gain at the slow corners must be recovered in milestone two before the gain row can hold on the extracted core.
