@@ -54,15 +54,7 @@ vrfn rfsn 0 dc 0 sin(0 14.14m 5.61g 0 0 180)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
-* LO: 0.5 V open-circuit from 50 ohm each phase
-vlo0 los0 0 dc 0 sin(0 0.5 2.8g 0 0 0)
-vlo90 los90 0 dc 0 sin(0 0.5 2.8g 0 0 -90)
-vlo180 los180 0 dc 0 sin(0 0.5 2.8g 0 0 -180)
-vlo270 los270 0 dc 0 sin(0 0.5 2.8g 0 0 -270)
-rlo0 los0 lo0 50
-rlo90 los90 lo90 50
-rlo180 los180 lo180 50
-rlo270 los270 lo270 50
+.include lo_drive.spice
 
 xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ifp ifn luzsh_mixer
 

@@ -5,6 +5,7 @@ import os
 import sys
 from pathlib import Path
 
+from .report import print_figures
 from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
 
 RF_HZ = 5.61e9
@@ -41,15 +42,7 @@ def main(argv):
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m luzsh_measure {'|'.join(benches)}", file=sys.stderr)
         return 2
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        figures = benches[argv[1]](folder)
-    except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return print_figures(benches[argv[1]], Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 
 if __name__ == "__main__":

@@ -5,6 +5,9 @@ import os
 import sys
 from pathlib import Path
 
+from .report import print_figures
+from .waveform import MeasureError
+
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
 SOURCE_OHM = 100.0
@@ -16,7 +19,7 @@ IF_LOAD_RESISTORS = ("rhif",)
 IF_BLOCKS = ("xqp", "xqn", "xload")
 
 
-class NoiseError(Exception):
+class NoiseError(MeasureError):
     pass
 
 
@@ -158,16 +161,7 @@ def figures(folder):
 
 
 def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        found = figures(folder)
-    except NoiseError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
+    return print_figures(figures, Path(os.environ.get("SIGNOFF_DIR", ".")))
 
 if __name__ == "__main__":
     sys.exit(main())
