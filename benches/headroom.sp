@@ -33,7 +33,6 @@ run
 linearize
 let keep = (time ge 50n) and (time lt 150n)
 
-* switches count only while they carry current
 let margin = @n.xdut.xtail.xmo.nsg13_lv_nmos[vds] - @n.xdut.xtail.xmo.nsg13_lv_nmos[vdss]
 let on = keep
 let tail_margin_mv = 1e3*vecmin(margin*on + (1 - on))
@@ -52,6 +51,7 @@ let gm_n_margin_mv = 1e3*vecmin(margin*on + (1 - on))
 let gm_n_vds_mv = 1e3*mean(@n.xdut.xgm.xmn1.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print gm_n_margin_mv gm_n_vds_mv
 
+* switches count only while they carry current
 let margin = @n.xdut.xqp.xm0.nsg13_lv_nmos[vds] - @n.xdut.xqp.xm0.nsg13_lv_nmos[vdss]
 let on = keep and (@n.xdut.xqp.xm0.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xqp.xm0.nsg13_lv_nmos[ids]*keep))
 let switch_p0_margin_mv = 1e3*vecmin(margin*on + (1 - on))

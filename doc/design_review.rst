@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, and every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``.
+The plan was reviewed before any circuit was drawn up, and every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
 
 .. list-table::
    :header-rows: 1

@@ -9,7 +9,7 @@ XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
 XMN2 PBIAS NBIAS DEGEN VSS sg13_lv_nmos w=80u l=0.13u ng=16
 * 2.4 kohm sets 40 uA; wide for matching and low head resistance
 XRS DEGEN VSS VSS rppd w=2u l=18.3u
-* 4u fingers at 5 uA/um keep Vsg low, so XMN2 holds its Vds at 1.08 V
+* 4u fingers at 2.5 uA/um keep Vsg low, so XMN2 holds its Vds at 1.08 V
 XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 
