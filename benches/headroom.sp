@@ -20,12 +20,12 @@ cif ifp ifn 1p
 
 * vdss is the PSP model's own saturation voltage
 .tran 2p 150n 0 2p
-.save @n.xdut.xtail.xmo.nsg13_lv_nmos[vds] @n.xdut.xtail.xmo.nsg13_lv_nmos[vdss] @n.xdut.xtail.xmo.nsg13_lv_nmos[ids]
-.save @n.xdut.xgm.xmp1.nsg13_lv_nmos[vds] @n.xdut.xgm.xmp1.nsg13_lv_nmos[vdss] @n.xdut.xgm.xmp1.nsg13_lv_nmos[ids]
-.save @n.xdut.xgm.xmn1.nsg13_lv_nmos[vds] @n.xdut.xgm.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xgm.xmn1.nsg13_lv_nmos[ids]
-.save @n.xdut.xqp.xm0.nsg13_lv_nmos[vds] @n.xdut.xqp.xm0.nsg13_lv_nmos[vdss] @n.xdut.xqp.xm0.nsg13_lv_nmos[ids]
-.save @n.xdut.xqp.xm90.nsg13_lv_nmos[vds] @n.xdut.xqp.xm90.nsg13_lv_nmos[vdss] @n.xdut.xqp.xm90.nsg13_lv_nmos[ids]
-.save @n.xdut.xqn.xm0.nsg13_lv_nmos[vds] @n.xdut.xqn.xm0.nsg13_lv_nmos[vdss] @n.xdut.xqn.xm0.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vdss] @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vds] @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[vds] @n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[vds] @n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[ids]
 
 .control
 set num_threads=1
@@ -33,41 +33,41 @@ run
 linearize
 let keep = (time ge 50n) and (time lt 150n)
 
-let margin = @n.xdut.xtail.xmo.nsg13_lv_nmos[vds] - @n.xdut.xtail.xmo.nsg13_lv_nmos[vdss]
+let margin = @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vds] - @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vdss]
 let on = keep
 let tail_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let tail_vds_mv = 1e3*mean(@n.xdut.xtail.xmo.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let tail_vds_mv = 1e3*mean(@n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print tail_margin_mv tail_vds_mv
 
-let margin = @n.xdut.xgm.xmp1.nsg13_lv_nmos[vds] - @n.xdut.xgm.xmp1.nsg13_lv_nmos[vdss]
+let margin = @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vdss]
 let on = keep
 let gm_p_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let gm_p_vds_mv = 1e3*mean(@n.xdut.xgm.xmp1.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let gm_p_vds_mv = 1e3*mean(@n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print gm_p_margin_mv gm_p_vds_mv
 
-let margin = @n.xdut.xgm.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xgm.xmn1.nsg13_lv_nmos[vdss]
+let margin = @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vdss]
 let on = keep
 let gm_n_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let gm_n_vds_mv = 1e3*mean(@n.xdut.xgm.xmn1.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let gm_n_vds_mv = 1e3*mean(@n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print gm_n_margin_mv gm_n_vds_mv
 
 * switches count only while they carry current
-let margin = @n.xdut.xqp.xm0.nsg13_lv_nmos[vds] - @n.xdut.xqp.xm0.nsg13_lv_nmos[vdss]
-let on = keep and (@n.xdut.xqp.xm0.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xqp.xm0.nsg13_lv_nmos[ids]*keep))
+let margin = @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vds] - @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vdss]
+let on = keep and (@n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[ids]*keep))
 let switch_p0_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let switch_p0_vds_mv = 1e3*mean(@n.xdut.xqp.xm0.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let switch_p0_vds_mv = 1e3*mean(@n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print switch_p0_margin_mv switch_p0_vds_mv
 
-let margin = @n.xdut.xqp.xm90.nsg13_lv_nmos[vds] - @n.xdut.xqp.xm90.nsg13_lv_nmos[vdss]
-let on = keep and (@n.xdut.xqp.xm90.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xqp.xm90.nsg13_lv_nmos[ids]*keep))
+let margin = @n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[vds] - @n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[vdss]
+let on = keep and (@n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[ids]*keep))
 let switch_p90_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let switch_p90_vds_mv = 1e3*mean(@n.xdut.xqp.xm90.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let switch_p90_vds_mv = 1e3*mean(@n.xdut.xcore.xqp.xm90.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print switch_p90_margin_mv switch_p90_vds_mv
 
-let margin = @n.xdut.xqn.xm0.nsg13_lv_nmos[vds] - @n.xdut.xqn.xm0.nsg13_lv_nmos[vdss]
-let on = keep and (@n.xdut.xqn.xm0.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xqn.xm0.nsg13_lv_nmos[ids]*keep))
+let margin = @n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[vds] - @n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[vdss]
+let on = keep and (@n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[ids] gt 0.5*vecmax(@n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[ids]*keep))
 let switch_n0_margin_mv = 1e3*vecmin(margin*on + (1 - on))
-let switch_n0_vds_mv = 1e3*mean(@n.xdut.xqn.xm0.nsg13_lv_nmos[vds]*keep)/mean(keep)
+let switch_n0_vds_mv = 1e3*mean(@n.xdut.xcore.xqn.xm0.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print switch_n0_margin_mv switch_n0_vds_mv
 
 .endc

@@ -1,18 +1,14 @@
 * luzsh_mixer: one channel of the doubly balanced sub-harmonic mixer
 
 .subckt luzsh_mixer VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN
-* bias and tail
 XBIAS VDD IREF VB_GM VB_LO VSS luzsh_bias
-XTAIL TAIL IREF VSS luzsh_tail
 
-* transconductor and degeneration coils (off the drawn core)
-XGM GP GN DP DN SP SN VSS luzsh_gm
+* drawn core: quad P's pairs to IFP/IFN, quad N's crossed
+XCORE GP GN SP SN TAIL IREF G0 G90 G180 G270 IFP IFN IFN IFP VSS luzsh_core
+
+* degeneration coils, off the drawn core
 XLSP SP TAIL luzsh_coil
 XLSN SN TAIL luzsh_coil
-
-* quads: drain pairs crossed on quad N
-XQP DP G0 G90 G180 G270 IFP IFN VSS luzsh_quad
-XQN DN G0 G90 G180 G270 IFN IFP VSS luzsh_quad
 
 XLOAD VDD IFP IFN VSS luzsh_load
 
@@ -32,14 +28,11 @@ XR90 G90 VB_LO VSS rppd w=1u l=38u
 XR180 G180 VB_LO VSS rppd w=1u l=38u
 XR270 G270 VB_LO VSS rppd w=1u l=38u
 
-* estimated wire loads until the core is drawn
-* quad source nodes: strap from the pair to two switch rows
-XWDP DP VSS cparasitic c=15f
-XWDN DN VSS cparasitic c=15f
-* IF rails across both quads to the load
+* estimated wire loads of the routing outside the drawn core
+* IF rails from the core to the load
 XWIFP IFP VSS cparasitic c=25f
 XWIFN IFN VSS cparasitic c=25f
-* each LO net reaches one switch in each quad
+* LO nets from the coupling caps to the core
 XWG0 G0 VSS cparasitic c=15f
 XWG90 G90 VSS cparasitic c=15f
 XWG180 G180 VSS cparasitic c=15f
