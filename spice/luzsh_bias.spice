@@ -4,11 +4,11 @@
 * beta multiplier core, 40 uA a branch
 * XMN1 is two 5u fingers of the transconductor at its density (4 uA/um), so
 * the pair's gm follows 1/R_S with the same gm/Id
-XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=10u l=0.13u ng=2
+XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8
 * K = 8 puts 90 mV across R_S, large against XMN1/XMN2 threshold mismatch
-XMN2 PBIAS NBIAS DEGEN VSS sg13_lv_nmos w=80u l=0.13u ng=16
+XMN2 PBIAS NBIAS DEGEN VSS sg13_lv_nmos w=320u l=0.5u ng=64
 * 2.4 kohm sets 40 uA; wide for matching and low head resistance
-XRS DEGEN VSS VSS rppd w=2u l=18.3u
+XRS DEGEN VSS VSS rppd w=2u l=18.8u
 * 4u fingers at 2.5 uA/um keep Vsg low, so XMN2 holds its Vds at 1.08 V
 XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
@@ -55,7 +55,7 @@ XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
 * long weak pull-up, about 2 uA, the only current left once running
 XMSU START VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
 * sense: pulls START low as soon as NBIAS carries current
-XMSS START NBIAS VSS VSS sg13_lv_nmos w=2u l=0.13u ng=1
+XMSS START NBIAS VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * injection: sinks tens of uA from PBIAS while START is high
 XMST PBIAS START VSS VSS sg13_lv_nmos w=1u l=1u ng=1
 .ends luzsh_bias

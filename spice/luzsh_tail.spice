@@ -1,11 +1,13 @@
 * luzsh_tail: NMOS mirror tail, 1:28
 
 .subckt luzsh_tail TAIL IREF VSS
-* 4u fingers throughout so the ratio is set by finger count
-* about 6 uA/um at L 0.5u, where the model's Vdsat is about 0.17 V at tt
-XMD IREF IREF VSS VSS sg13_lv_nmos w=16u l=0.5u ng=4
-* 112 fingers, 28:1 by count; DIBL at the output's 0.25 V against the
-* diode's 0.45 V leaves about 25:1, 2.55 mA at tt
+* 8u fingers throughout so the ratio is set by finger count
+* about 2 uA/um at L 0.5u, so Vdsat stays near 0.1 V at ss_hot
+* XRH drops IREF x 2.1 kohm (0.16 to 0.22 V over the corners), which holds
+* the diode's drain near the output's Vds; the ratio then stays within 5 %
+XMD HOLD IREF VSS VSS sg13_lv_nmos w=48u l=0.5u ng=6
+XRH IREF HOLD VSS rppd w=1u l=8u
+* 168 fingers, 28:1 by count
 * long L for output resistance, which sets the common-mode IM2 rejection
-XMO TAIL IREF VSS VSS sg13_lv_nmos w=448u l=0.5u ng=112
+XMO TAIL IREF VSS VSS sg13_lv_nmos w=1344u l=0.5u ng=168
 .ends luzsh_tail
