@@ -8,7 +8,8 @@ XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8
 * K = 8 puts 90 mV across R_S, large against XMN1/XMN2 threshold mismatch
 XMN2 PBIAS NBIAS DEGEN VSS sg13_lv_nmos w=320u l=0.5u ng=64
 * 2.4 kohm sets 40 uA; wide for matching and low head resistance
-XRS DEGEN VSS VSS rppd w=2u l=18.8u
+XRS DEGEN RSMID VSS rppd w=2u l=5.4u
+XRT RSMID VSS VSS rsil w=2u l=428u
 * 4u fingers at 2.5 uA/um keep Vsg low, so XMN2 holds its Vds at 1.08 V
 XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
@@ -24,6 +25,7 @@ XCN NBIAS VSS cap_cmim w=25.8u l=25.8u
 * own during a slow ramp; the leak makes the zero state stable, so a failed
 * start-up shows. It takes 1 uA (2.5 %) from XMN1.
 XRL NBIAS VSS VSS rppd w=0.5u l=75u b=11
+XRLP VDD PBIAS VSS rppd w=0.5u l=75u b=11
 
 * reference to the tail, 100 uA
 * ten fingers of the mirror unit, 2.5 x the core branch
@@ -37,7 +39,7 @@ XMPG VB_GM PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * (about 0.3 V) and picks up the same DIBL as the pair.
 XRDG VB_GM GM_DRAIN VSS rppd w=1u l=40.2u
 XMRG GM_DRAIN VB_GM GM_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XRFG GM_FOOT VSS VSS rppd w=1u l=51.5u
+XRFG GM_FOOT VSS VSS rppd w=1u l=54u
 * 3 pF against RF through the 10 kohm gate resistors
 XCG VB_GM VSS cap_cmim w=44.7u l=44.7u
 
