@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test
+.PHONY: all check conv signoff test lo-sweep crossings
 
 # Nothing is compiled yet: the circuits are SPICE and the measurements Python.
 all:
@@ -19,3 +19,45 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 test: check signoff
+
+# Sweeps and crossings run outside CI. Each signoff sim call below uses at
+# most SIM_JOBS cores, and the calls run one after the other.
+SIM_JOBS ?= 2
+SWEEP_TABLE := $(PYTHON) design/sweep_table.py
+
+# LO power available per phase, -6 to +2 dBm in 2 dB steps, as open-circuit
+# amplitudes from 50 ohm (V = sqrt(8 x 50 ohm x P))
+LO_CORNERS := tt,ss_hot
+LO_AMPLITUDES := 0.317,0.399,0.502,0.632,0.796
+LO_OUT := build/lo_sweep
+
+# A missed row makes signoff sim exit non-zero, so its status is left to the
+# table, which fails on any run that printed no figure.
+lo-sweep: all
+	mkdir -p $(LO_OUT)
+	$(SIGNOFF) sim $(CONFIG) conv --corner $(LO_CORNERS) --at lo_amp=$(LO_AMPLITUDES) \
+		-j $(SIM_JOBS) --out $(LO_OUT)/conv 2>&1 | tee $(LO_OUT)/conv.log
+	$(SIGNOFF) sim $(CONFIG) headroom --schematic --corner $(LO_CORNERS) --at lo_amp=$(LO_AMPLITUDES) \
+		-j $(SIM_JOBS) --out $(LO_OUT)/headroom 2>&1 | tee $(LO_OUT)/headroom.log
+	@echo
+	@$(SWEEP_TABLE) lo-power --corners $(LO_CORNERS) --amplitudes $(LO_AMPLITUDES) \
+		--window-corner ss_hot $(LO_OUT)/conv.log $(LO_OUT)/headroom.log
+
+CROSSINGS := design/luzsh_crossings.toml
+CROSSING_CORNERS := ss_hot_bcs,ff_hot,ss_cold_bcs
+CROSSING_OUT := build/crossings
+
+crossings: all
+	$(SIGNOFF) validate $(CROSSINGS)
+	mkdir -p $(CROSSING_OUT)
+	$(SIGNOFF) sim $(CROSSINGS) conv --corner $(CROSSING_CORNERS) \
+		-j $(SIM_JOBS) --out $(CROSSING_OUT)/conv 2>&1 | tee $(CROSSING_OUT)/conv.log
+	$(SIGNOFF) sim $(CROSSINGS) idle --samples 0 --corner $(CROSSING_CORNERS) \
+		-j $(SIM_JOBS) --out $(CROSSING_OUT)/idle 2>&1 | tee $(CROSSING_OUT)/idle.log
+	$(SIGNOFF) sim $(CROSSINGS) startup --corner $(CROSSING_CORNERS) --at tramp=1e-6,1e-3 \
+		-j $(SIM_JOBS) --out $(CROSSING_OUT)/startup 2>&1 | tee $(CROSSING_OUT)/startup.log
+	$(SIGNOFF) sim $(CROSSINGS) headroom --schematic --corner $(CROSSING_CORNERS) \
+		-j $(SIM_JOBS) --out $(CROSSING_OUT)/headroom 2>&1 | tee $(CROSSING_OUT)/headroom.log
+	@echo
+	@$(SWEEP_TABLE) crossings --corners $(CROSSING_CORNERS) --ramps 1e-6,1e-3 \
+		$(CROSSING_OUT)/conv.log $(CROSSING_OUT)/idle.log $(CROSSING_OUT)/startup.log $(CROSSING_OUT)/headroom.log
