@@ -1,15 +1,17 @@
 * luzsh_bias: constant-gm bias with start-up and transconductor replicas
 
 .subckt luzsh_bias VDD IREF VB_GM VB_LO VSS
-* beta multiplier core, 40 uA a branch
-* XMN1 is two 5u fingers of the transconductor at its density (4 uA/um), so
-* the pair's gm follows 1/R_S with the same gm/Id
+* beta multiplier core, 39 uA a branch at tt
+* L 0.5u at 1 uA/um keeps both devices in weak inversion with little DIBL,
+* so the current follows n UT ln(K) / R_S and hardly the supply
 XMN1 NBIAS NBIAS VSS VSS sg13_lv_nmos w=40u l=0.5u ng=8
-* K = 8 puts 90 mV across R_S, large against XMN1/XMN2 threshold mismatch
+* K = 8 puts 83 mV across R_S at tt, large against the pair's Vt mismatch
 XMN2 PBIAS NBIAS DEGEN VSS sg13_lv_nmos w=320u l=0.5u ng=64
-* 2.4 kohm sets 40 uA; wide for matching and low head resistance
+* R_S, 2.1 kohm: one third rppd, two thirds rsil
+* rsil's +3100 ppm/K takes most of the PTAT slope out of the current, so the
+* tail gives more at ss_cold and less at ss_hot, where the stack has no room
 XRS DEGEN RSMID VSS rppd w=2u l=5.4u
-XRT RSMID VSS VSS rsil w=2u l=428u
+XRT RSMID VSS VSS rsil w=2u l=400u
 * 4u fingers at 2.5 uA/um keep Vsg low, so XMN2 holds its Vds at 1.08 V
 XMP1 PBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
@@ -20,36 +22,37 @@ XMP2 NBIAS PBIAS VDD VDD sg13_lv_pmos w=16u l=0.5u ng=4
 XCP PBIAS VDD cap_cmim w=25.8u l=25.8u
 XCN NBIAS VSS cap_cmim w=25.8u l=25.8u
 
-* zero-state leak, 470 kohm in twelve runs
-* Without it the loop keeps a gain of K at leakage currents and starts on its
-* own during a slow ramp; the leak makes the zero state stable, so a failed
-* start-up shows. It takes 1 uA (2.5 %) from XMN1.
+* zero-state leaks, 470 kohm each
+* XMN2's off current at W/L 640 pulls PBIAS down during a slow ramp and
+* starts the loop by itself. XRLP carries that current and XRL shunts
+* XMP2's; together they keep the zero state at tt, ss_cold and ff_cold.
+* At ss_hot the off current still wins. They take about 1 uA each.
 XRL NBIAS VSS VSS rppd w=0.5u l=75u b=11
 XRLP VDD PBIAS VSS rppd w=0.5u l=75u b=11
 
-* reference to the tail, 100 uA
+* reference to the tail, 98 uA at tt
 * ten fingers of the mirror unit, 2.5 x the core branch
 XMPO IREF PBIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 
 * VB_GM replica
-* one transconductor finger at its density over a PTAT drop equal to the
-* tail's Vds (0.24 V typical, Vdsat + 0.04 V at ss_hot)
+* one transconductor finger at its density over a drop equal to the tail's
+* Vds (0.22 V at tt, Vdsat + 0.047 V at ss_hot)
 XMPG VB_GM PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * The drain resistor drops 0.2 V so the replica sits at the pair's Vds
 * (about 0.3 V) and picks up the same DIBL as the pair.
 XRDG VB_GM GM_DRAIN VSS rppd w=1u l=40.2u
 XMRG GM_DRAIN VB_GM GM_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XRFG GM_FOOT VSS VSS rppd w=1u l=54u
+XRFG GM_FOOT VSS VSS rppd w=1u l=48u
 * 3 pF against RF through the 10 kohm gate resistors
 XCG VB_GM VSS cap_cmim w=44.7u l=44.7u
 
 * VB_LO replica
-* Same stack as VB_GM: VB_LO - VB_GM holds near zero over corners and the
-* two nets stay apart at LO and RF.
+* Same stack as VB_GM with a foot 12 mV lower, which the switches' margin at
+* ss_hot takes. The two nets stay apart at LO and RF.
 XMPL VB_LO PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XRDL VB_LO LO_DRAIN VSS rppd w=1u l=40.2u
 XMRL LO_DRAIN VB_LO LO_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XRFL LO_FOOT VSS VSS rppd w=1u l=51.5u
+XRFL LO_FOOT VSS VSS rppd w=1u l=45.5u
 * 3 pF against the LO through the 10 kohm switch gate resistors
 XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
 
@@ -57,6 +60,7 @@ XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
 * long weak pull-up, about 2 uA, the only current left once running
 XMSU START VSS VDD VDD sg13_lv_pmos w=0.5u l=10u ng=1
 * sense: pulls START low as soon as NBIAS carries current
+* a quarter of XMN1 at its density, far stronger than the 2 uA pull-up
 XMSS START NBIAS VSS VSS sg13_lv_nmos w=10u l=0.5u ng=2
 * injection: sinks tens of uA from PBIAS while START is high
 XMST PBIAS START VSS VSS sg13_lv_nmos w=1u l=1u ng=1
