@@ -1,102 +1,133 @@
-Luzsh DSB noise figure at 1 MHz IF, quads held in their switching state
+Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 .include ../spice/luzsh_mixer.spice
 
-* The figure is an estimate from .noise with the quads held in one switching
-* state. It leaves out the switches' noise during their transitions, noise
-* folded down from the higher harmonics of the commutation, and flicker that
-* mismatch converts to the IF.
+* The figure is an estimate. ngspice has no periodic noise analysis, so the
+* quads are held in eight states over a quarter LO period and .noise is run in
+* each. It leaves out noise folded down from the higher harmonics of the
+* commutation, flicker that mismatch converts to the IF, and the source node's
+* slewing near the crossings, where the highest gate falls at about 5.6 V/ns,
+* faster than the half current can slew the 0.3 pF node.
+*
+* What is counted where:
+* - 5.61 GHz, LO0 at its crest, read at the LO0 drain pairs: every device
+*   against the source. The switches' share is what the source node's
+*   capacitance lets through to their drains, which in operation folds down
+*   from twice the LO as the RF current does.
+* - 1 MHz, averaged over the eight phases: the switches, the load and the IF
+*   load. The estimator finds the switches as the MOS devices whose gate is a
+*   held gate net (xdut.g0 to xdut.g270), so it needs no device names inside
+*   the core, which an extraction renumbers. Everything else ahead of the
+*   switches is left out there, because in operation the commutation moves
+*   its baseband noise up to 5.6 GHz. The LO gate-bias resistors and the LO
+*   sources' 50 ohm reach the IF only as gate noise common to both quads,
+*   which cancels.
+*
+* Each held phase must match the running transient at the same LO phase, with
+* one delay fitted for all eight (the one that minimises the worst split
+* error): each quad's split I_A/(I_A + I_B) within 0.1, and each transconductor
+* half's Vds within 35 mV of the transient's Vds at that phase. The Vds window
+* is that wide because the running source node slews. Its ripple is about half
+* as deep as the held states' and its trough comes late, so no single delay
+* brings both split and Vds close. With the split-fitted delay the worst Vds
+* differences were 24.1 mV (tt), 24.5 mV (ss_hot), 28.5 mV (ss_cold) and
+* 23.8 mV (ff_cold), all at 11.25 deg. A held state that is not the mixer's
+* own (collapsed stack, wrong LO amplitude by 10 % or more) is still 40 mV or
+* more off. A phase that fails prints no noise figure.
 
-* held-state top: the mixer's blocks with the switch gates brought out
-.subckt luzsh_held VDD VSS RFP RFN G0 G90 G180 G270 VB_LO IFP IFN IRF
+* bench top, luzsh_mixer with two changes
+* .noise solves a DC point, where the LO coupling caps are open, so the switch
+* gates must be held from bench sources. Each LO gate-bias resistor therefore
+* ends on a port (BIAS0 to BIAS270) that the bench ties to VB_LO through its
+* own source, and each drain-pair port of the core reaches the IF through a
+* current sense, so that one quad's split can be seen.
+.subckt luzsh_noise_top VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN VB_LO BIAS0 BIAS90 BIAS180 BIAS270 IRF
 XBIAS VDD IREF VB_GM VB_LO VSS luzsh_bias
-XTAIL TAIL IREF VSS luzsh_tail
 
-XGM GP GN DP DN SP SN VSS luzsh_gm
-XLSP SP TAIL luzsh_coil
-XLSN SN TAIL luzsh_coil
+XCORE GP GN SP SN TAIL IREF G0 G90 G180 G270 QPA QPB QNA QNB VSS luzsh_core
 
-* quads, drain pairs crossed on quad N, each pair through a current sense
-XQP DP G0 G90 G180 G270 QPA QPB VSS luzsh_quad
-XQN DN G0 G90 G180 G270 QNA QNB VSS luzsh_quad
+* drain-pair senses: quad P's pairs to IFP/IFN, quad N's crossed
 VPA QPA IFP 0
 VPB QPB IFN 0
 VNA QNA IFN 0
 VNB QNB IFP 0
 
+XLSP SP TAIL luzsh_coil
+XLSN SN TAIL luzsh_coil
+
 XLOAD VDD IFP IFN VSS luzsh_load
 
-* RF coupling and gate bias
+* RF coupling, 2 pF, and gate bias, 10 kohm
 XCRP RFP GP cap_cmim w=36.5u l=36.5u
 XCRN RFN GN cap_cmim w=36.5u l=36.5u
 XRBP GP VB_GM VSS rppd w=1u l=38u
 XRBN GN VB_GM VSS rppd w=1u l=38u
 
-* wire loads as in luzsh_mixer
-XWDP DP VSS cparasitic c=15f
-XWDN DN VSS cparasitic c=15f
+* LO coupling, 1 pF, and switch gate bias, 10 kohm
+XC0 LO0 G0 cap_cmim w=25.8u l=25.8u
+XC90 LO90 G90 cap_cmim w=25.8u l=25.8u
+XC180 LO180 G180 cap_cmim w=25.8u l=25.8u
+XC270 LO270 G270 cap_cmim w=25.8u l=25.8u
+XR0 G0 BIAS0 VSS rppd w=1u l=38u
+XR90 G90 BIAS90 VSS rppd w=1u l=38u
+XR180 G180 BIAS180 VSS rppd w=1u l=38u
+XR270 G270 BIAS270 VSS rppd w=1u l=38u
+
+* estimated wire loads of the routing outside the drawn core
 XWIFP IFP VSS cparasitic c=25f
 XWIFN IFN VSS cparasitic c=25f
+XWG0 G0 VSS cparasitic c=15f
+XWG90 G90 VSS cparasitic c=15f
+XWG180 G180 VSS cparasitic c=15f
+XWG270 G270 VSS cparasitic c=15f
 XWGP GP VSS cparasitic c=10f
 XWGN GN VSS cparasitic c=10f
 
-* LO0 pair currents, quad P less quad N, 1 V per A
+* LO0 pairs, quad P less quad N, 1 V per A
 HRFP IRF MID VPA 1
 HRFN MID VSS VNA -1
-.ends luzsh_held
+.ends luzsh_noise_top
 
 * supply
 vdd vdd 0 {vdd}
 
-* whole mixer
 * RF: -30 dBm available, 28.28 mV open-circuit differential from 2 x 50 ohm
-vrfp rfsp 0 dc 0 sin(0 14.14m 5.61g 0 0 0)
-vrfn rfsn 0 dc 0 sin(0 14.14m 5.61g 0 0 180)
-rrfp rfsp rfp 50
-rrfn rfsn rfn 50
-
-.include lo_drive.spice
-
-xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ifp ifn luzsh_mixer
-
-rif ifp ifn 1k
-cif ifp ifn 1p
-
-* held-state top
 * The source resistors sit at 290 K, so the figure keeps the standard
 * reference temperature at every corner.
-vhrfp hrfsp 0 dc 0 ac 1
-vhrfn hrfsn 0 dc 0
-rhsp hrfsp hrfp 50 temp=16.85
-rhsn hrfsn hrfn 50 temp=16.85
+vrfp rfsp 0 dc 0 ac 1 sin(0 14.142m 5.61g 0 0 0)
+vrfn rfsn 0 dc 0 sin(0 14.142m 5.61g 0 0 180)
+rrfp rfsp rfp 50 temp=16.85
+rrfn rfsn rfn 50 temp=16.85
 
-* gates at VB_LO + A cos(k 90 deg), A set from the transient
-vh0 hg0 hvb_lo dc 0
-vh90 hg90 hvb_lo dc 0
-vh180 hg180 hvb_lo dc 0
-vh270 hg270 hvb_lo dc 0
+* The LO sources sit at zero in the DC and noise runs, so their 50 ohm
+* terminate the LO pins there.
+.include lo_drive.spice
 
-xheld vdd 0 hrfp hrfn hg0 hg90 hg180 hg270 hvb_lo hifp hifn hirf luzsh_held
+* switch gate holds, zero while the LO runs
+vh0 bias0 vb_lo dc 0
+vh90 bias90 vb_lo dc 0
+vh180 bias180 vb_lo dc 0
+vh270 bias270 vb_lo dc 0
 
-rhif hifp hifn 1k
-chif hifp hifn 1p
+xdut vdd 0 rfp rfn lo0 lo90 lo180 lo270 ifp ifn vb_lo bias0 bias90 bias180 bias270 irf luzsh_noise_top
+
+* baseband filter input
+rif ifp ifn 1k
+cif ifp ifn 1p
 
 .control
 set num_threads=1
 set filetype=ascii
 
-* LO running: RF and LO repeat every 100 ns, so 50 to 150 ns is one IF period
-save v(ifp) v(ifn) v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270)
-save v(xdut.dp) v(xdut.sp) v(xdut.dn) v(xdut.sn)
-tran 2p 150n 48n 2p
+* device nodes, for the estimator's split of the devices
+* The listing cuts the kit's long model lines and warns. Only the names and
+* nodes at the start of the element lines are read.
+listing e > netlist.txt
 
-* Gc, 10 MHz bin
-let phase = 2*pi*10e6*time
-let vif = v(ifp) - v(ifn)
-let vif_cos = vif*cos(phase)
-let vif_sin = vif*sin(phase)
-meas tran if_cos integ vif_cos from=50n to=150n
-meas tran if_sin integ vif_sin from=50n to=150n
-let gc = 2*sqrt(if_cos^2 + if_sin^2)/100n/28.28m
+* LO running: RF and LO repeat every 100 ns, so 50 to 150 ns is one IF period
+save v(ifp) v(ifn) v(rfsp) v(rfsn) v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270)
+save v(xdut.xcore.dp) v(xdut.sp) v(xdut.xcore.dn) v(xdut.sn)
+save v.xdut.vpa#branch v.xdut.vpb#branch v.xdut.vna#branch v.xdut.vnb#branch
+tran 2p 150n 48n 2p
 
 * A, 2.8 GHz bin of the opposite gate pairs
 let phase = 2*pi*2.8e9*time
@@ -111,41 +142,60 @@ meas tran lo_a_sin integ gate_a_sin from=50n to=150n
 meas tran lo_b_cos integ gate_b_cos from=50n to=150n
 meas tran lo_b_sin integ gate_b_sin from=50n to=150n
 let lo_gate_v = (sqrt(lo_a_cos^2 + lo_a_sin^2) + sqrt(lo_b_cos^2 + lo_b_sin^2))/100n/2
+print lo_gate_v
 
-* transconductor Vds, LO-on mean
-let vds_p = v(xdut.dp) - v(xdut.sp)
-let vds_n = v(xdut.dn) - v(xdut.sn)
-meas tran vds_on_p avg vds_p from=50n to=150n
-meas tran vds_on_n avg vds_n from=50n to=150n
-print gc lo_gate_v
+* waveforms for the gain and for the comparison with the held phases
+linearize v(ifp) v(ifn) v(rfsp) v(rfsn) v(xdut.g0) v(xdut.g90) v(xdut.g180) v(xdut.g270) v(xdut.xcore.dp) v(xdut.sp) v(xdut.xcore.dn) v(xdut.sn) v.xdut.vpa#branch v.xdut.vpb#branch v.xdut.vna#branch v.xdut.vnb#branch
+let vif = v(ifp) - v(ifn)
+let vsource = v(rfsp) - v(rfsn)
+let g0 = v(xdut.g0)
+let g90 = v(xdut.g90)
+let g180 = v(xdut.g180)
+let g270 = v(xdut.g270)
+let i_pa = v.xdut.vpa#branch
+let i_pb = v.xdut.vpb#branch
+let i_na = v.xdut.vna#branch
+let i_nb = v.xdut.vnb#branch
+let vds_p = v(xdut.xcore.dp) - v(xdut.sp)
+let vds_n = v(xdut.xcore.dn) - v(xdut.sn)
+set wr_singlescale
+set wr_vecnames
+wrdata running.dat vif vsource g0 g90 g180 g270 i_pa i_pb i_na i_nb vds_p vds_n
 
-* hold LO0 at its crest
-alter vh0 dc = lo_gate_v
-alter vh180 dc = -lo_gate_v
-* The transient's save list would leave the noise runs nothing to save.
+* The transient's save list would leave the DC and noise runs nothing to save.
 delete all
-op
 
-* held-state checks
-* The 180 switch sits 2A under LO0 and carries nothing, so the 0/180 pair's
-* share of its quad is the winning switch's.
-let held_share_p = i(v.xheld.vpa)/(i(v.xheld.vpa) + i(v.xheld.vpb))
-let held_share_n = i(v.xheld.vna)/(i(v.xheld.vna) + i(v.xheld.vnb))
-let held_vds_error_p_mv = 1e3*(v(xheld.dp) - v(xheld.sp) - tran1.vds_on_p)
-let held_vds_error_n_mv = 1e3*(v(xheld.dn) - v(xheld.sn) - tran1.vds_on_n)
-print held_share_p held_share_n held_vds_error_p_mv held_vds_error_n_mv
-
-if held_share_p ge 0.95 and held_share_n ge 0.95 and abs(held_vds_error_p_mv) le 50 and abs(held_vds_error_n_mv) le 50
-  * front end at the RF, read at the LO0 drain pairs
-  noise v(hirf) vhrfp lin 1 5.61g 5.61g 1
-  write noise_rf.raw
-  * switches, loads and IF load at the IF
-  noise v(hifp,hifn) vhrfp lin 1 1meg 1meg 1
-  write noise_if.raw
+* held phases: gate k at VB_LO + A cos(phi + k 90 deg), phi = 0 to 78.75 deg
+foreach k 0 1 2 3 4 5 6 7
   setplot tran1
-  print gc > noise_gain.txt
-else
-  echo "held state not reached: no noise figure"
+  let phase_deg = $k*11.25
+  let hold0 = lo_gate_v*cos(phase_deg*pi/180)
+  let hold90 = lo_gate_v*cos((phase_deg + 90)*pi/180)
+  let hold180 = lo_gate_v*cos((phase_deg + 180)*pi/180)
+  let hold270 = lo_gate_v*cos((phase_deg + 270)*pi/180)
+  alter vh0 dc = hold0
+  alter vh90 dc = hold90
+  alter vh180 dc = hold180
+  alter vh270 dc = hold270
+  op
+  let phase_deg = tran1.phase_deg
+  let i_pa = i(v.xdut.vpa)
+  let i_pb = i(v.xdut.vpb)
+  let i_na = i(v.xdut.vna)
+  let i_nb = i(v.xdut.vnb)
+  let vds_p = v(xdut.xcore.dp) - v(xdut.sp)
+  let vds_n = v(xdut.xcore.dn) - v(xdut.sn)
+  print phase_deg i_pa i_pb i_na i_nb vds_p vds_n > held_{$k}.txt
+
+  * switches, loads and IF load at the IF, at every phase
+  noise v(ifp,ifn) vrfp lin 1 1meg 1meg 1
+  write noise_if_{$k}.raw
+
+  * source and front end at the RF, LO0 at its crest, read at its drain pairs
+  if $k eq 0
+    noise v(irf) vrfp lin 1 5.61g 5.61g 1
+    write noise_rf.raw
+  end
 end
 .endc
 
