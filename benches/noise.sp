@@ -29,10 +29,12 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * is that wide because the running source node slews. Its ripple is about half
 * as deep as the held states' and its trough comes late, so no single delay
 * brings both split and Vds close. With the split-fitted delay the worst Vds
-* differences were 24.1 mV (tt), 24.5 mV (ss_hot), 28.5 mV (ss_cold) and
-* 23.8 mV (ff_cold), all at 11.25 deg. A held state that is not the mixer's
-* own (collapsed stack, wrong LO amplitude by 10 % or more) is still 40 mV or
-* more off. A phase that fails prints no noise figure.
+* differences were 24.0 mV (tt), 23.5 mV (ss_hot), 29.0 mV (ss_cold) and
+* 24.3 mV (ff_cold), all at 11.25 deg (signoff sim signoff/luzsh.toml noise
+* --corner tt,ss_hot,ss_cold,ff_cold, schematic). A held state that is not the
+* mixer's own is further off. In scratch runs at tt the held amplitude scaled
+* by 0.9 or 1.1 gave 40 or 58 mV, and the gates left at VB_LO (collapsed stack)
+* 217 mV and a split 0.5 off. A phase that fails prints no noise figure.
 
 * bench top, luzsh_mixer with two changes
 * .noise solves a DC point, where the LO coupling caps are open, so the switch
@@ -187,11 +189,11 @@ foreach k 0 1 2 3 4 5 6 7
   let vds_n = v(xdut.xcore.dn) - v(xdut.sn)
   print phase_deg i_pa i_pb i_na i_nb vds_p vds_n > held_{$k}.txt
 
-  * switches, loads and IF load at the IF, at every phase
+  * IF noise at every phase
   noise v(ifp,ifn) vrfp lin 1 1meg 1meg 1
   write noise_if_{$k}.raw
 
-  * source and front end at the RF, LO0 at its crest, read at its drain pairs
+  * RF noise with LO0 at its crest, read at its drain pairs
   if $k eq 0
     noise v(irf) vrfp lin 1 5.61g 5.61g 1
     write noise_rf.raw

@@ -20,6 +20,8 @@ START, STOP = 50e-9, 150e-9
 PHASES = 8
 PHASE_STEP_DEG = 11.25
 SPLIT_LIMIT = 0.1
+# The running source node slews, so its Vds ripple is shallower and later than the held states'.
+# The worst corner was 29 mV off with the split-fitted delay, and the deck gives the figures.
 VDS_LIMIT_MV = 35.0
 # one delay for all phases, searched within an eighth of the LO period so that no phase can be
 # matched to the next quarter period, where the other pair wins
