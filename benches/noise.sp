@@ -29,12 +29,12 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * is that wide because the running source node slews. Its ripple is about half
 * as deep as the held states' and its trough comes late, so no single delay
 * brings both split and Vds close. With the split-fitted delay the worst Vds
-* differences were 24.0 mV (tt), 23.5 mV (ss_hot), 29.0 mV (ss_cold) and
-* 24.3 mV (ff_cold), all at 11.25 deg (signoff sim signoff/luzsh.toml noise
+* differences were 23.7 mV (tt), 24.5 mV (ss_hot), 28.7 mV (ss_cold) and
+* 22.6 mV (ff_cold), all at 11.25 deg (signoff sim signoff/luzsh.toml noise
 * --corner tt,ss_hot,ss_cold,ff_cold, schematic). A held state that is not the
 * mixer's own is further off. In scratch runs at tt the held amplitude scaled
-* by 0.9 or 1.1 gave 40 or 58 mV, and the gates left at VB_LO (collapsed stack)
-* 217 mV and a split 0.5 off. A phase that fails prints no noise figure.
+* by 0.9 or 1.1 gave 38 or 57 mV, and the gates left at VB_LO (collapsed stack)
+* 205 mV and a split 0.5 off. A phase that fails prints no noise figure.
 
 * bench top, luzsh_mixer with two changes
 * .noise solves a DC point, where the LO coupling caps are open, so the switch

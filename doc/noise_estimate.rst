@@ -34,9 +34,9 @@ What is counted where
      - The switches, the load and the IF load
      - The source, the transconductor, tail, bias, coils, gate-bias resistors and coupling caps, and the LO sources' 50 ohm
 
-At 5.61 GHz the switches add about as much as the transconductor. At tt the pair gives 0.48 of the source's noise, the switches 0.58, the coils 0.09 and the RF gate-bias resistors 0.005, so F_RF is 2.16 (split by instance name from the raw files of the tt run below). The switches' share is the noise that the 0.3 pF on the quad source node lets through to their drains. In operation it folds down from twice the LO just as the RF current does, so it is kept.
+At 5.61 GHz the switches add about as much as the transconductor. At tt the pair gives 0.44 of the source's noise, the switches 0.51, the coils 0.10 and the RF gate-bias resistors 0.005, so F_RF is 2.06 (split by instance name from the raw files of the tt run below). The switches' share is the noise that the 0.3 pF on the quad source node lets through to their drains. In operation it folds down from twice the LO just as the RF current does, so it is kept.
 
-At 1 MHz everything ahead of the switches is left out, because in operation the commutation moves its baseband noise up to 5.6 GHz. At the crest the RF gate-bias resistors alone give 340 times the IF side's noise there. The LO gate-bias resistors and the LO sources reach the IF only as gate noise common to both quads, which cancels.
+At 1 MHz everything ahead of the switches is left out, because in operation the commutation moves its baseband noise up to 5.6 GHz. At the crest the RF gate-bias resistors alone give 370 times the IF side's noise there. The LO gate-bias resistors and the LO sources reach the IF only as gate noise common to both quads, which cancels.
 
 The estimator finds the switches by their connection, not by name. The deck writes the expanded netlist (``listing e``), and every MOS device whose gate is one of the held gate nets (``xdut.g0`` to ``xdut.g270``) is a switch. That holds on the schematic and on a flat extracted core, whose devices are renumbered and may come in pieces. The tests hold it to a schematic listing and to a made-up flat one (``tests/cases``). The load and the IF load are found by instance name, since they stay schematic.
 
@@ -45,7 +45,7 @@ Held phases against the running transient
 
 A held phase is only worth its noise if the running mixer passes through the same state. The estimator folds the transient over half an LO period (50 to 150 ns, 0.5 deg bins) and compares each held phase with it at the same LO phase. One delay is fitted for all eight phases, the one that minimises the worst split error, within an eighth of the LO period. Each phase must then have each quad's split I_A/(I_A + I_B) within 0.1 of the transient's, and each transconductor half's Vds within 35 mV of the transient's Vds at that phase. A phase that fails voids the figure, and the estimator prints the worst differences and their phases at every corner either way.
 
-The splits agree closely, to 0.008 or better with a delay of about 2 ps. The Vds does not. The running source node slews, so its ripple is about half as deep as the held states' (28 mV against 51 mV peak to peak at tt), and its trough comes about 15 deg of the LO late. No single delay brings both split and Vds close, and the Vds differences with the split-fitted delay are 23 to 29 mV over the corners. The 20 mV window first planned for this comparison voided the figure at every corner, so the window is 35 mV. That still catches a held state that is not the mixer's own. In scratch runs at tt of the same deck with the held amplitude scaled by 0.9 and 1.1, the worst Vds differences were 40 and 58 mV, and with the gates left at VB_LO (the collapsed stack) 217 mV and a split 0.5 off.
+The splits agree closely, to 0.01 or better with a delay of about 2 ps. The Vds does not. The running source node slews, so its ripple is about half as deep as the held states' (27 mV against 48 mV peak to peak at tt), and its trough comes about 15 deg of the LO late. No single delay brings both split and Vds close, and the Vds differences with the split-fitted delay are 23 to 29 mV over the corners. The 20 mV window that the Luzsh architecture (section Noise estimate over the LO phase) gave this comparison voided the figure at every corner, so the window is 35 mV. That still catches a held state that is not the mixer's own. In scratch runs at tt of the same deck with the held amplitude scaled by 0.9 and 1.1, the worst Vds differences were 38 and 57 mV, and with the gates left at VB_LO (the collapsed stack) 205 mV and a split 0.5 off.
 
 Results
 -------
@@ -61,42 +61,42 @@ All figures are from ``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_
      - ss_cold
      - ff_cold
    * - nf_dsb_db (at most 16 dB, stretch 13 dB at tt)
-     - 12.35
-     - 13.57
-     - 10.94
-     - 11.38
+     - 12.55
+     - 13.43
+     - 10.89
+     - 12.16
    * - f_rf
-     - 2.16
-     - 2.55
-     - 2.58
-     - 1.90
+     - 2.06
+     - 2.67
+     - 2.30
+     - 1.69
    * - f_if_term
-     - 15.0
-     - 20.2
-     - 9.8
-     - 11.9
+     - 15.9
+     - 19.4
+     - 10.0
+     - 14.7
    * - gc
-     - 0.837
-     - 0.802
-     - 0.734
-     - 0.846
+     - 0.861
+     - 0.785
+     - 0.808
+     - 0.912
    * - split_error_worst (at most 0.1)
-     - 0.0064 at 67.5 deg
-     - 0.0075 at 22.5 deg
-     - 0.0067 at 56.25 deg
-     - 0.0076 at 33.75 deg
+     - 0.0077 at 67.5 deg
+     - 0.0061 at 67.5 deg
+     - 0.0055 at 56.25 deg
+     - 0.0096 at 22.5 deg
    * - vds_error_worst_mv (at most 35 mV)
-     - 24.0 at 11.25 deg
-     - 23.5 at 11.25 deg
-     - 29.0 at 11.25 deg
-     - 24.3 at 11.25 deg
+     - 23.7 at 11.25 deg
+     - 24.5 at 11.25 deg
+     - 28.7 at 11.25 deg
+     - 22.6 at 11.25 deg
    * - delay_ps
      - 1.98
      - 1.98
      - 2.23
      - 1.98
 
-The IF term dominates, and within it the crossing. At tt the switches, load and IF load give 8.0e-18 V²/Hz at the crest and 99e-18 V²/Hz at 45 deg, where two switches share each half's current and act as a differential pair. Their average over the eight phases is four times the crest's, which is why the single crest state of milestone one read 7.2 dB. A scratch run at tt of the deck and estimator with sixteen phases (5.625 deg apart) gave 12.35 dB as well, so eight phases sample the crossing closely enough. One run takes about 47 s of CPU.
+The IF term dominates, and within it the crossing. At tt the switches, load and IF load give 8.4e-18 V²/Hz at the crest and 109e-18 V²/Hz at 45 deg, where two switches share each half's current and act as a differential pair. Their average over the eight phases is 4.5 times the crest's, which is why the single crest state of milestone one read 7.2 dB. A scratch run at tt of the deck and estimator with sixteen phases (5.625 deg apart) gave 12.55 dB as well, so eight phases sample the crossing closely enough. One run takes about 40 s of CPU.
 
 What the estimate leaves out
 ----------------------------
