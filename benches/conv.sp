@@ -1,5 +1,8 @@
 Luzsh conversion gain, 5.61 GHz to 10 MHz
 .include ../spice/luzsh_mixer.spice
+* cells that signoff/luzsh_core.toml does not list
+.include ../spice/luzsh_bias.spice
+.include ../spice/luzsh_load.spice
 
 * supply
 vdd vdd 0 {vdd}
