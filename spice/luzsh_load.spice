@@ -1,14 +1,14 @@
 * luzsh_load: rppd load pair with IF capacitors
 
 .subckt luzsh_load VDD IFP IFN VSS
-* 250 ohm: gain against the 1 kohm differential IF load, drop 0.32 V at 1.27 mA
-* 23 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
-XRP VDD IFP VSS rppd w=5u l=4.6u
-XRN VDD IFN VSS rppd w=5u l=4.6u
+* 265 ohm: gain against the 1 kohm differential IF load, drop 0.37 V at 1.39 mA
+* 24.5 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
+XRP VDD IFP VSS rppd w=5u l=4.9u
+XRN VDD IFN VSS rppd w=5u l=4.9u
 
 * end dummies, both ends on VSS
-XRDL VSS VSS VSS rppd w=5u l=4.6u
-XRDR VSS VSS VSS rppd w=5u l=4.6u
+XRDL VSS VSS VSS rppd w=5u l=4.9u
+XRDR VSS VSS VSS rppd w=5u l=4.9u
 
 * 2 pF each: with the load pair the IF pole is near 200 MHz, which
 * takes the doubled-LO ripple off the IF
