@@ -32,23 +32,23 @@ then prints one table of all figures. A run that prints no figure (a bias that n
 Results
 -------
 
-Schematic with estimated wire loads, from ``make crossings``. The margins are the least Vds - Vdsat of the tail, of the two transconductor halves (at the trough) and of the three probed switches (at the crest), as the headroom bench prints them.
+Schematic with estimated wire loads, from ``make crossings`` on the re-sized bias, tail and load. The margins are the least Vds - Vdsat of the tail, of the two transconductor halves (at the trough) and of the three probed switches (at the crest), as the headroom bench prints them.
 
 ==============================  ====================  ==========  ======  ===========
 Figure                          Specification's row   ss_hot_bcs  ff_hot  ss_cold_bcs
 ==============================  ====================  ==========  ======  ===========
-Conversion gain, dB             at least 0            0.04        0.07    0.26
+Conversion gain, dB             at least 0            0.61        0.55    1.39
 IF offset, mV                   within ±15            0.00        0.00    0.00
 5.6 GHz leakage, dBm            at most -50           -270.0      -270.0  -270.0
-Supply current, mA              at most 6 (at tt)     2.77        3.37    1.97
+Supply current, mA              at most 6 (at tt)     3.17        3.56    2.44
 Start-up after 1 us ramp, us    at most 5             0.00        0.00    0.00
 Start-up after 1 ms ramp, us    at most 5             0.00        0.00    0.00
-Tail Vds - Vdsat, mV                                  31          86      34
-Transconductor Vds - Vdsat, mV                        66          25      131
-Switch Vds - Vdsat, mV                                75          -99     229
+Tail Vds - Vdsat, mV                                  49          71      60
+Transconductor Vds - Vdsat, mV                        43          9       104
+Switch Vds - Vdsat, mV                                34          -89     162
 ==============================  ====================  ==========  ======  ===========
 
-The idle bench runs without mismatch here, so the offset and the leakage read the symmetric schematic's zero and the 1e-30 W floor. They show only that the LO-on state is reached. The offset and leakage over the mismatch run were not run at the crossings. The bias started from 0 V at every crossing, with a final reference current of 115 uA at ss_hot_bcs, 79 uA at ff_hot and 103 uA at ss_cold_bcs (from the start-up bench's log).
+The idle bench runs without mismatch here, so the offset and the leakage read the symmetric schematic's zero and the 1e-30 W floor. They show only that the LO-on state is reached. The offset and leakage over the mismatch run were not run at the crossings. The bias started from 0 V at every crossing, with a final reference current of 106 uA at ss_hot_bcs, 90 uA at ff_hot and 107 uA at ss_cold_bcs (from the start-up bench's log).
 
 Headroom at ss_hot_bcs
 ----------------------
@@ -58,19 +58,41 @@ Schematic, from ``make crossings`` (the headroom run above), least Vds - Vdsat w
 ======================================  ============  ===================
 Device                                  ss_hot_bcs    Least allowed
 ======================================  ============  ===================
-Tail output (luzsh_tail XMO)            31 (228) mV   40 mV
-Transconductor, P half (luzsh_gm XMP1)  66 (236) mV   30 mV at the trough
-Transconductor, N half (luzsh_gm XMN1)  66 (236) mV   30 mV at the trough
-Switch LO0, quad P                      78 (317) mV   30 mV at the crest
-Switch LO90, quad P                     75 (317) mV   30 mV at the crest
-Switch LO0, quad N                      76 (317) mV   30 mV at the crest
+Tail output (luzsh_tail XMO)            49 (211) mV   40 mV
+Transconductor, P half (luzsh_gm XMP1)  43 (218) mV   30 mV at the trough
+Transconductor, N half (luzsh_gm XMN1)  43 (218) mV   30 mV at the trough
+Switch LO0, quad P                      38 (287) mV   30 mV at the crest
+Switch LO90, quad P                     34 (287) mV   30 mV at the crest
+Switch LO0, quad N                      36 (287) mV   30 mV at the crest
 ======================================  ============  ===================
+
+Every device keeps its least margin at ss_hot_bcs, which is the case that design review R15 holds the stack to, together with ss_hot (note Headroom at ss_hot).
 
 What the crossings show
 -----------------------
 
-Every row is met at every crossing, but the gain is only 0.04 dB over its limit at ss_hot_bcs and 0.07 dB at ff_hot, on the schematic. The extracted core will take more than that, so the gain row will not hold at these crossings without a change to the design.
+Every row is met at every crossing on the schematic. The gain target of +1.0 dB before the core is drawn is met at ss_cold_bcs and missed at ss_hot_bcs (+0.61 dB) and ff_hot (+0.55 dB). Three designs were run at the crossings, each with ``make crossings``:
 
-The tail misses its 40 mV margin at ss_hot_bcs by 9 mV. Best-case rppd raises the supply current from 2.26 mA at ss_hot to 2.77 mA (``signoff sim signoff/luzsh.toml idle --corner ss_hot --samples 0``, schematic), so the tail's Vdsat grows by about 10 mV while the VB_GM replica holds its Vds near 230 mV, as at ss_hot. At ss_cold_bcs the tail keeps only 34 mV for the same reason. The least margins are stated for ss_hot, but the tail is short here as well.
+.. list-table::
+   :header-rows: 1
 
-At ff_hot the switches leave saturation at the crest, by 99 mV, and the transconductor keeps only 25 mV at the trough. The three mean Vds add up to about 0.68 V, so the load takes about 0.40 V of the 1.08 V supply, against about 0.30 V at ss_hot_bcs, because the supply current is higher (3.37 mA against 2.77 mA). The VB_GM replica meanwhile leaves the tail 86 mV of spare margin that the switches lack. The mixer still converts because the switches are in triode for only part of the cycle, but this is the crossing where the stack stops working as designed, and the re-sized bias and tail must be checked here first.
+   * - Design
+     - ss_hot_bcs
+     - ff_hot
+     - ss_cold_bcs
+   * - Milestone-one bias, tail and 250 ohm load
+     - +0.04 dB
+     - +0.07 dB
+     - +0.26 dB
+   * - Weak-inversion bias with rsil, wide tail, 2.1 kohm diode level shift, 250 ohm load
+     - +0.39 dB
+     - -3.57 dB
+     - +1.20 dB
+   * - Same with a 1 kohm level shift and a 265 ohm load
+     - +0.61 dB
+     - +0.55 dB
+     - +1.39 dB
+
+The second design put the tail diode in triode at ff_hot (note Tail diode in triode at ff and 85 C). The gain at ss_hot_bcs is held down by the best-case load, 10 % under typical, while the switches there keep only 34 mV of their 30 mV, so more load or more current would take them out of saturation. The core was drawn with these margins, and the gain at the crossings with the core extracted is in the README.
+
+At ff_hot the switches leave saturation at the crest, by 89 mV, and the transconductor keeps only 9 mV at the trough. Fast devices at the low supply draw 3.56 mA, so the load takes about 0.47 V of the 1.08 V, while the VB_GM replica leaves the tail 71 mV, about 30 mV more than it needs. The mixer still converts because the switches are in triode for only part of the cycle, and the gain row is met there, but this is the crossing where the stack does not work as designed. The least margins are a bound at ss_hot and ss_hot_bcs only, so this is recorded here and not listed as open.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, and every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
+The plan was reviewed before any circuit was drawn up, and its milestone-two section again with the milestone-one circuits in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ The plan was reviewed before any circuit was drawn up, and every finding below c
    * - R1
      - .noise solves a DC point with the LO coupling caps open, so every switch gate sits at VB_LO, the quads split their current evenly and the transconductor's noise never reaches the IF. The bench would print about 3 dB.
      - Serious
-     - The noise bench builds its own held-state top from the cells and holds the eight switch gates from bench sources at VB_LO + A cos(k 90 deg). It asserts the held state (winning switch at least 95 % of its half, transconductor Vds within 50 mV of its LO-on mean) and prints no figure otherwise.
-     - The assertions in ``benches/noise.sp``, at every corner of the row noise_figure.
+     - The noise bench builds its own top from luzsh_core and the mixer's interface parts and holds the switch gates from bench sources at VB_LO + A cos(phi + k 90 deg). Each held phase must match the running transient (see R16), and a phase that does not voids the figure.
+     - The held-state comparison in ``benches/noise.sp`` and ``luzsh_measure.noise``, at every corner of the row noise_figure.
    * - R2
      - A held-state .noise at 1 MHz counts the gate-bias resistors' baseband noise through the held switch, about 26 dB at every corner.
      - Serious
@@ -46,7 +46,7 @@ The plan was reviewed before any circuit was drawn up, and every finding below c
      - With a constant-gm bias in strong inversion the stack needs 1.10 to 1.15 V at ss_hot, and three devices enter triode together.
      - Serious
      - The transconductor, switches and bias reference run near weak inversion, so the load drop follows temperature only.
-     - The rows gain and leakage at ss_hot, and the headroom run in the note Headroom at ss_hot. The crossings run comes with milestone two.
+     - The rows gain and leakage at ss_hot, the headroom record in the note Headroom at ss_hot, and ``make crossings`` (note Crossings).
    * - R8
      - The leakage of an exactly symmetric schematic is zero, and its logarithm voids the run.
      - Minor
@@ -61,12 +61,12 @@ The plan was reviewed before any circuit was drawn up, and every finding below c
      - The LO power window at ss_hot is only about +-1.5 dB.
      - Minor
      - The datasheet will state it, from a recorded LO-power sweep.
-     - Not run yet. Listed in ``signoff/pending`` as lo_power_sweep.
+     - ``make lo-sweep``, recorded in the note LO power sweep. The datasheet of milestone three will state the window.
    * - R11
      - A configuration of kind models has no DRC or LVS check.
      - Minor
      - The drawn core gets its own configuration of kind analog, which also holds the layout fault.
-     - Milestone two. Listed in ``signoff/pending`` as luzsh_core.
+     - ``signoff/luzsh_core.toml``, whose checks drc and lvs judge the drawn core, and the layout fault of R19.
    * - R12
      - The first noise arithmetic counted the source twice and referred it through the gain from the pins.
      - Minor
@@ -82,3 +82,28 @@ The plan was reviewed before any circuit was drawn up, and every finding below c
      - Minor
      - The coil model uses 4.04 ohm (2 pi x 5.6 GHz x 1 nH / 4.04 ohm = 8.71).
      - ``spice/luzsh_coil.spice``. No separate test, since the value is fixed.
+   * - R15
+     - A constant-gm bias with a larger load does not fit the stack at ss_hot. The PTAT current adds about 90 mV of load drop and 30 mV to the tail's and switch's Vdsat, so the stack needs about 1.14 V at ss_hot and 1.19 V at ss with best-case resistors and 85 C.
+     - Serious
+     - The bias reference moved to L 0.5 um in weak inversion, with two thirds of R_S in rsil to flatten the current over temperature. The tail grew threefold at the same L. The load went to 265 ohm only inside the switch margin that the headroom bench showed at ss_hot and at ss_hot_bcs. No current bleeder was needed.
+     - The row gain at ss_hot, the headroom record at ss_hot and at ss_hot_bcs in the note Headroom at ss_hot, and ``make crossings``.
+   * - R16
+     - Held phases compared with the LO-on mean Vds within 50 mV, and the split within 10 % of the half current, void the phase-averaged noise figure at every corner.
+     - Serious
+     - Each of the eight held phases is compared with the running transient at the same phase, with one delay fitted for all phases: the split I_A/(I_A + I_B) within 0.1 and the transconductor's Vds within 35 mV. The 20 mV of the plan voided every corner (note Phase-averaged noise voided by its Vds window). The worst split and Vds differences are printed at every corner.
+     - The row noise_figure at every corner (figures split_error_worst and vds_error_worst_mv of the noise bench).
+   * - R17
+     - Joining the IF inside the core hides each quad's split, so a held-state split comparison passes vacuously.
+     - Serious
+     - luzsh_core brings out QPA, QPB, QNA and QNB, and luzsh_mixer joins them, crossed on quad N. The noise bench senses the four drain pairs through these ports.
+     - The noise bench's held-state comparison through the drain-pair ports, at every corner of the row noise_figure.
+   * - R18
+     - The leakage over the mismatch run ran at tt only, where the other corners read the 1e-30 W floor.
+     - Minor
+     - The locked row leakage_mismatch runs its 30 samples at every corner, on the extracted core.
+     - The row leakage_mismatch in ``signoff run signoff/luzsh.toml``.
+   * - R19
+     - One tail finger without its drain contact is inside netgen's 1 % size tolerance after the parallel merge.
+     - Minor
+     - The layout fault leaves one drain stripe of the tail's output device unstrapped, which leaves two fingers on a net of their own.
+     - The fault tail_drain_unstrapped in ``signoff/luzsh_core.toml``, expected to fail lvs.

@@ -27,25 +27,27 @@ Schematic with estimated wire loads, from ``make lo-sweep``:
 ======  ======  =====  =======  =======  =====  =========
 Corner  LO dBm  LO V   Gain dB  Tail mV  Gm mV  Switch mV
 ======  ======  =====  =======  =======  =====  =========
-tt      -6.0    0.317  -0.81    72       -17    282
-tt      -4.0    0.399  0.63     76       28     215
-tt      -2.0    0.502  1.49     80       85     130
-tt      +0.0    0.632  1.91     85       158    24
-tt      +2.0    0.796  1.61     91       249    -104
-ss_hot  -6.0    0.317  -1.55    33       -21    217
-ss_hot  -4.0    0.399  -0.22    38       23     150
-ss_hot  -2.0    0.502  0.55     43       80     65
-ss_hot  +0.0    0.632  0.82     49       152    -40
-ss_hot  +2.0    0.796  -0.10    56       238    -161
+tt      -6.0    0.317  -0.45    71       -32    276
+tt      -4.0    0.399  1.09     76       11     207
+tt      -2.0    0.502  1.98     80       67     122
+tt      +0.0    0.632  2.40     86       138    15
+tt      +2.0    0.796  2.01     93       227    -113
+ss_hot  -6.0    0.317  -1.12    36       -35    212
+ss_hot  -4.0    0.399  0.29     41       8      143
+ss_hot  -2.0    0.502  1.10     47       63     57
+ss_hot  +0.0    0.632  1.33     53       134    -48
+ss_hot  +2.0    0.796  0.29     60       217    -168
 ======  ======  =====  =======  =======  =====  =========
 
-The 2 dB steps are too coarse for the edges at ss_hot, so the points either side of -2 dBm were run as well, schematic, from ``make lo-sweep LO_CORNERS=ss_hot LO_AMPLITUDES=0.448,0.564 LO_OUT=build/lo_sweep_fine``:
+The 2 dB steps are too coarse for the edges at ss_hot, so four points around -2 dBm were run as well, schematic, from ``make lo-sweep LO_CORNERS=ss_hot LO_AMPLITUDES=0.448,0.475,0.532,0.564 LO_OUT=build/lo_sweep_fine``:
 
 ======  ======  =====  =======  =======  =====  =========
 Corner  LO dBm  LO V   Gain dB  Tail mV  Gm mV  Switch mV
 ======  ======  =====  =======  =======  =====  =========
-ss_hot  -3.0    0.448  0.23     40       50     109
-ss_hot  -1.0    0.564  0.76     46       115    14
+ss_hot  -3.0    0.448  0.76     44       34     102
+ss_hot  -2.5    0.475  0.95     45       49     80
+ss_hot  -1.5    0.532  1.22     48       80     33
+ss_hot  -1.0    0.564  1.30     50       97     7
 ======  ======  =====  =======  =======  =====  =========
 
 Window
@@ -61,8 +63,6 @@ Transconductor         30 mV, at the trough
 Switch                 30 mV, at the crest
 =====================  =======================
 
-On the present design the window holds the points -3 and -2 dBm and no other. Its lower edge is set at ss_hot by the tail (38 mV at -4 dBm, 40 mV at -3 dBm) and by the gain (-0.22 dB at -4 dBm, +0.23 dB at -3 dBm). Its upper edge is set by the switches at the crest, which keep 65 mV at -2 dBm and 14 mV at -1 dBm. A straight line between those two points puts the upper edge near -1.7 dBm, so the window is about -3.0 to -1.7 dBm. That is about 1.3 dB wide, against the ±1.5 dB estimated in Luzsh architecture, section Operating point, and the benches' -2 dBm sits only about 0.3 dB under the upper edge.
+The window at ss_hot runs from about -3.1 dBm to about -1.45 dBm, 1.6 dB wide. Its lower edge is set by the transconductor at the trough of the source-node ripple (34 mV at -3 dBm, 8 mV at -4 dBm) and its upper edge by the switches at the crest (33 mV at -1.5 dBm, 7 mV at -1 dBm). Both edges are straight-line estimates between the points run. The gain is above 0 dB everywhere inside it and only sets an edge below -4 dBm. At tt the window is wider, from about -4 to about -0.2 dBm by the same two margins. Note that the gain peaks near 0 dBm at both corners (2.40 dB at tt, 1.33 dB at ss_hot), where the switches are out of saturation at the crest at ss_hot, so the gain alone would place the LO 2 dB higher than the headroom allows.
 
-At tt the window is wider. The gain is above 0 dB from -4 dBm up, and the switches keep 24 mV at 0 dBm. Note that the gain peaks near 0 dBm at both corners (1.91 dB at tt, 0.82 dB at ss_hot), where the switches are already out of saturation at the crest at ss_hot. The gain alone would therefore place the LO about 2 dB higher than the headroom allows.
-
-The LO power that the benches use stays at -2 dBm (``lo_amp`` = 0.5 V) until the re-sized bias and tail move the window.
+The benches drive -2 dBm per phase (``lo_amp`` = 0.5 V). That is 1.1 dB above the lower edge and 0.55 dB under the upper edge at ss_hot, so a source that holds its power within -3 to -1.5 dBm available per phase keeps every device of the stack saturated at the tightest corner. The datasheet states this window.
