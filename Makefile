@@ -19,3 +19,16 @@ signoff: all
 	$(SIGNOFF) run $(CONFIG)
 
 test: check signoff
+
+# The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+CORE_GDS := build/gds/luzsh_core.gds
+
+.PHONY: layout layout-png
+
+# always redrawn, so that a patched script never meets a stale GDS
+layout:
+	$(KLAYOUT_PYTHON) layout/luzsh_core.py $(CORE_GDS)
+
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py $(CORE_GDS) doc/luzsh_core_layout.png
