@@ -18,7 +18,7 @@ GM_W, GM_L, GM_FINGERS = 160.0, 0.13, 32
 SWITCH_W, SWITCH_L, SWITCH_FINGERS = 50.0, 0.13, 10
 OUT_W, OUT_L, OUT_FINGERS = 1344.0, 0.5, 168
 DIODE_W, DIODE_L, DIODE_FINGERS = 48.0, 0.5, 6
-HOLD_RES_W, HOLD_RES_L = 1.0, 8.0
+HOLD_RES_W, HOLD_RES_L = 1.0, 4.0
 
 # the output device is split over TAIL_ROWS rows, half of each row on either side of
 # the middle unit; the middle unit is the diode in the centre row and a shorted dummy
@@ -256,7 +256,37 @@ def check_sizes():
         raise SystemExit("output and diode fingers must be the same width to share a row")
 
 
+def check_schematic():
+    """Stops when a size here differs from the schematic's. LVS would not catch
+    a resistor, whose body it does not compare."""
+    folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
+    expected = {
+        ("luzsh_gm", name): (GM_W, GM_L, GM_FINGERS) for name in ("XMP1", "XMP2", "XMN1", "XMN2")}
+    expected.update({
+        ("luzsh_quad", name): (SWITCH_W, SWITCH_L, SWITCH_FINGERS) for name in ("XM0", "XM90", "XM180", "XM270")})
+    expected[("luzsh_tail", "XMD")] = (DIODE_W, DIODE_L, DIODE_FINGERS)
+    expected[("luzsh_tail", "XMO")] = (OUT_W, OUT_L, OUT_FINGERS)
+    expected[("luzsh_tail", "XRH")] = (HOLD_RES_W, HOLD_RES_L, None)
+    found = set()
+    for cell in {cell for cell, _ in expected}:
+        with open(os.path.join(folder, f"{cell}.spice")) as netlist:
+            for line in netlist:
+                words = line.split()
+                if not words or (cell, words[0]) not in expected:
+                    continue
+                values = dict(word.split("=", 1) for word in words if "=" in word)
+                drawn = expected[(cell, words[0])]
+                given = (float(values["w"].rstrip("u")), float(values["l"].rstrip("u")),
+                         int(values["ng"]) if "ng" in values else None)
+                if any(abs(a - b) > 1e-9 for a, b in zip(drawn[:2], given[:2])) or drawn[2] != given[2]:
+                    raise SystemExit(f"{cell} {words[0]}: drawn as {drawn}, schematic has {given}")
+                found.add((cell, words[0]))
+    if found != set(expected):
+        raise SystemExit(f"not in the schematic: {sorted(set(expected) - found)}")
+
+
 check_sizes()
+check_schematic()
 
 gm_finger = GM_W / GM_FINGERS
 switch_finger = SWITCH_W / SWITCH_FINGERS
