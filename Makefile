@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test lo-sweep crossings
+.PHONY: all check conv signoff test lo-sweep crossings layout layout-png extract
 
 # Nothing is compiled yet: the circuits are SPICE and the measurements Python.
 all:
@@ -15,8 +15,12 @@ check: all
 conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
-signoff: all
-	$(SIGNOFF) run $(CONFIG)
+# Both configurations run whole, and a FAIL or ERROR from either fails.
+signoff: all extract
+	status=0; \
+	$(SIGNOFF) run signoff/luzsh_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 test: check signoff
 
@@ -66,7 +70,6 @@ crossings: all
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CORE_GDS := build/gds/luzsh_core.gds
 
-.PHONY: layout layout-png
 
 # always redrawn, so that a patched script never meets a stale GDS
 layout:
@@ -74,3 +77,13 @@ layout:
 
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py $(CORE_GDS) doc/luzsh_core_layout.png
+
+# Magic gives every finger a transistor of its own, about 400, which makes a
+# transient about twenty times slower, so the benches simulate the extraction
+# with its parallel fingers merged (the cell's extracted key).
+EXTRACTED := build/extracted/luzsh_core.spice
+MERGED := build/extracted/luzsh_core_merged.spice
+
+extract: layout
+	$(SIGNOFF) extract signoff/luzsh_core.toml luzsh_core -D core_netlist=
+	$(PYTHON) layout/merge_fingers.py $(EXTRACTED) $(MERGED)
