@@ -31,7 +31,9 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * brings both split and Vds close. With the split-fitted delay the worst Vds
 * differences were 23.7 mV (tt), 24.5 mV (ss_hot), 28.7 mV (ss_cold) and
 * 22.6 mV (ff_cold), all at 11.25 deg (signoff sim signoff/luzsh.toml noise
-* --corner tt,ss_hot,ss_cold,ff_cold, schematic). A held state that is not the
+* --corner tt,ss_hot,ss_cold,ff_cold, schematic), and 26.8, 27.4, 31.8 and
+* 25.7 mV with the core extracted (signoff run signoff/luzsh.toml). The
+* schematic's figures were those of an earlier bias. A held state that is not the
 * mixer's own is further off. In scratch runs at tt the held amplitude scaled
 * by 0.9 or 1.1 gave 38 or 57 mV, and the gates left at VB_LO (collapsed stack)
 * 205 mV and a split 0.5 off. A phase that fails prints no noise figure.

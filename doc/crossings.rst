@@ -93,6 +93,17 @@ Every row is met at every crossing on the schematic. The gain target of +1.0 dB 
      - +0.55 dB
      - +1.39 dB
 
-The second design put the tail diode in triode at ff_hot (note Tail diode in triode at ff and 85 C). The gain at ss_hot_bcs is held down by the best-case load, 10 % under typical, while the switches there keep only 34 mV of their 30 mV, so more load or more current would take them out of saturation. The core was drawn with these margins, and the gain at the crossings with the core extracted is in the README.
+The second design put the tail diode in triode at ff_hot (note Tail diode in triode at ff and 85 C). The gain at ss_hot_bcs is held down by the best-case load, 10 % under typical, while the switches there keep only 34 mV of their 30 mV, so more load or more current would take them out of saturation. The core was drawn with these margins.
 
-At ff_hot the switches leave saturation at the crest, by 89 mV, and the transconductor keeps only 9 mV at the trough. Fast devices at the low supply draw 3.56 mA, so the load takes about 0.47 V of the 1.08 V, while the VB_GM replica leaves the tail 71 mV, about 30 mV more than it needs. The mixer still converts because the switches are in triode for only part of the cycle, and the gain row is met there, but this is the crossing where the stack does not work as designed. The least margins are a bound at ss_hot and ss_hot_bcs only, so this is recorded here and not listed as open.
+With the core drawn, conv was run again at the crossings on the extracted core (``signoff sim design/luzsh_crossings.toml conv --corner ss_hot_bcs,ff_hot,ss_cold_bcs``, extracted, fingers merged):
+
+==================================  ==========  ========  ===========
+Conversion gain, dB                 ss_hot_bcs  ff_hot    ss_cold_bcs
+==================================  ==========  ========  ===========
+Schematic                           +0.61       +0.55     +1.39
+Extracted                           +0.015      -0.003    +0.79
+==================================  ==========  ========  ===========
+
+The extraction takes 0.6 dB here as at the sign-off corners (note Core layout). At ff_hot the gain misses the 0 dB row by 0.003 dB, and at ss_hot_bcs it meets it by 0.015 dB. The ff_hot miss stands in ``signoff/pending`` with its figure.
+
+At ff_hot the switches leave saturation at the crest, by 89 mV, and the transconductor keeps only 9 mV at the trough. Fast devices at the low supply draw 3.56 mA, so the load takes about 0.47 V of the 1.08 V, while the VB_GM replica leaves the tail 71 mV, about 30 mV more than it needs. The mixer still converts because the switches are in triode for only part of the cycle, and the gain row is met there on the schematic, but this is the crossing where the stack does not work as designed, and with the core extracted it misses the gain row. Taking back the tail's spare 30 mV would need a VB_GM replica foot that does not grow with the fast corner's current, and that would starve the tail at ss_cold, where its Vds is already lowest.

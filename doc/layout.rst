@@ -88,9 +88,11 @@ From ``signoff run -j 2 signoff/luzsh_core.toml``:
    * - Fault tail_drain_unstrapped
      - caught by lvs
 
+Magic extracts every finger as a transistor of its own, 412 in all, and a 150 ns conv transient of that netlist took about 10 minutes against half a minute on the schematic. ``make extract`` therefore runs ``signoff extract`` and then ``layout/merge_fingers.py``, which merges the fingers that share model, gate, bulk, length and both diffusion nets into one multi-finger device with the summed width and junction areas, drops the shorted dummies and keeps every capacitor. Both configurations name that netlist as the cell's ``extracted`` netlist, which signoff requires to match the schematic and to hold at least half of Magic's capacitance. At tt the merged netlist converts at 1.41 dB against 1.43 dB for Magic's own (the two runs below), and one conv run takes 30 s.
+
 The extracted netlist keeps the port names and gives the inner nets the schematic's names in lower case. The quad source nodes are ``dp`` and ``dn``, so a bench probes them as ``v(xdut.xcore.dp)`` and ``v(xdut.xcore.dn)``. Magic gives the body of XRH a node of its own (``net_n2_32_18``, 1.0 fF), which floats, so that body's capacitance is lost from the simulation.
 
-The row core_gain, conv.gain_db with the core extracted inside the mixer, against the same bench on the core's schematic (``signoff sim -j 2 signoff/luzsh_core.toml conv --schematic``):
+The row core_gain, conv.gain_db with the core extracted inside the mixer and its fingers merged (``signoff run signoff/luzsh_core.toml``), against the same bench on the core's schematic (``signoff sim -j 2 signoff/luzsh_core.toml conv --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -106,56 +108,14 @@ The row core_gain, conv.gain_db with the core extracted inside the mixer, agains
      - 1.51
      - 2.49
    * - Extracted (row core_gain, at least 0)
-     - 1.43
+     - 1.41
      - 0.43
-     - 0.82
-     - 2.05
+     - 0.84
+     - 2.01
    * - Taken by extraction
-     - 0.54
+     - 0.56
      - 0.66
-     - 0.69
-     - 0.44
+     - 0.67
+     - 0.48
 
-The extraction takes more than the 0.5 dB that the plan allows it at tt, ss_hot and ss_cold, and ss_hot ends 0.07 dB under the plan's +0.5 dB target for the extracted core. The locked row is met at every corner.
-
-Most of the wiring capacitance on the source nodes is built into the fingered devices. Each unit's Metal1 stripes face each other over the whole finger width, and Magic gives that about 0.1 fF per um of device width. In the extracted netlist (``signoff extract signoff/luzsh_core.toml luzsh_core``), DP carries:
-
-.. list-table::
-   :header-rows: 1
-
-   * - To
-     - fF
-     - Where
-   * - SP
-     - 36.6
-     - stripes and bars of the two P units, 31 fF of it the stripes alone
-   * - QPA, QPB
-     - 11.5 each
-     - stripes of the two switches on each drain pair
-   * - VSS
-     - 10.0
-     - buses and straps
-   * - DN
-     - 3.9
-     - crossings of the DN straps with the DP bus, and the two buses
-   * - GP
-     - 3.7
-     - the drain bars over the gate fingers
-   * - LO nets, QNA, QNB
-     - 5.0
-     - crossings
-   * - Total
-     - 82.1
-     -
-
-DN carries 80.7 fF, split the same way.
-
-Simulation time
----------------
-
-Magic extracts every finger as its own transistor, so the extracted core has 412 instances against the schematic's 15. A conv run takes about 9 minutes a corner on the extracted core against 0.6 minutes on the schematic. The whole sign-off run took 19 minutes with ``-j 2``.
-
-Layout fault
-------------
-
-The fault tail_drain_unstrapped (``tests/faults/tail_drain_unstrapped.patch``, built with ``make layout``) leaves one inner drain stripe of the tail's output device without its vias to the drain bar. Fingers 14 and 15 of that unit then share a drain on a floating stripe. LVS reports one device and one net more than the schematic, with the floating drain at (-14.27, 1.3). This was confirmed once with ``signoff extract`` on a patched copy, and the sign-off run catches it on lvs. A single finger without its drain contact would have been 0.9 % of the width and would have passed inside netgen's 1 % tolerance, which is why the fault takes out a whole stripe.
+The extraction takes more than the 0.5 dB that the plan allows it at tt, ss_hot and ss_cold, and ss_hot ends 0.07 dB under the plan's +0.5 dB target for the extracted core. The locked row is met at every corner. Magic's unmerged netlist gave 1.43, 0.43, 0.82 and 2.05 dB in ``signoff run -j 2 signoff/luzsh_core.toml`` before the merge was in place.

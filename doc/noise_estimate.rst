@@ -34,7 +34,7 @@ What is counted where
      - The switches, the load and the IF load
      - The source, the transconductor, tail, bias, coils, gate-bias resistors and coupling caps, and the LO sources' 50 ohm
 
-At 5.61 GHz the switches add about as much as the transconductor. At tt the pair gives 0.44 of the source's noise, the switches 0.51, the coils 0.10 and the RF gate-bias resistors 0.005, so F_RF is 2.06 (split by instance name from the raw files of the tt run below). The switches' share is the noise that the 0.3 pF on the quad source node lets through to their drains. In operation it folds down from twice the LO just as the RF current does, so it is kept.
+At 5.61 GHz the switches add about as much as the transconductor. At tt the pair gives 0.44 of the source's noise, the switches 0.51, the coils 0.10 and the RF gate-bias resistors 0.005, so F_RF was 2.06 (split by instance name from the raw files of a schematic run at tt with an earlier bias, ``signoff sim signoff/luzsh.toml noise --corner tt``). The switches' share is the noise that the 0.3 pF on the quad source node lets through to their drains. In operation it folds down from twice the LO just as the RF current does, so it is kept.
 
 At 1 MHz everything ahead of the switches is left out, because in operation the commutation moves its baseband noise up to 5.6 GHz. At the crest the RF gate-bias resistors alone give 370 times the IF side's noise there. The LO gate-bias resistors and the LO sources reach the IF only as gate noise common to both quads, which cancels.
 
@@ -50,7 +50,7 @@ The splits agree closely, to 0.01 or better with a delay of about 2 ps. The Vds 
 Results
 -------
 
-All figures are from ``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_hot,ss_cold,ff_cold``, schematic with estimated wire loads.
+All figures are from ``signoff run signoff/luzsh.toml``, with the core extracted and its fingers merged.
 
 .. list-table::
    :header-rows: 1
@@ -61,42 +61,44 @@ All figures are from ``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_
      - ss_cold
      - ff_cold
    * - nf_dsb_db (at most 16 dB, stretch 13 dB at tt)
-     - 12.55
-     - 13.43
-     - 10.89
-     - 12.16
+     - 12.92
+     - 13.96
+     - 11.44
+     - 12.33
    * - f_rf
-     - 2.06
-     - 2.67
-     - 2.30
-     - 1.69
+     - 2.29
+     - 3.07
+     - 2.61
+     - 1.84
    * - f_if_term
-     - 15.9
-     - 19.4
-     - 10.0
-     - 14.7
+     - 17.3
+     - 21.8
+     - 11.3
+     - 15.2
    * - gc
-     - 0.861
-     - 0.785
-     - 0.808
-     - 0.912
+     - 0.825
+     - 0.743
+     - 0.767
+     - 0.884
    * - split_error_worst (at most 0.1)
-     - 0.0077 at 67.5 deg
-     - 0.0061 at 67.5 deg
-     - 0.0055 at 56.25 deg
-     - 0.0096 at 22.5 deg
+     - 0.012 at 33.75 deg
+     - 0.011 at 45 deg
+     - 0.016 at 11.25 deg
+     - 0.014 at 67.5 deg
    * - vds_error_worst_mv (at most 35 mV)
-     - 23.7 at 11.25 deg
-     - 24.5 at 11.25 deg
-     - 28.7 at 11.25 deg
-     - 22.6 at 11.25 deg
+     - 26.8 at 11.25 deg
+     - 27.4 at 11.25 deg
+     - 31.8 at 11.25 deg
+     - 25.7 at 11.25 deg
    * - delay_ps
+     - 1.74
+     - 1.74
      - 1.98
-     - 1.98
-     - 2.23
      - 1.98
 
-The IF term dominates, and within it the crossing. At tt the switches, load and IF load give 8.4e-18 V²/Hz at the crest and 109e-18 V²/Hz at 45 deg, where two switches share each half's current and act as a differential pair. Their average over the eight phases is 4.5 times the crest's, which is why the single crest state of milestone one read 7.2 dB. A scratch run at tt of the deck and estimator with sixteen phases (5.625 deg apart) gave 12.55 dB as well, so eight phases sample the crossing closely enough. One run takes about 40 s of CPU.
+The window was set from the schematic of an earlier bias, where the worst differences were 23.7 mV (tt), 24.5 mV (ss_hot), 28.7 mV (ss_cold) and 22.6 mV (ff_cold) (``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_hot,ss_cold,ff_cold``). With the settled bias and the core extracted, ss_cold keeps only 3.2 mV of the 35 mV, and the window is not widened, because a held amplitude 10 % low already reads 38 mV at tt.
+
+The IF term dominates, and within it the crossing. In the same schematic run at tt the switches, load and IF load give 8.4e-18 V²/Hz at the crest and 109e-18 V²/Hz at 45 deg, where two switches share each half's current and act as a differential pair. Their average over the eight phases is 4.5 times the crest's, which is why the single crest state of milestone one read 7.2 dB. On that schematic, where the eight phases gave 12.55 dB, a scratch run at tt with sixteen phases (5.625 deg apart) gave 12.55 dB as well, so eight phases sample the crossing closely enough. One run takes about 40 s of CPU.
 
 What the estimate leaves out
 ----------------------------

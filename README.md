@@ -1,77 +1,94 @@
 # Luzsh
 
-Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and MIM capacitors.
+Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail and both quads form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
 
 ```
            VDD ──┬─────────────────┬──
-               R_L 250 ohm      R_L 250 ohm        luzsh_load, 2 pF from each IF node
+               R_L 265 ohm      R_L 265 ohm        luzsh_load, 2 pF from each IF node
            IFP ──┤                 ├── IFN ──── 1 kohm || 1 pF (baseband filter)
-                 │  ┌───────────┐  │
-                 ├──┤  quad P   ├──┤   LO0/LO180 drains to IFP, LO90/LO270 to IFN
-                 ├──┤  quad N   ├──┤   crossed: LO0/LO180 to IFN, LO90/LO270 to IFP
-                 │  └──┬─────┬──┘  │   gates: 1 pF from each LO pin, 10 kohm to VB_LO
-                 │     DP    DN
-  RFP ─┤2p├─ GP ─ gm P     gm N ─ GN ─┤2p├─ RFN    luzsh_gm, gates 10 kohm to VB_GM
-                   1 nH    1 nH                    lumped coils, Q 8.7, outside the core
-                    └─ TAIL ─┘
-                       luzsh_tail (1:28 mirror) ← IREF ← luzsh_bias (constant gm, start-up)
+                 │                 │
+         ┌───────┼─────────────────┼────────┐  luzsh_core (drawn)
+         │  QPA, QNB            QPB, QNA     │
+         │       │  ┌───────────┐  │         │
+         │       ├──┤  quad P   ├──┤         │  LO0/LO180 pair to QPA, LO90/LO270 pair to QPB
+         │       ├──┤  quad N   ├──┤         │  LO0/LO180 pair to QNA, LO90/LO270 pair to QNB
+         │       │  └──┬─────┬──┘  │         │  gates G0..G270: 1 pF from each LO pin, 10 kohm to VB_LO
+         │             DP    DN              │
+  RFP ─┤2p├─ GP ─── gm P     gm N ─── GN ─┤2p├─ RFN   gates 10 kohm to VB_GM
+         │             SP    SN              │
+         │             │ TAIL │              │
+         │        luzsh_tail (1:28) ← IREF ──┼── luzsh_bias (weak-inversion beta multiplier, start-up)
+         └───────────────────────────────────┘
+                 SP ─ 1 nH ─ TAIL ─ 1 nH ─ SN     lumped coils, Q 8.7, outside the core
 ```
 
-Each transconductor half feeds the common source of a quad of four switches. Whichever of the four LO gates is highest takes most of that half's current, so the 0/180 pair and the 90/270 pair take turns twice in every LO period and commutate the RF current at 5.6 GHz. The 5.6 GHz ripple that this leaves on the quads' source nodes is common to both halves and cancels differentially.
+Each transconductor half feeds the common source of a quad of four switches. Whichever of the four LO gates is highest takes most of that half's current, so the 0/180 pair and the 90/270 pair take turns twice in every LO period and commutate the RF current at 5.6 GHz. The 5.6 GHz ripple that this leaves on the quads' source nodes is common to both halves and cancels differentially. The core brings each quad's two drain pairs out as ports of their own, and luzsh_mixer joins them to IFP and IFN, crossed on quad N, so that a bench can see one quad's split.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
 | luzsh_gm | GP GN DP DN SP SN VSS | Transconductor pair, 2 x 160 um per half at L 0.13 um, near weak inversion |
-| luzsh_tail | TAIL IREF VSS | NMOS mirror tail, L 0.5 um, 28 fingers to 1 |
+| luzsh_tail | TAIL IREF VSS | NMOS mirror tail, L 0.5 um, 168 fingers to 6, diode drain 1 kohm under its gate |
 | luzsh_quad | S LO0 LO90 LO180 LO270 DA DB VSS | Four 50 um switches, DA from LO0/LO180, DB from LO90/LO270 |
-| luzsh_load | VDD IFP IFN VSS | Two 250 ohm rppd loads with end dummies, 2 pF from each IF node |
-| luzsh_bias | VDD IREF VB_GM VB_LO VSS | Beta multiplier with start-up, reference to the tail, replicas for VB_GM and VB_LO |
-| luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with coils, coupling caps, gate-bias resistors and estimated wire loads |
+| luzsh_core | GP GN SP SN TAIL IREF G0 G90 G180 G270 QPA QPB QNA QNB VSS | luzsh_gm, luzsh_tail and both luzsh_quad, the drawn core; DP and DN are labelled inside |
+| luzsh_load | VDD IFP IFN VSS | Two 265 ohm rppd loads with end dummies, 2 pF from each IF node |
+| luzsh_bias | VDD IREF VB_GM VB_LO VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, replicas for VB_GM and VB_LO |
+| luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, coupling caps, gate-bias resistors and estimated wire loads of the routing outside the core |
 
-The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model.
+The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.1 to -1.45 dBm per phase (`make lo-sweep`, schematic, note LO power sweep).
 
 ## Results
 
-All figures below are from the schematic with estimated wire loads, in the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table. The core is not drawn yet, so no figure is extracted, and the model does not exist yet.
+The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model does not exist yet.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
-| Conversion gain, 5.61 GHz to 10 MHz | at least 0 dB | 1.34 dB | 0.36 dB | 0.19 dB | 1.91 dB | schematic |
-| DSB noise figure at 1 MHz IF (estimate) | at most 16 dB, stretch 13 dB at tt | 7.24 dB | 8.59 dB | 7.16 dB | 6.15 dB | schematic |
-| IF offset, mean and 3 sigma of 30 samples at tt | within 15 mV | -7.22 to +7.98 mV | | | | schematic |
-| 5.6 GHz leakage into the RF source, no mismatch | at most -50 dBm | floor (-270 dBm) | floor | floor | floor | schematic |
-| 5.6 GHz leakage, worst of 30 samples at tt | at most -50 dBm | -60.8 dBm | | | | schematic |
-| Supply current, LO on | at most 6 mA | 2.79 mA | 2.26 mA | 1.58 mA | 3.39 mA | schematic |
-| Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0 us | 0 us | schematic |
+| Conversion gain, 5.61 GHz to 10 MHz, from the RF pins | at least 0 dB | 1.41 dB | 0.43 dB | 0.84 dB | 2.01 dB | extracted |
+| Conversion gain, as above | | 1.97 dB | 1.09 dB | 1.51 dB | 2.49 dB | schematic |
+| DSB noise figure at 1 MHz IF (estimate, eight held phases) | at most 16 dB, stretch 13 dB at tt | 12.92 dB | 13.96 dB | 11.44 dB | 12.33 dB | extracted |
+| IF offset, mean and 3 sigma of 30 samples | within 15 mV | -6.46 to +6.94 mV | | | | extracted |
+| 5.6 GHz leakage into the RF source, no mismatch | at most -50 dBm | -114.6 dBm | -115.5 dBm | -115.2 dBm | -114.1 dBm | extracted |
+| 5.6 GHz leakage, worst of 30 samples | at most -50 dBm | -62.3 dBm | -64.2 dBm | -63.0 dBm | -60.9 dBm | extracted |
+| Supply current, LO on | at most 6 mA | 2.99 mA | | | | extracted |
+| Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0 us | 0 us | schematic bias |
 | IIP2, worst mismatch sample | at least +35 dBm | not built | | | | model |
 | IIP3 (stretch) | at least -5 dBm | not built | | | | model |
 | Model against transistors on gain | within 1 dB | not built | | | | model |
 
-The supply current is a row at tt only, so its other corners come from the idle bench run with `signoff sim signoff/luzsh.toml idle --corner tt,ss_hot,ss_cold,ff_cold --samples 0`, which gave the same 2.79 mA at tt. An exactly symmetric schematic leaks nothing, so without mismatch the leakage reads the 1e-30 W floor of its measurement. The planted faults quad_n_lo_swap (gain -4.19 dB at tt, caught by the row function_typ) and startup_drain_open (no start-up figure in 8 of 8 runs, caught by the row startup) were both caught in the same run.
+The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6749 um² (77.22 x 87.40 um), 610 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
 
-Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The noise figure is an estimate from .noise with the quads held in one switching state, as the noise bench states. The open items, with their reasons, are listed in `signoff/pending`.
+The extraction takes 0.48 to 0.67 dB of gain, mostly through the 82 fF of wiring on each quad source node, and leaves 0.43 dB at ss_hot (note Gain lost to the core's wiring). The extracted layout is no longer exactly symmetric, so the leakage without mismatch reads about -115 dBm rather than the floor of its measurement. The noise figure at tt meets the 13 dB stretch row by 0.08 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.016, worst Vds difference 31.8 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
+
+The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -59.6 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 8 runs, which fails startup. At ss_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
+
+At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met on the schematic. With the core extracted the gain is +0.015 dB at ss_hot_bcs, +0.79 dB at ss_cold_bcs and -0.003 dB at ff_hot, where fast devices at 1.08 V draw enough current that the switches leave saturation at the crest. That miss stands in `signoff/pending`.
+
+Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The whole `make test` took 398 s on eight cores. The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Running
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
 
-The main job, the conversion bench at typical, which prints the gain:
+The main job, the conversion bench at typical on the extracted core, which prints the gain:
 
-    make conv
+    make extract conv
 
-The tests, that is the measurement code's unit tests and the whole sign-off run:
+The tests, that is the unit tests of the measurement and netlist code, the layout drawn from its script and extracted, and the whole sign-off run of both configurations (`signoff run signoff/luzsh_core.toml`, then `signoff run signoff/luzsh.toml`), which fails on a FAIL or ERROR from either:
 
     make test
+
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt and ss_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit per block, the top cell and the coil model |
+| `spice/` | One subcircuit per block, the core and top cells and the coil model |
+| `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
 | `benches/` | ngspice decks: conv, idle, noise, startup, and headroom (a design aid with no row) |
 | `luzsh_measure/` | DFT, window means and the noise-figure estimator that the decks' post commands run |
-| `signoff/` | The sign-off configuration, the locked limits and the open items |
-| `tests/` | Unit tests of the measurement code, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, headroom record and design notes |
+| `signoff/` | The two sign-off configurations, the locked limits and the open items |
+| `design/` | The crossings configuration and the table script of the sweeps |
+| `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `doc/` | Design review table, layout, headroom, crossings, LO power and noise records, and design notes |
