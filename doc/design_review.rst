@@ -30,8 +30,8 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
    * - R4
      - Swapping LO90 and LO180 on quad N leaves the source-node ripple unchanged, so the leakage row cannot catch it.
      - Serious
-     - The fault is aimed at the conversion gain. Quad N then commutates at the LO rate and the gain falls by about 6 dB.
-     - The fault quad_n_lo_swap, which must fail function_typ.
+     - The fault is aimed at the conversion gain. Once both quads moved into the drawn core, whose extraction is what the benches simulate, a swap on quad N alone would have to be drawn as well, so the fault now exchanges LO90 and LO180 at the mixer's coupling caps. Both quads then commutate at the LO rate, and the gain falls to -59.6 dB at tt.
+     - The fault lo_90_180_swap, which must fail function_typ.
    * - R5
      - A load drawn a segment short moves IIP2 only to about +38 dBm, still above the limit.
      - Serious
