@@ -39,7 +39,7 @@ XMPO IREF PBIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
 * Vds (0.22 V at tt, Vdsat + 0.047 V at ss_hot)
 XMPG VB_GM PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 * The drain resistor drops 0.2 V so the replica sits at the pair's Vds
-* (about 0.3 V) and picks up the same DIBL as the pair.
+* (about 0.24 V) and picks up the same DIBL as the pair.
 XRDG VB_GM GM_DRAIN VSS rppd w=1u l=40.2u
 XMRG GM_DRAIN VB_GM GM_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XRFG GM_FOOT VSS VSS rppd w=1u l=48u

@@ -2,7 +2,7 @@
 
 .subckt luzsh_tail TAIL IREF VSS
 * 8u fingers throughout so the ratio is set by finger count
-* about 2 uA/um at L 0.5u, so Vdsat stays near 0.1 V at ss_hot
+* about 2 uA/um at L 0.5u, so Vdsat is about 0.16 V at ss_hot
 * XRH drops IREF x 1 kohm (about 0.1 V), which brings the diode's drain
 * down toward the output's Vds. More drop would put the diode in triode at
 * ff and 85 C, where its Vgs is lowest.
