@@ -32,7 +32,7 @@ then prints one table of all figures. A run that prints no figure (a bias that n
 Results
 -------
 
-Schematic with estimated wire loads, from ``make crossings`` on the re-sized bias, tail and load. The margins are the least Vds - Vdsat of the tail, of the two transconductor halves (at the trough) and of the three probed switches (at the crest), as the headroom bench prints them.
+Schematic with estimated wire loads, from ``make crossings`` on the re-sized bias, tail and load, run before the core's layout key was in the configuration. The target now runs conv, idle and startup on the extracted core. The margins are the least Vds - Vdsat of the tail, of the two transconductor halves (at the trough) and of the three probed switches (at the crest), as the headroom bench prints them.
 
 ==============================  ====================  ==========  ======  ===========
 Figure                          Specification's row   ss_hot_bcs  ff_hot  ss_cold_bcs

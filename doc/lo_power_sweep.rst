@@ -22,7 +22,7 @@ The margin columns are the least Vds - Vdsat over the 50 to 150 ns window, with 
 Results
 -------
 
-Schematic with estimated wire loads, from ``make lo-sweep``:
+Schematic with estimated wire loads, from ``make lo-sweep``, run before the core's layout key was in ``signoff/luzsh.toml``. The target now runs conv on the extracted core, which converts about 0.6 dB lower (note Core layout), while headroom stays on the schematic.
 
 ======  ======  =====  =======  =======  =====  =========
 Corner  LO dBm  LO V   Gain dB  Tail mV  Gm mV  Switch mV
