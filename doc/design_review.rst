@@ -90,7 +90,7 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
    * - R16
      - Held phases compared with the LO-on mean Vds within 50 mV, and the split within 10 % of the half current, void the phase-averaged noise figure at every corner.
      - Serious
-     - Each of the eight held phases is compared with the running transient at the same phase, with one delay fitted for all phases: the split I_A/(I_A + I_B) within 0.1 and the transconductor's Vds within 35 mV. The 20 mV of the plan voided every corner (note Phase-averaged noise voided by its Vds window). The worst split and Vds differences are printed at every corner.
+     - Each of the eight held phases is compared with the running transient at the same phase, with one delay fitted for all phases: the split I_A/(I_A + I_B) within 0.1 and the transconductor's Vds within 35 mV. A 20 mV window voided every corner (note Phase-averaged noise voided by its Vds window). The worst split and Vds differences are printed at every corner.
      - The row noise_figure at every corner (figures split_error_worst and vds_error_worst_mv of the noise bench).
    * - R17
      - Joining the IF inside the core hides each quad's split, so a held-state split comparison passes vacuously.

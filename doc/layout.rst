@@ -118,4 +118,4 @@ The row core_gain, conv.gain_db with the core extracted inside the mixer and its
      - 0.67
      - 0.48
 
-The extraction takes more than the 0.5 dB that the plan allows it at tt, ss_hot and ss_cold, and ss_hot ends 0.07 dB under the plan's +0.5 dB target for the extracted core. The locked row is met at every corner. Magic's unmerged netlist gave 1.43, 0.43, 0.82 and 2.05 dB in ``signoff run -j 2 signoff/luzsh_core.toml`` before the merge was in place.
+The extraction takes more than the 0.5 dB that the Luzsh architecture (section Gain closure) allows it at tt, ss_hot and ss_cold, and ss_hot ends 0.07 dB under its +0.5 dB target for the extracted core. The locked row is met at every corner. Magic's unmerged netlist gave 1.43, 0.43, 0.82 and 2.05 dB in ``signoff run -j 2 signoff/luzsh_core.toml`` before the merge was in place.
