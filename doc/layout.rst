@@ -92,6 +92,8 @@ Magic extracts every finger as a transistor of its own, 412 in all, and a 150 ns
 
 The extracted netlist keeps the port names and gives the inner nets the schematic's names in lower case. The quad source nodes are ``dp`` and ``dn``, so a bench probes them as ``v(xdut.xcore.dp)`` and ``v(xdut.xcore.dn)``. Magic gives the body of XRH a node of its own (``net_n2_32_18``, 1.0 fF), which floats, so that body's capacitance is lost from the simulation.
 
+The extraction is not exactly balanced between nets that the circuit pairs. Summing each net's capacitors in the merged netlist of ``make extract`` gives 12.5 fF on G0 and G180 against 7.4 fF on G90 and G270, because the outer phases' branches are longer, 27.4 fF on GP against 21.6 fF on GN, 82.1 fF on DP against 80.7 fF on DN, and 31 to 35 fF on the four drain pairs. Against the 1 pF coupling capacitor of each LO gate the 5 fF between the phase pairs is a 0.4 % amplitude step, and each quad sees the same step, so the crossed drain pairs cancel its DC part at the IF. The 6 fF between the RF gates is about 2 % of each gate's capacitance, a small input imbalance that the IIP2 model of milestone three must carry.
+
 The row core_gain, conv.gain_db with the core extracted inside the mixer and its fingers merged (``signoff run signoff/luzsh_core.toml``), against the same bench on the core's schematic (``signoff sim -j 2 signoff/luzsh_core.toml conv --schematic``):
 
 .. list-table::
