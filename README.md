@@ -40,7 +40,7 @@ The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_co
 
 ## Results
 
-The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model does not exist yet.
+The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model does not exist yet. Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -64,7 +64,7 @@ The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 
 
 At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met on the schematic. With the core extracted the gain is +0.015 dB at ss_hot_bcs, +0.79 dB at ss_cold_bcs and -0.003 dB at ff_hot, where fast devices at 1.08 V draw enough current that the switches leave saturation at the crest. That miss stands in `signoff/pending`.
 
-Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The whole `make test` took 398 s on eight cores. The open items, with their reasons, are listed in `signoff/pending`.
+Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The whole `make test` took 327 s on eight cores (`bash .ci/run` on a clean clone). The open items, with their reasons, are listed in `signoff/pending`.
 
 ## Running
 
