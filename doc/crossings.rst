@@ -13,7 +13,7 @@ ss_cold_bcs  ss       1.08 V  -20 C   best case
 
 ss_hot_bcs is the tightest case for the tail (design review, R15). Best-case rppd raises the bias current, and with it every Vdsat, while the supply stays at its low end. ff_hot is fast devices, hot, at the low supply. Its passives are left typical, since the kit needs no choice there. ss_cold_bcs is slow and cold with the resistors against the devices.
 
-The crossings live in ``design/luzsh_crossings.toml``, outside ``signoff/`` so that CI does not run them. It lists the same cells, spice options and benches as ``signoff/luzsh.toml`` but has its own corners and no rows, since signoff needs none to run a bench. It must be kept in step with ``signoff/luzsh.toml``, in particular when luzsh_core gets its layout key.
+The crossings live in ``design/luzsh_crossings.toml``, outside ``signoff/`` so that CI does not run them. It includes ``signoff/luzsh.cells.toml``, the cells, spice options and benches that ``signoff/luzsh.toml`` includes too, and adds its own corners and no rows, since signoff needs none to run a bench.
 
 Running the crossings
 ---------------------

@@ -21,7 +21,8 @@ PHASES = 8
 PHASE_STEP_DEG = 11.25
 SPLIT_LIMIT = 0.1
 # The running source node slews, so its Vds ripple is shallower and later than the held states'.
-# The worst corner was 29 mV off with the split-fitted delay, and the deck gives the figures.
+# The worst corner, ss_cold, was 28.7 mV off on the schematic and 31.8 mV with the core extracted,
+# with the split-fitted delay, and the deck gives the figures.
 VDS_LIMIT_MV = 35.0
 # one delay for all phases, searched within an eighth of the LO period so that no phase can be
 # matched to the next quarter period, where the other pair wins

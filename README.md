@@ -88,7 +88,7 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt an
 | `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
 | `benches/` | ngspice decks: conv, idle, noise, startup, and headroom (a design aid with no row) |
 | `luzsh_measure/` | DFT, window means and the noise-figure estimator that the decks' post commands run |
-| `signoff/` | The two sign-off configurations, the locked limits and the open items |
+| `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits and the open items |
 | `design/` | The crossings configuration and the table script of the sweeps |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `doc/` | Design review table, layout, headroom, crossings, LO power and noise records, and design notes |
