@@ -1,0 +1,153 @@
+* Luzsh model: block simulations of one corner and sample
+* Everything sits in this one deck, because two runs of a cell with the same
+* seed draw the same mismatch and would cancel the imbalances that the model is for.
+.include ../spice/luzsh_bias.spice
+.include ../spice/luzsh_load.spice
+
+.param lo_amp=0.5 gate_crest=0.45 drain_v=0.85 load_i=1.2m
+
+* supply and bias
+vdd vdd 0 {vdd}
+xbias vdd iref vb_gm vb_lo 0 luzsh_bias
+
+* core, drain pairs held and sensed
+xcore gp gn sp sn tail iref g0 g90 g180 g270 qpa qpb qna qnb 0 luzsh_core
+vqpa qpa 0 dc {drain_v}
+vqpb qpb 0 dc {drain_v}
+vqna qna 0 dc {drain_v}
+vqnb qnb 0 dc {drain_v}
+
+xlsp sp tail luzsh_coil
+xlsn sn tail luzsh_coil
+
+* RF from 2 x 50 ohm, 1 V differential open-circuit in the AC run
+vrfp rfsp 0 dc 0 ac 0.5
+vrfn rfsn 0 dc 0 ac 0.5 180
+rrfp rfsp rfp 50
+rrfn rfsn rfn 50
+xcrp rfp gp cap_cmim w=36.5u l=36.5u
+xcrn rfn gn cap_cmim w=36.5u l=36.5u
+
+* gate bias, with the DC sweep's differential offset in series
+* The gates draw no current, so each gate sits at VB_GM plus its offset.
+vsweep sweep 0 dc 0
+egp offp vb_gm sweep 0 1
+egn offn vb_gm sweep 0 -1
+xrbp gp offp 0 rppd w=1u l=38u
+xrbn gn offn 0 rppd w=1u l=38u
+
+* LO from 50 ohm, each phase starting at its own rising zero crossing
+* A sine that starts at zero leaves the 1 pF coupling caps almost settled, so
+* a few nanoseconds of transient reach the steady switching law.
+vlo0 los0 0 dc 0 sin(0 {lo_amp} 2.8g 0 0 0)
+vlo90 los90 0 dc 0 sin(0 {lo_amp} 2.8g 89.286p 0 0)
+vlo180 los180 0 dc 0 sin(0 {lo_amp} 2.8g 178.571p 0 0)
+vlo270 los270 0 dc 0 sin(0 {lo_amp} 2.8g 267.857p 0 0)
+rlo0 los0 lo0 50
+rlo90 los90 lo90 50
+rlo180 los180 lo180 50
+rlo270 los270 lo270 50
+xc0 lo0 g0 cap_cmim w=25.8u l=25.8u
+xc90 lo90 g90 cap_cmim w=25.8u l=25.8u
+xc180 lo180 g180 cap_cmim w=25.8u l=25.8u
+xc270 lo270 g270 cap_cmim w=25.8u l=25.8u
+
+* switch gate bias, with holds for the DC and AC runs
+xr0 g0 bias0 0 rppd w=1u l=38u
+xr90 g90 bias90 0 rppd w=1u l=38u
+xr180 g180 bias180 0 rppd w=1u l=38u
+xr270 g270 bias270 0 rppd w=1u l=38u
+vh0 bias0 vb_lo dc {gate_crest}
+vh90 bias90 vb_lo dc 0
+vh180 bias180 vb_lo dc {-gate_crest}
+vh270 bias270 vb_lo dc 0
+
+* estimated wire loads outside the core, as in luzsh_mixer
+xwg0 g0 0 cparasitic c=15f
+xwg90 g90 0 cparasitic c=15f
+xwg180 g180 0 cparasitic c=15f
+xwg270 g270 0 cparasitic c=15f
+xwgp gp 0 cparasitic c=10f
+xwgn gn 0 cparasitic c=10f
+
+* loads, fed by their operating current
+xload vdd ifp ifn 0 luzsh_load
+xwifp ifp 0 cparasitic c=25f
+xwifn ifn 0 cparasitic c=25f
+iifp ifp 0 dc {load_i} ac 1
+iifn ifn 0 dc {load_i} ac 1
+
+.control
+set num_threads=1
+set filetype=ascii
+set wr_singlescale
+set wr_vecnames
+option numdgt=12
+
+* operating point with LO0 at its crest
+* The drain pairs and the loads are then set to the mixer's own current.
+op
+let half_load_i = -(i(vqpa) + i(vqpb) + i(vqna) + i(vqnb))/2
+alter iifp dc = half_load_i
+alter iifn dc = half_load_i
+op
+let r_p = (v(vdd) - v(ifp))/op1.half_load_i
+let r_n = (v(vdd) - v(ifn))/op1.half_load_i
+let drain = v(vdd) - (r_p + r_n)*op1.half_load_i/2
+alter vqpa dc = drain
+alter vqpb dc = drain
+alter vqna dc = drain
+alter vqnb dc = drain
+op
+let vdd_v = v(vdd)
+let tail_i = -(i(vqpa) + i(vqpb) + i(vqna) + i(vqnb))
+let vb_lo_v = v(vb_lo)
+let r_p = op2.r_p
+let r_n = op2.r_n
+let drain_v = op2.drain
+print vdd_v tail_i r_p r_n drain_v vb_lo_v > operating.txt
+
+* transconductor with the tail: DC sweep of the differential gate offset
+* tight tolerances, since alpha2 is what the tail leaves of the
+* common-mode product
+option reltol=1e-7 abstol=1e-15 vntol=1e-10
+dc vsweep -0.04 0.04 0.002
+let i_p = -(i(vqpa) + i(vqpb))
+let i_n = -(i(vqna) + i(vqnb))
+let vgs_p = v(gp) - v(sp)
+let vgs_n = v(gn) - v(sn)
+wrdata sweep.dat i_p i_n vgs_p vgs_n
+option reltol=1e-4 abstol=1e-12 vntol=1e-6
+
+* RF path into the quads held at the crest, 5.61 GHz
+ac lin 1 5.61g 5.61g
+let pin = v(rfp) - v(rfn)
+let vgs_p = v(gp) - v(sp)
+let vgs_n = v(gn) - v(sn)
+let is_p = -(i(vqpa) + i(vqpb))
+let is_n = -(i(vqna) + i(vqnb))
+print real(pin) imag(pin) real(vgs_p) imag(vgs_p) real(vgs_n) imag(vgs_n) real(is_p) imag(is_p) real(is_n) imag(is_n) > rf.txt
+
+* loads at 10 MHz, 1 A into each IF node
+ac lin 1 10meg 10meg
+let z_p = v(ifp)
+let z_n = v(ifn)
+print real(z_p) imag(z_p) real(z_n) imag(z_n) > load.txt
+
+* switching law: the quads with the LO running, gates released
+alter vh0 dc = 0
+alter vh180 dc = 0
+save v(g0) v(g90) v(g180) v(g270) vqpa#branch vqpb#branch vqna#branch vqnb#branch
+tran 0.5p 20n 15n 0.5p
+linearize v(g0) v(g90) v(g180) v(g270) vqpa#branch vqpb#branch vqna#branch vqnb#branch
+let i_pa = -vqpa#branch
+let i_pb = -vqpb#branch
+let i_na = -vqna#branch
+let i_nb = -vqnb#branch
+let g_0 = v(g0)
+let g_90 = v(g90)
+let g_180 = v(g180)
+let g_270 = v(g270)
+wrdata switching.dat g_0 g_90 g_180 g_270 i_pa i_pb i_na i_nb
+echo done > blocks.ok
+.endc

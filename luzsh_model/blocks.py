@@ -1,0 +1,268 @@
+"""Model parameters from the block simulations of one corner and sample."""
+
+import math
+import os
+import subprocess
+from pathlib import Path
+
+import numpy
+
+LO_HZ = 2.8e9
+RF_HZ = 5.61e9
+LOAD_HZ = 10e6
+PHASES = (0, 90, 180, 270)
+DECK = Path(__file__).resolve().parent.parent / "benches" / "model_blocks.spice"
+
+# transconductor fit: half-range of the differential drive and polynomial order
+SWEEP_FIT_V = 0.03
+SWEEP_ORDER = 6
+
+# switching-law fit: the window's last whole LO periods, and its acceptance
+SWITCH_PERIODS = 8
+SWITCH_RMS_LIMIT = 0.03
+
+
+class BlockError(Exception):
+    pass
+
+
+def write_deck(folder, header, netlist):
+    deck = Path(folder) / "blocks.sp"
+    deck.write_text("Luzsh model block simulations\n"
+                    f".include {header}\n"
+                    f".include {netlist}\n"
+                    f".include {DECK}\n"
+                    ".end\n")
+    return deck
+
+
+def simulate(folder, header, netlist, minutes=10):
+    folder = Path(folder)
+    (folder / "blocks.ok").unlink(missing_ok=True)
+    deck = write_deck(folder, header, netlist)
+    with open(folder / "blocks.log", "w") as log:
+        try:
+            status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, timeout=60 * minutes).returncode
+        except subprocess.TimeoutExpired:
+            raise BlockError(f"the block simulations took more than {minutes} minutes") from None
+    text = (folder / "blocks.log").read_text(errors="replace")
+    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    if status != 0 or errors or not (folder / "blocks.ok").exists():
+        reason = errors[0] if errors else f"ngspice exit status {status}"
+        raise BlockError(f"the block simulations failed ({reason}); see blocks.log")
+
+
+def read_prints(path):
+    """Values of an ngspice 'print a b > file': lines 'name = number'."""
+    values = {}
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    for number, line in enumerate(lines, 1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        try:
+            values[name.strip()] = float(value)
+        except ValueError:
+            raise BlockError(f"{path} line {number} is not 'name = number': {line[:60]}") from None
+        if not equals or not math.isfinite(values[name.strip()]):
+            raise BlockError(f"{path} line {number} is not 'name = number': {line[:60]}")
+    return values
+
+
+def read_columns(path):
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise BlockError(f"cannot read {path}: {error}") from None
+    if len(lines) < 3:
+        raise BlockError(f"{path} holds no data")
+    try:
+        table = numpy.array(lines[1:], dtype=float)
+    except ValueError:
+        raise BlockError(f"{path} holds a line that is not numbers") from None
+    if table.ndim != 2 or table.shape[1] != len(lines[0]) or not numpy.all(numpy.isfinite(table)):
+        raise BlockError(f"{path} is not a full table of finite numbers")
+    return {name: table[:, index] for index, name in enumerate(lines[0])}
+
+
+def need(values, names, path):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BlockError(f"{path} lacks {', '.join(missing)}")
+
+
+def transconductor(sweep):
+    """I_dc, g_m, alpha2 and alpha3 of each half, against its own share of the differential Vgs.
+
+    The drive u is half the differential gate-source voltage, so the coils' DC
+    resistance is taken out and the tail's common-mode response, which moves
+    both sources together, stays in the polynomial.
+    """
+    drive = (sweep["vgs_p"] - sweep["vgs_n"]) / 2
+    centre = numpy.argmin(numpy.abs(sweep["v-sweep"]))
+    drive = drive - drive[centre]
+    inside = numpy.abs(drive) <= SWEEP_FIT_V
+    if numpy.count_nonzero(inside) < SWEEP_ORDER + 4:
+        raise BlockError("the transconductor sweep holds too few points inside the fit range")
+    halves = {}
+    for half, sign in (("p", 1.0), ("n", -1.0)):
+        current = sweep[f"i_{half}"][inside]
+        coefficients = numpy.polynomial.polynomial.polyfit(sign * drive[inside], current, SWEEP_ORDER)
+        offset, slope, second, third = coefficients[:4]
+        if slope <= 0:
+            raise BlockError(f"half {half} has a transconductance of {slope:g} S")
+        halves[half] = {"i_dc": offset, "g_m": slope, "alpha2": second / slope, "alpha3": third / slope}
+    return halves
+
+
+def rf_path(rf, g_m):
+    """Complex transfers at 5.61 GHz per volt of differential source: pins, gate drive, quad current."""
+    pins = complex(rf["real(pin)"], rf["imag(pin)"])
+    paths = {"pins": pins}
+    for half, sign in (("p", 1.0), ("n", -1.0)):
+        drive = sign * complex(rf[f"real(vgs_{half})"], rf[f"imag(vgs_{half})"])
+        quad = sign * complex(rf[f"real(is_{half})"], rf[f"imag(is_{half})"])
+        if abs(drive) == 0:
+            raise BlockError(f"no RF reaches half {half}")
+        paths[half] = {"drive": drive, "quad": quad, "source_node": quad / (g_m[half] * drive)}
+    return paths
+
+
+def loads(operating, impedance):
+    """R and C of each IF node; the AC run pulls 1 A out of each node."""
+    omega = 2 * math.pi * LOAD_HZ
+    result = {}
+    for half in ("p", "n"):
+        resistance = operating[f"r_{half}"]
+        z = -complex(impedance[f"real(z_{half})"], impedance[f"imag(z_{half})"])
+        if resistance <= 0 or z == 0:
+            raise BlockError(f"load {half} reads {resistance:g} ohm")
+        result[half] = {"r": resistance, "c": (1 / z).imag / omega}
+    return result
+
+
+def fundamental(time, values):
+    """Amplitude and cosine phase at the LO over whole periods."""
+    phasor = 2 * numpy.mean(values * numpy.exp(-2j * math.pi * LO_HZ * time))
+    return abs(phasor), math.atan2(phasor.imag, phasor.real)
+
+
+def switching_window(table):
+    time = table["time"]
+    period = 1 / LO_HZ
+    step = time[1] - time[0]
+    count = int(round(SWITCH_PERIODS * period / step))
+    if count > len(time) or abs(count * step - SWITCH_PERIODS * period) > step / 2:
+        raise BlockError("the switching transient is not sampled in whole LO periods")
+    return slice(len(time) - count, len(time))
+
+
+def lo_terms(table):
+    window = switching_window(table)
+    time = table["time"][window]
+    gates = [fundamental(time, table[f"g_{phase}"][window]) for phase in PHASES]
+    amplitude = sum(a for a, _ in gates) / 4
+    # reference: the mean of each phase's angle plus its nominal lag
+    reference = numpy.angle(sum(numpy.exp(1j * (angle + index * math.pi / 2))
+                                for index, (_, angle) in enumerate(gates)))
+    terms = {"a_lo": amplitude, "reference": float(reference)}
+    for index, (phase, (a, angle)) in enumerate(zip(PHASES, gates)):
+        terms[f"delta_a_lo_{phase}"] = a / amplitude - 1
+        error = angle - (reference - index * math.pi / 2)
+        terms[f"delta_phase_lo_{phase}"] = math.atan2(math.sin(error), math.cos(error))
+    return terms
+
+
+def share_law(time, lo, steepness, delay, offsets):
+    """Share of quad current in the 0/180 pair, as the model computes it."""
+    weights = []
+    for index, phase in enumerate(PHASES):
+        angle = 2 * math.pi * LO_HZ * (time - delay) - index * math.pi / 2 + lo[f"delta_phase_lo_{phase}"]
+        gate = lo["a_lo"] * (1 + lo[f"delta_a_lo_{phase}"]) * numpy.cos(angle)
+        weights.append((gate - offsets[index]) / steepness)
+    weights = numpy.array(weights)
+    weights = numpy.exp(weights - weights.max(axis=0))
+    return (weights[0] + weights[2]) / weights.sum(axis=0)
+
+
+def switching(table, lo):
+    """Steepness, delay and switch offsets of each quad, fitted to its split in the transient.
+
+    The model's time origin is the gates' reference phase, so the time axis is
+    shifted by it before the fit.
+    """
+    window = switching_window(table)
+    time = table["time"][window] + lo["reference"] / (2 * math.pi * LO_HZ)
+    result = {}
+    for quad in ("p", "n"):
+        a = table[f"i_{quad}a"][window]
+        b = table[f"i_{quad}b"][window]
+        total = a + b
+        if numpy.min(total) <= 0:
+            raise BlockError(f"quad {quad} carries no current somewhere in the LO period")
+        split = a / total
+
+        def law(parameters):
+            steepness, delay, first, second, third = parameters
+            offsets = (first, second, third, -(first + second + third))
+            return share_law(time, lo, abs(steepness), delay, offsets)
+
+        parameters = numpy.array([0.035, 0.0, 0.0, 0.0, 0.0])
+        scale = numpy.array([1e-3, 1e-13, 1e-4, 1e-4, 1e-4])
+        damping = 1e-3
+        residual = law(parameters) - split
+        cost = residual @ residual
+        for _ in range(60):
+            jacobian = numpy.empty((len(time), len(parameters)))
+            for column in range(len(parameters)):
+                moved = parameters.copy()
+                moved[column] += scale[column]
+                jacobian[:, column] = (law(moved) - law(parameters)) / scale[column]
+            normal = jacobian.T @ jacobian
+            step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ residual)
+            trial = parameters + step
+            trial_residual = law(trial) - split
+            trial_cost = trial_residual @ trial_residual
+            if trial_cost < cost:
+                parameters, residual, cost = trial, trial_residual, trial_cost
+                damping = max(damping / 3, 1e-9)
+                if numpy.all(numpy.abs(step) < scale * 1e-3):
+                    break
+            else:
+                damping *= 10
+        rms = math.sqrt(cost / len(time))
+        if rms > SWITCH_RMS_LIMIT:
+            raise BlockError(f"the switching law of quad {quad} fits its split only to {rms:.3f} rms")
+        steepness, delay, first, second, third = parameters
+        offsets = (first, second, third, -(first + second + third))
+        fitted = law(parameters)
+        result[quad] = {"v_s": abs(steepness), "t_d": delay, "rms": rms,
+                        "duty": float(numpy.mean(2 * split - 1)), "duty_fit": float(numpy.mean(2 * fitted - 1)),
+                        "i_dc": float(numpy.mean(total))}
+        for phase, offset in zip(PHASES, offsets):
+            result[quad][f"offset_{phase}"] = offset
+    return result
+
+
+def extract(folder):
+    """All that the model takes from one block run, per half and per quad."""
+    folder = Path(folder)
+    operating = read_prints(folder / "operating.txt")
+    need(operating, ["vdd_v", "tail_i", "r_p", "r_n", "drain_v"], "operating.txt")
+    sweep = read_columns(folder / "sweep.dat")
+    need(sweep, ["v-sweep", "i_p", "i_n", "vgs_p", "vgs_n"], "sweep.dat")
+    rf = read_prints(folder / "rf.txt")
+    impedance = read_prints(folder / "load.txt")
+    table = read_columns(folder / "switching.dat")
+    need(table, ["time"] + [f"g_{phase}" for phase in PHASES] + ["i_pa", "i_pb", "i_na", "i_nb"], "switching.dat")
+
+    halves = transconductor(sweep)
+    paths = rf_path(rf, {half: halves[half]["g_m"] for half in halves})
+    lo = lo_terms(table)
+    quads = switching(table, lo)
+    return {"operating": operating, "halves": halves, "rf": paths, "loads": loads(operating, impedance),
+            "lo": lo, "quads": quads}
