@@ -2,10 +2,9 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test lo-sweep crossings layout layout-png extract
+.PHONY: all check conv signoff test model lo-sweep crossings layout layout-png extract
 
-# Nothing is compiled yet: the circuits are SPICE and the measurements Python.
-all:
+all: model
 	$(SIGNOFF) validate $(CONFIG)
 	$(PYTHON) -m compileall -q luzsh_measure
 
@@ -23,6 +22,25 @@ signoff: all extract
 	exit $$status
 
 test: check signoff
+
+# behavioural model
+VERILATOR ?= verilator
+MODEL_DIR := build/model
+MODEL := $(MODEL_DIR)/luzsh_mixer_model
+MODEL_SOURCES := model/luzsh_args_pkg.sv model/luzsh_mixer_pkg.sv model/luzsh_mixer_model.sv
+
+model: $(MODEL)
+
+# gcc 12 miscompiles under -march=native on some hosts, so the build stops if the
+# generated makefile or the environment would pass it.
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	$(VERILATOR) --cc --exe --main -Wall --quiet-stats --top-module luzsh_mixer_model \
+		--Mdir $(MODEL_DIR) -o luzsh_mixer_model $(MODEL_SOURCES)
+	@if $(MAKE) -s -n -C $(MODEL_DIR) -f Vluzsh_mixer_model.mk | grep -q -e -march=native; then \
+		echo "the model's compile flags hold -march=native"; exit 1; fi
+	$(MAKE) -s -j 2 -C $(MODEL_DIR) -f Vluzsh_mixer_model.mk
 
 # Sweeps and crossings run outside CI. Each signoff sim call below uses at
 # most SIM_JOBS cores, and the calls run one after the other.
