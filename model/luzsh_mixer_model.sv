@@ -146,7 +146,7 @@ module luzsh_mixer_model;
     end
 
     // Backward Euler for the loads, (C/dt + G) v = C/dt v_old + b. Trapezoidal would
-    // ring undamped when the load capacitance is made vanishingly small.
+    // ring almost undamped when the load capacitance is made vanishingly small.
     s_PP = (c_P + c_if) / dt + 1.0 / R_P + 1.0 / r_if;
     s_PN = -c_if / dt - 1.0 / r_if;
     s_NN = (c_N + c_if) / dt + 1.0 / R_N + 1.0 / r_if;

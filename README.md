@@ -40,7 +40,7 @@ The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_co
 
 ## Results
 
-The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model does not exist yet. Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project).
+The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The rows marked model are to come from the behavioural model (note Behavioural model), which is built and meets its known-answer tests but has not yet been run for these rows. Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project).
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -68,13 +68,17 @@ Powers are referred to the bench's 100 ohm differential source. The gain is take
 
 ## Running
 
-The project needs the `signoff` command, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs the `signoff` command, Verilator 5, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
 
 The main job, the conversion bench at typical on the extracted core, which prints the gain:
 
     make extract conv
 
-The tests, that is the unit tests of the measurement and netlist code, the layout drawn from its script and extracted, and the whole sign-off run of both configurations (`signoff run signoff/luzsh_core.toml`, then `signoff run signoff/luzsh.toml`), which fails on a FAIL or ERROR from either:
+The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model` and run from Python with `luzsh_model.run_model` (note Behavioural model):
+
+    make model
+
+The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of both configurations (`signoff run signoff/luzsh_core.toml`, then `signoff run signoff/luzsh.toml`), which fails on a FAIL or ERROR from either:
 
     make test
 
@@ -87,8 +91,10 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt an
 | `spice/` | One subcircuit per block, the core and top cells and the coil model |
 | `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
 | `benches/` | ngspice decks: conv, idle, noise, startup, and headroom (a design aid with no row) |
+| `model/` | The behavioural model in SystemVerilog |
+| `luzsh_model/` | The runner of the Verilated model |
 | `luzsh_measure/` | DFT, window means and the noise-figure estimator that the decks' post commands run |
 | `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits and the open items |
 | `design/` | The crossings configuration and the table script of the sweeps |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, layout, headroom, crossings, LO power and noise records, and design notes |
+| `doc/` | Design review table, layout, headroom, crossings, LO power and noise records, the behavioural model, and design notes |
