@@ -149,5 +149,23 @@ let g_90 = v(g90)
 let g_180 = v(g180)
 let g_270 = v(g270)
 wrdata switching.dat g_0 g_90 g_180 g_270 i_pa i_pb i_na i_nb
+let pair_p = mean(i_pa - i_pb)
+let pair_n = mean(i_na - i_nb)
+print pair_p pair_n > pairs_held.txt
+
+* quads' output conductance: drain pairs 10 mV apart, LO running
+* The IF swing moves each quad's split through the switches' DIBL, which
+* loads the IF like a resistor between IFP and IFN.
+let drain_a = op3.drain_v + 5m
+let drain_b = op3.drain_v - 5m
+alter vqpa dc = drain_a
+alter vqpb dc = drain_b
+alter vqna dc = drain_a
+alter vqnb dc = drain_b
+tran 0.5p 20n 15n 0.5p
+linearize vqpa#branch vqpb#branch vqna#branch vqnb#branch
+let pair_p = mean(vqpb#branch - vqpa#branch)
+let pair_n = mean(vqnb#branch - vqna#branch)
+print pair_p pair_n > pairs_apart.txt
 echo done > blocks.ok
 .endc

@@ -39,7 +39,7 @@ def environment(name):
 
 def gain_run(terms, pins):
     """Conversion gain from the pins and the IF offset, one tone as in conv."""
-    run = dict(terms, ntones=1, f1=5.61e9, a1=GAIN_TONE_V, p1=0.0,
+    run = dict(terms, ntones=1, f1=5.61e9, a1=GAIN_TONE_V, p1=0.0, f2=0.0, a2=0.0, p2=0.0,
                t_start=GAIN_WINDOW[0], t_stop=GAIN_WINDOW[1])
     tones = run_model(run, [0.0, 10e6])
     gain = 20 * math.log10(abs(tones[10e6]) / (pins * GAIN_TONE_V))

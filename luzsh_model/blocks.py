@@ -177,46 +177,71 @@ def lo_terms(table):
     return terms
 
 
-def share_law(time, lo, steepness, delay, offsets):
-    """Share of quad current in the 0/180 pair, as the model computes it."""
-    weights = []
+def softplus(x):
+    return numpy.logaddexp(0.0, x)
+
+
+def switch_current(i_spec, v_s, overdrive):
+    """EKV interpolation from weak to strong inversion, I = i_spec ln^2(1 + e^(overdrive / v_s))."""
+    return i_spec * softplus(overdrive / v_s) ** 2
+
+
+def lo_gates(time, lo, delay):
+    gates = []
     for index, phase in enumerate(PHASES):
         angle = 2 * math.pi * LO_HZ * (time - delay) - index * math.pi / 2 + lo[f"delta_phase_lo_{phase}"]
-        gate = lo["a_lo"] * (1 + lo[f"delta_a_lo_{phase}"]) * numpy.cos(angle)
-        weights.append((gate - offsets[index]) / steepness)
-    weights = numpy.array(weights)
-    weights = numpy.exp(weights - weights.max(axis=0))
-    return (weights[0] + weights[2]) / weights.sum(axis=0)
+        gates.append(lo["a_lo"] * (1 + lo[f"delta_a_lo_{phase}"]) * numpy.cos(angle))
+    return numpy.array(gates)
+
+
+def share_law(time, lo, i_spec, v_s, delay, offsets, current):
+    """Share of the quad current in the 0/180 pair, as the model computes it.
+
+    The source node sits where the four switches carry the quad's current; it is
+    found by bisection, since their sum falls monotonically as the node rises.
+    """
+    overdrive = lo_gates(time, lo, delay) - numpy.array(offsets)[:, None]
+    high = overdrive.max(axis=0) + 40 * v_s
+    low = overdrive.max(axis=0) - 3.0
+    for _ in range(64):
+        node = (low + high) / 2
+        more = switch_current(i_spec, v_s, overdrive - node).sum(axis=0) > current
+        low = numpy.where(more, node, low)
+        high = numpy.where(more, high, node)
+    switches = switch_current(i_spec, v_s, overdrive - (low + high) / 2)
+    return (switches[0] + switches[2]) / switches.sum(axis=0)
 
 
 def switching(table, lo):
-    """Steepness, delay and switch offsets of each quad, fitted to its split in the transient.
+    """EKV scale, specific current, delay and switch offsets of each quad, fitted to its split.
 
     The model's time origin is the gates' reference phase, so the time axis is
-    shifted by it before the fit.
+    shifted by it before the fit. The fit takes every fourth sample of the
+    window, 178 a period.
     """
     window = switching_window(table)
     time = table["time"][window] + lo["reference"] / (2 * math.pi * LO_HZ)
+    time = time[::4]
     result = {}
     for quad in ("p", "n"):
-        a = table[f"i_{quad}a"][window]
-        b = table[f"i_{quad}b"][window]
+        a = table[f"i_{quad}a"][window][::4]
+        b = table[f"i_{quad}b"][window][::4]
         total = a + b
         if numpy.min(total) <= 0:
             raise BlockError(f"quad {quad} carries no current somewhere in the LO period")
         split = a / total
 
         def law(parameters):
-            steepness, delay, first, second, third = parameters
+            v_s, log_i_spec, delay, first, second, third = parameters
             offsets = (first, second, third, -(first + second + third))
-            return share_law(time, lo, abs(steepness), delay, offsets)
+            return share_law(time, lo, math.exp(log_i_spec), abs(v_s), delay, offsets, total)
 
-        parameters = numpy.array([0.035, 0.0, 0.0, 0.0, 0.0])
-        scale = numpy.array([1e-3, 1e-13, 1e-4, 1e-4, 1e-4])
+        parameters = numpy.array([0.078, math.log(2e-4), 2e-12, 0.0, 0.0, 0.0])
+        scale = numpy.array([1e-4, 1e-3, 1e-14, 1e-5, 1e-5, 1e-5])
         damping = 1e-3
         residual = law(parameters) - split
         cost = residual @ residual
-        for _ in range(60):
+        for _ in range(40):
             jacobian = numpy.empty((len(time), len(parameters)))
             for column in range(len(parameters)):
                 moved = parameters.copy()
@@ -230,21 +255,32 @@ def switching(table, lo):
             if trial_cost < cost:
                 parameters, residual, cost = trial, trial_residual, trial_cost
                 damping = max(damping / 3, 1e-9)
-                if numpy.all(numpy.abs(step) < scale * 1e-3):
+                if numpy.all(numpy.abs(step) < scale * 1e-2):
                     break
             else:
                 damping *= 10
         rms = math.sqrt(cost / len(time))
         if rms > SWITCH_RMS_LIMIT:
             raise BlockError(f"the switching law of quad {quad} fits its split only to {rms:.3f} rms")
-        steepness, delay, first, second, third = parameters
+        v_s, log_i_spec, delay, first, second, third = parameters
         offsets = (first, second, third, -(first + second + third))
         fitted = law(parameters)
-        result[quad] = {"v_s": abs(steepness), "t_d": delay, "rms": rms,
+        result[quad] = {"v_s": abs(v_s), "i_spec": math.exp(log_i_spec), "t_d": delay, "rms": rms,
                         "duty": float(numpy.mean(2 * split - 1)), "duty_fit": float(numpy.mean(2 * fitted - 1)),
-                        "i_dc": float(numpy.mean(total))}
+                        "i_dc": float(numpy.mean(table[f"i_{quad}a"][window] + table[f"i_{quad}b"][window]))}
         for phase, offset in zip(PHASES, offsets):
             result[quad][f"offset_{phase}"] = offset
+    return result
+
+
+def output_conductance(held, apart):
+    """Each quad's conductance from its drain pairs' voltage difference (10 mV) to their current difference."""
+    result = {}
+    for quad in ("p", "n"):
+        conductance = (apart[f"pair_{quad}"] - held[f"pair_{quad}"]) / 10e-3
+        if not conductance >= 0:
+            raise BlockError(f"quad {quad} has an output conductance of {conductance:g} S")
+        result[quad] = conductance
     return result
 
 
@@ -264,5 +300,11 @@ def extract(folder):
     paths = rf_path(rf, {half: halves[half]["g_m"] for half in halves})
     lo = lo_terms(table)
     quads = switching(table, lo)
+    held = read_prints(folder / "pairs_held.txt")
+    apart = read_prints(folder / "pairs_apart.txt")
+    for name, values in (("pairs_held.txt", held), ("pairs_apart.txt", apart)):
+        need(values, ["pair_p", "pair_n"], name)
+    for quad, conductance in output_conductance(held, apart).items():
+        quads[quad]["g_out"] = conductance
     return {"operating": operating, "halves": halves, "rf": paths, "loads": loads(operating, impedance),
             "lo": lo, "quads": quads}

@@ -3,7 +3,7 @@
 import cmath
 import math
 
-from .blocks import PHASES, RF_HZ
+from .blocks import LO_HZ, PHASES, RF_HZ
 
 # the bench's baseband filter input, 1 kohm in parallel with 1 pF differential
 IF_LOAD_OHM = 1e3
@@ -53,6 +53,7 @@ def model_terms(blocks):
     terms["delta_phi"] = wrap(cmath.phase(drive["p"]) - cmath.phase(drive["n"]))
 
     # LO at the gates
+    terms["f_lo"] = LO_HZ
     terms["a_lo"] = lo["a_lo"]
     for phase in PHASES:
         terms[f"delta_a_lo_{phase}"] = lo[f"delta_a_lo_{phase}"]
@@ -61,6 +62,8 @@ def model_terms(blocks):
     # switching law
     for quad in ("p", "n"):
         terms[f"v_s_{quad}"] = quads[quad]["v_s"]
+        terms[f"i_spec_{quad}"] = quads[quad]["i_spec"]
+        terms[f"g_out_{quad}"] = quads[quad]["g_out"]
         terms[f"t_d_{quad}"] = quads[quad]["t_d"]
         for phase in PHASES:
             terms[f"offset_{quad}_{phase}"] = quads[quad][f"offset_{phase}"]

@@ -1,9 +1,10 @@
 // Real-number model of the Luzsh mixer after the mismatch analysis of "Characterization of
 // LO Leakage Behavior in Transconductance Mixers" (Le, Tran, Han, Lee), Section II, carried
-// to four LO phases. Each transconductor half feeds its quad through a one-pole source node,
-// and each quad splits that current between its drain pairs by a soft maximum of its four
-// LO gates. The drain currents, crossed on quad N, are integrated on the IF loads, and the
-// model steps its own time and writes the DFT bins of v_IFP - v_IFN over the window.
+// to four LO phases. Each transconductor half feeds its quad through a one-pole source node.
+// Each quad's four switches follow the EKV law, and its source node sits where they carry
+// the half's current, so the RF current splits by the switches' conductances. The drain
+// currents, crossed on quad N, are integrated on the IF loads with the quads' own output
+// conductance, and the model steps its own time and writes the DFT bins of v_IFP - v_IFN.
 
 module luzsh_mixer_model;
   import luzsh_args_pkg::*;
@@ -29,7 +30,8 @@ module luzsh_mixer_model;
   real tau_s, delta_tau_s, tau_P, tau_N, gain_P, gain_N, i_SP, i_SN;
 
   // LO and quads
-  real a_lo, t_d_p, t_d_n, v_s_p, v_s_n;
+  real a_lo, t_d_p, t_d_n, v_s_p, v_s_n, i_spec_p, i_spec_n, g_out_p, g_out_n, g_out;
+  real node_p, node_n;
   real delta_a_lo[4], delta_phase_lo[4], offset_p[4], offset_n[4];
   real gate_p[4], gate_n[4];
   real share_Ap, share_An, i_PA, i_PB, i_NA, i_NB, i_IFP, i_IFN;
@@ -87,6 +89,10 @@ module luzsh_mixer_model;
     t_d_n = real_arg("t_d_n");
     v_s_p = real_arg("v_s_p");
     v_s_n = real_arg("v_s_n");
+    i_spec_p = real_arg("i_spec_p");
+    i_spec_n = real_arg("i_spec_n");
+    g_out_p = real_arg("g_out_p");
+    g_out_n = real_arg("g_out_n");
 
     vdd = real_arg("vdd");
     R = real_arg("r_load");
@@ -131,6 +137,8 @@ module luzsh_mixer_model;
     if (!(t_start >= 0.0 && t_stop > t_start)) $fatal(1, "the window %g to %g s is empty", t_start, t_stop);
     if (!(tau_P >= 0.0 && tau_N >= 0.0)) $fatal(1, "a source-node time constant is negative");
     if (!(v_s_p > 0.0 && v_s_n > 0.0)) $fatal(1, "+v_s_p and +v_s_n must be positive");
+    if (!(i_spec_p > 0.0 && i_spec_n > 0.0)) $fatal(1, "+i_spec_p and +i_spec_n must be positive");
+    if (!(g_out_p >= 0.0 && g_out_n >= 0.0)) $fatal(1, "a quad output conductance is negative");
     if (!(R_P > 0.0 && R_N > 0.0 && r_if > 0.0)) $fatal(1, "a load resistance is not positive");
     if (!(c_P >= 0.0 && c_N >= 0.0 && c_if >= 0.0)) $fatal(1, "a load capacitance is negative");
 
@@ -147,9 +155,12 @@ module luzsh_mixer_model;
 
     // Backward Euler for the loads, (C/dt + G) v = C/dt v_old + b. Trapezoidal would
     // ring almost undamped when the load capacitance is made vanishingly small.
-    s_PP = (c_P + c_if) / dt + 1.0 / R_P + 1.0 / r_if;
-    s_PN = -c_if / dt - 1.0 / r_if;
-    s_NN = (c_N + c_if) / dt + 1.0 / R_N + 1.0 / r_if;
+    // The quads' output conductance sits between IFP and IFN like r_if, since
+    // each pushes its drain pairs' difference against their voltage difference.
+    g_out = (g_out_p + g_out_n) / 2.0;
+    s_PP = (c_P + c_if) / dt + 1.0 / R_P + 1.0 / r_if + g_out;
+    s_PN = -c_if / dt - 1.0 / r_if - g_out;
+    s_NN = (c_N + c_if) / dt + 1.0 / R_N + 1.0 / r_if + g_out;
     determinant = s_PP * s_NN - s_PN * s_PN;
 
     gain_P = pole_gain(tau_P, dt);
@@ -160,6 +171,8 @@ module luzsh_mixer_model;
     i_SN = I_dcN;
     v_IFP = vdd - R_P * I_dc;
     v_IFN = vdd - R_N * I_dc;
+    node_p = 0.0;
+    node_n = 0.0;
 
     for (int n = 0; n < stop_step; n++) begin
       t = n * dt;
@@ -185,8 +198,11 @@ module luzsh_mixer_model;
         gate_p[k] = lo_gate(a_lo, delta_a_lo[k], delta_phase_lo[k], f_lo, t, t_d_p, k);
         gate_n[k] = lo_gate(a_lo, delta_a_lo[k], delta_phase_lo[k], f_lo, t, t_d_n, k);
       end
-      share_Ap = share_a(gate_p, offset_p, v_s_p);
-      share_An = share_a(gate_n, offset_n, v_s_n);
+      if (!(i_SP > 0.0 && i_SN > 0.0)) $fatal(1, "a quad carries no current at %g s", t);
+      node_p = source_node(gate_p, offset_p, i_spec_p, v_s_p, i_SP, node_p);
+      node_n = source_node(gate_n, offset_n, i_spec_n, v_s_n, i_SN, node_n);
+      share_Ap = share_a(gate_p, offset_p, i_spec_p, v_s_p, node_p);
+      share_An = share_a(gate_n, offset_n, i_spec_n, v_s_n, node_n);
       i_PA = share_Ap * i_SP;
       i_PB = (1.0 - share_Ap) * i_SP;
       i_NA = share_An * i_SN;

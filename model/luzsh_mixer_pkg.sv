@@ -21,19 +21,86 @@ package luzsh_mixer_pkg;
     return a_lo * (1.0 + delta_a_lo) * $cos(2.0 * PI * f_lo * (t - t_d) - k * PI / 2.0 + delta_phase_lo);
   endfunction
 
-  // Share of the quad's current in drain pair A (switches 0 and 180). The largest
-  // argument is taken out of every exponent, so a 1 mV v_s cannot overflow.
-  function automatic real share_a(real gate[4], real offset[4], real v_s);
-    real argument[4];
-    real weight[4];
-    real largest;
+  // One switch after the EKV interpolation, I = i_spec ln^2(1 + e^x) with x its
+  // overdrive over v_s (2 n U_T). Written so that e^x never overflows.
+  function automatic real softplus(real x);
+    return x > 0.0 ? x + $ln(1.0 + $exp(-x)) : $ln(1.0 + $exp(x));
+  endfunction
 
-    foreach (argument[k]) argument[k] = (gate[k] - offset[k]) / v_s;
-    largest = argument[0];
-    foreach (argument[k]) if (argument[k] > largest) largest = argument[k];
-    foreach (weight[k]) weight[k] = $exp(argument[k] - largest);
+  function automatic real logistic(real x);
+    return x > 0.0 ? 1.0 / (1.0 + $exp(-x)) : $exp(x) / (1.0 + $exp(x));
+  endfunction
 
-    return (weight[0] + weight[2]) / (weight[0] + weight[1] + weight[2] + weight[3]);
+  function automatic real switch_current(real i_spec, real v_s, real overdrive);
+    real level;
+    level = softplus(overdrive / v_s);
+    return i_spec * level * level;
+  endfunction
+
+  function automatic real switch_conductance(real i_spec, real v_s, real overdrive);
+    return 2.0 * i_spec * softplus(overdrive / v_s) * logistic(overdrive / v_s) / v_s;
+  endfunction
+
+  function automatic real quad_current(real gate[4], real offset[4], real i_spec, real v_s, real node);
+    real total;
+
+    total = 0.0;
+    foreach (gate[k]) total += switch_current(i_spec, v_s, gate[k] - offset[k] - node);
+    return total;
+  endfunction
+
+  function automatic real quad_conductance(real gate[4], real offset[4], real i_spec, real v_s, real node);
+    real total;
+
+    total = 0.0;
+    foreach (gate[k]) total += switch_conductance(i_spec, v_s, gate[k] - offset[k] - node);
+    return total;
+  endfunction
+
+  // Source node of a quad: the voltage at which its four switches together carry
+  // i_s. The current falls monotonically as the node rises, so the root is first
+  // bracketed around the previous step's value, then found by Newton's method
+  // with bisection wherever a step would leave the bracket.
+  function automatic real source_node(real gate[4], real offset[4], real i_spec, real v_s,
+                                      real i_s, real guess);
+    real low, high, width, node, error, slope, step;
+
+    width = v_s;
+    low = guess - width;
+    while (quad_current(gate, offset, i_spec, v_s, low) < i_s) begin
+      width *= 2.0;
+      low = guess - width;
+      if (width > 100.0) $fatal(1, "no source node carries %g A", i_s);
+    end
+    width = v_s;
+    high = guess + width;
+    while (quad_current(gate, offset, i_spec, v_s, high) > i_s) begin
+      width *= 2.0;
+      high = guess + width;
+      if (width > 100.0) $fatal(1, "no source node carries as little as %g A", i_s);
+    end
+
+    node = guess;
+    for (int iteration = 0; iteration < 200; iteration++) begin
+      error = quad_current(gate, offset, i_spec, v_s, node) - i_s;
+      if (error < 1.0e-12 * i_s && -error < 1.0e-12 * i_s) return node;
+      if (error > 0.0) low = node;
+      else high = node;
+      slope = quad_conductance(gate, offset, i_spec, v_s, node);
+      step = slope > 0.0 ? node + error / slope : low - 1.0;
+      node = (step > low && step < high) ? step : (low + high) / 2.0;
+      if (high - low < 1.0e-15) return node;
+    end
+    $fatal(1, "the source node does not settle for %g A", i_s);
+    return node;
+  endfunction
+
+  // share of the quad's current in drain pair A (switches 0 and 180)
+  function automatic real share_a(real gate[4], real offset[4], real i_spec, real v_s, real node);
+    real current[4];
+
+    foreach (current[k]) current[k] = switch_current(i_spec, v_s, gate[k] - offset[k] - node);
+    return (current[0] + current[2]) / (current[0] + current[1] + current[2] + current[3]);
   endfunction
 
 endpackage

@@ -26,7 +26,8 @@ def balanced_mixer(**changes):
         "i_dc": I_DC, "delta_i": 0.0, "g_m": G_M, "delta_gm": 0.0,
         "alpha2": 0.0, "delta_alpha2": 0.0, "alpha3": 0.0, "delta_alpha3": 0.0,
         "tau_s": 0.0, "delta_tau_s": 0.0,
-        "a_lo": 0.5, "t_d_p": 0.0, "t_d_n": 0.0, "v_s_p": 1e-3, "v_s_n": 1e-3,
+        "a_lo": 0.5, "t_d_p": 0.0, "t_d_n": 0.0, "v_s_p": 1e-3, "v_s_n": 1e-3, "i_spec_p": 1.0, "i_spec_n": 1.0,
+        "g_out_p": 0.0, "g_out_n": 0.0,
         "vdd": 1.2, "r_load": R, "delta_r": 0.0, "c_load": 1e-18, "delta_c": 0.0, "r_if": 1e12, "c_if": 1e-18,
     }
     for phase in PHASES:
@@ -39,7 +40,7 @@ def balanced_mixer(**changes):
 
 
 # soft switching, source-node pole and the real IF load
-REAL_LOAD = {"v_s_p": 30e-3, "v_s_n": 30e-3, "tau_s": 20e-12, "c_load": 2e-12, "r_if": 1e3, "c_if": 1e-12}
+REAL_LOAD = {"v_s_p": 70e-3, "v_s_n": 70e-3, "i_spec_p": 2e-4, "i_spec_n": 2e-4, "tau_s": 20e-12, "c_load": 2e-12, "r_if": 1e3, "c_if": 1e-12}
 
 
 class ModelCase(unittest.TestCase):
@@ -68,6 +69,12 @@ class HardSwitching(ModelCase):
     def test_tone_below_twice_lo(self):
         bins = run_model(balanced_mixer(ntones=1, f1=5.57e9, p1=0.3), [30e6])
         self.assertNear(bins[30e6], -self.EXPECTED * cmath.exp(-0.3j), 0.005)
+
+    # The quads' output conductance acts between IFP and IFN. With g_out = 1/(2 R) on each
+    # quad, each IF node sees R in parallel with R to the virtual ground, so the product halves.
+    def test_output_conductance(self):
+        bins = run_model(balanced_mixer(ntones=1, p1=0.3, g_out_p=1 / (2 * R), g_out_n=1 / (2 * R)), [30e6])
+        self.assertNear(bins[30e6], -self.EXPECTED / 2 * cmath.exp(0.3j), 0.005)
 
 
 class Balance(ModelCase):
