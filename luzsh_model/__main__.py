@@ -1,4 +1,4 @@
-"""Command benches of the model: python3 -m luzsh_model model|agree."""
+"""Command benches of the model: python3 -m luzsh_model model|agree|cross."""
 
 import json
 import math
@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 from luzsh_measure.__main__ import conv as conv_figures
-from luzsh_measure.intercept import Point, iip2, iip3, open_circuit_amplitude
-from luzsh_measure.waveform import MeasureError
+from luzsh_measure.intercept import Point, available_dbm, iip2, iip3, open_circuit_amplitude
+from luzsh_measure.waveform import MeasureError, column, read_wrdata, tone
 
 from . import blocks
 from .parameters import model_terms, pin_transfer
@@ -78,9 +78,9 @@ def model(folder):
     return {"gain_db": gain, "iip2_dbm": second, "iip3_dbm": third, "offset_mv": offset}
 
 
-def conv_deck(folder):
-    """benches/conv.sp with signoff's header and cells, and its includes made absolute."""
-    source = ROOT / "benches" / "conv.sp"
+def wrapped_deck(folder, name):
+    """A deck of benches/ with signoff's header and cells, and its includes made absolute."""
+    source = ROOT / "benches" / name
     lines = source.read_text().splitlines()
     body = []
     for line in lines[1:]:
@@ -88,26 +88,64 @@ def conv_deck(folder):
         if found:
             line = f".include {(source.parent / found.group(1)).resolve()}"
         body.append(line)
-    deck = folder / "conv.sp"
+    deck = folder / name
     deck.write_text(f"{lines[0]}\n.include {environment('SIGNOFF_HEADER')}\n"
                     f".include {environment('SIGNOFF_NETLIST')}\n" + "\n".join(body) + "\n")
     return deck
 
 
+def run_deck(folder, deck, minutes):
+    log_name = deck.with_suffix(".log").name
+    with open(folder / log_name, "w") as log:
+        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, timeout=60 * minutes).returncode
+    if status != 0:
+        raise blocks.BlockError(f"{deck.name} failed with status {status}; see {log_name}")
+
+
 def agree(folder):
     _, _, gain, _ = model_figures(folder)
-    deck = conv_deck(folder)
-    with open(folder / "conv.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, timeout=1800).returncode
-    if status != 0:
-        raise blocks.BlockError(f"the conv transient failed with status {status}; see conv.log")
+    run_deck(folder, wrapped_deck(folder, "conv.sp"), 30)
     transistors = conv_figures(folder)["gain_db"]
     return {"gain_error_db": abs(gain - transistors), "model_gain_db": gain, "conv_gain_db": transistors}
 
 
+# transistor cross-check, outside CI: the samples listed in its seeds file
+CROSS_SEEDS = ROOT / "build" / "iip2_cross" / "seeds.txt"
+CROSS_TONE_V = 2 * 25.15e-3
+CROSS_WINDOW = (50e-9, 1050e-9)
+
+
+def cross(folder):
+    try:
+        seeds = {int(word) for word in CROSS_SEEDS.read_text().split()}
+    except (OSError, ValueError) as error:
+        raise blocks.BlockError(f"cannot read the samples to cross-check from {CROSS_SEEDS}: {error}") from None
+    seed = os.environ.get("SIGNOFF_SEED", "")
+    if not seed or int(seed) not in seeds:
+        return {"cross_run": 0}
+    run_deck(folder, wrapped_deck(folder, "iip2_cross.sp"), 90)
+    plus = read_wrdata(folder / "plus.dat")
+    minus = read_wrdata(folder / "minus.dat")
+    time = column(plus, "time")
+    if column(minus, "time") != time:
+        raise MeasureError("the two polarities were not sampled alike")
+    even = [(a + b) / 2 for a, b in zip(column(plus, "vif"), column(minus, "vif"))]
+    odd = [(a - b) / 2 for a, b in zip(column(plus, "vif"), column(minus, "vif"))]
+    fundamentals = [abs(tone(time, odd, frequency, *CROSS_WINDOW)) for frequency in IF_HZ]
+    product = abs(tone(time, even, PRODUCTS_HZ[0], *CROSS_WINDOW))
+    single = abs(tone(time, column(plus, "vif"), PRODUCTS_HZ[0], *CROSS_WINDOW))
+    if min(fundamentals) <= 0 or product <= 0 or single <= 0:
+        raise MeasureError("a two-tone bin is empty")
+    power = available_dbm(CROSS_TONE_V)
+    fundamental_db = sum(20 * math.log10(value) for value in fundamentals) / 2
+    return {"cross_run": 1, "iip2_dbm": power + fundamental_db - 20 * math.log10(product),
+            "single_run_iip2_dbm": power + fundamental_db - 20 * math.log10(single),
+            "fundamental_mv": 1e3 * 10 ** (fundamental_db / 20), "im2_uv": 1e6 * product}
+
+
 def main(argv):
-    benches = {"model": model, "agree": agree}
+    benches = {"model": model, "agree": agree, "cross": cross}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m luzsh_model {'|'.join(benches)}", file=sys.stderr)
         return 2
