@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test model lo-sweep crossings layout layout-png extract
+.PHONY: all check conv signoff test model lo-sweep crossings datasheet-plots layout layout-png extract
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
@@ -83,6 +83,14 @@ crossings: all
 	@echo
 	@$(SWEEP_TABLE) crossings --corners $(CROSSING_CORNERS) --ramps 1e-6,1e-3 \
 		$(CROSSING_OUT)/conv.log $(CROSSING_OUT)/idle.log $(CROSSING_OUT)/startup.log $(CROSSING_OUT)/headroom.log
+
+# datasheet plots, drawn from what make signoff and make lo-sweep left behind
+SIGNOFF_VALUES ?= build/signoff/luzsh/spec/values.csv
+LO_SWEEP_VALUES ?= $(LO_OUT)/conv/spec/values.csv
+
+datasheet-plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) design/datasheet_plots.py --signoff $(SIGNOFF_VALUES) --lo-sweep $(LO_SWEEP_VALUES) --out doc
 
 # The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

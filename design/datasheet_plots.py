@@ -1,0 +1,196 @@
+"""Datasheet plots of gain, mismatch and model IIP2, drawn from the values.csv files that signoff leaves."""
+
+import argparse
+import csv
+import math
+import re
+import statistics
+import sys
+from collections import namedtuple
+from pathlib import Path
+
+HEADER = ["row", "where", "value", "unit", "netlist"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNER_AXIS = {"xticks": range(len(CORNERS)), "xticklabels": CORNERS, "xlim": (-0.5, len(CORNERS) - 0.5)}
+
+# as signoff writes it: "ss_hot lo_amp=0.317", "tt sample 3" or "tt, 3sigma of 30 samples"
+WHERE = re.compile(r"(\w+)((?: [\w.]+=\S+)*)(?: sample (\d+))?(?:, (.+))?$")
+NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
+
+# configured means the extracted core for a transistor row and the model for iip2_worst
+NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "configured": None}
+
+Figure = namedtuple("Figure", "corner sample changes value netlist statistic")
+
+
+class ValuesError(Exception):
+    pass
+
+
+def read_values(path, rows):
+    """{row: [Figure]} for the given rows, which must all be there. Other rows are skipped."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValuesError(f"{path}: {error.strerror}") from None
+    if not lines or next(csv.reader(lines[:1])) != HEADER:
+        raise ValuesError(f"{path}:1: the header is not {','.join(HEADER)}")
+
+    found = {row: [] for row in rows}
+    for number, fields in enumerate(csv.reader(lines[1:]), 2):
+        if len(fields) != len(HEADER):
+            raise ValuesError(f"{path}:{number}: garbled line, {len(fields)} fields where {len(HEADER)} belong")
+        row, where, text, _, netlist = fields
+        if row not in found:
+            continue
+        match = WHERE.match(where)
+        if not match or netlist not in NETLISTS:
+            raise ValuesError(f"{path}:{number}: garbled line, where {where!r} and netlist {netlist!r}")
+        if not NUMBER.fullmatch(text) or math.isinf(float(text)):
+            raise ValuesError(f"{path}:{number}: {row} at {where} is {text!r}, which is not a number")
+        corner, changes, sample, statistic = match.groups()
+        changes = dict(word.split("=", 1) for word in changes.split())
+        found[row].append(Figure(corner, int(sample) if sample else None, changes, float(text), netlist, statistic))
+
+    if missing := [row for row in rows if not found[row]]:
+        raise ValuesError(f"{path}: there is no row {', '.join(missing)}")
+    return found
+
+
+def pick(path, figures, row, corner, sampled):
+    """One row at one corner, either its mismatch samples or its other runs, by sample."""
+    chosen = [figure for figure in figures[row]
+              if figure.corner == corner and not figure.statistic and (figure.sample is not None) == sampled]
+    if not chosen:
+        # a row with a statistic other than worst lists only the statistic
+        listed = [figure.statistic for figure in figures[row] if figure.corner == corner and figure.statistic]
+        note = f" (it lists only its {listed[0]})" if listed else ""
+        raise ValuesError(f"{path}: row {row} has no {'samples' if sampled else 'values'} at {corner}{note}")
+    return sorted(chosen, key=lambda figure: figure.sample or 0)
+
+
+def source(figures, configured):
+    return " and ".join(sorted({NETLISTS[figure.netlist] or configured for figure in figures}))
+
+
+def read_signoff(path):
+    """The Figures of gain and leakage at each corner, and of offset and IIP2 at tt."""
+    figures = read_values(path, ["gain", "offset", "leakage_mismatch", "iip2_worst"])
+    found = {"gain": {corner: pick(path, figures, "gain", corner, False) for corner in CORNERS},
+             "leakage": {corner: pick(path, figures, "leakage_mismatch", corner, True) for corner in CORNERS},
+             "offset": pick(path, figures, "offset", "tt", True),
+             "iip2": pick(path, figures, "iip2_worst", "tt", True)}
+    if len(found["offset"]) < 2:
+        raise ValuesError(f"{path}: row offset has one sample at tt, and its sigma needs two")
+    return found
+
+
+def read_lo_sweep(path):
+    """{corner: [(LO dBm available per phase, gain dB)]} and the netlist it was simulated on."""
+    figures = read_values(path, ["gain"])
+    sweep = {corner: pick(path, figures, "gain", corner, False) for corner in ["tt", "ss_hot"]}
+    points = {}
+    for corner, chosen in sweep.items():
+        try:
+            # V^2 / (8 x 50 ohm) is V^2 / 0.4 in mW
+            points[corner] = sorted((10 * math.log10(float(one.changes["lo_amp"]) ** 2 / 0.4), one.value)
+                                    for one in chosen)
+        except (KeyError, ValueError):
+            raise ValuesError(f"{path}: a gain at {corner} has no lo_amp above 0 V") from None
+    return points, source(sum(sweep.values(), []), "extracted")
+
+
+def panels(count, **shared):
+    import matplotlib
+    matplotlib.use("Agg")
+    from matplotlib import pyplot
+    pyplot.rcParams.update({"font.size": 8, "axes.titlesize": 9, "axes.grid": True, "grid.alpha": 0.3})
+    return pyplot.subplots(1, count, figsize=(6.4, 4.0), dpi=100, layout="constrained", **shared)
+
+
+def limit(axes, kind, value, unit):
+    axes.axhline(value, color="tab:red", linestyle="--", linewidth=1)
+    shift, align = (3, "bottom") if kind == "max" else (-3, "top")
+    axes.annotate(f"{kind} {value:g} {unit}", (1, value), xycoords=("axes fraction", "data"), xytext=(-3, shift),
+                  textcoords="offset points", ha="right", va=align, color="tab:red")
+
+
+def draw_gain(signoff, sweep, sweep_source):
+    chart, (corners, lo) = panels(2, sharey=True)
+    for place, corner in enumerate(CORNERS):
+        for gain in signoff["gain"][corner]:
+            corners.plot(place, gain.value, "o", color="tab:blue")
+            corners.annotate(f"{gain.value:.2f}", (place, gain.value), xytext=(6, 0), textcoords="offset points")
+    limit(corners, "min", 0, "dB")
+    corners.set(**CORNER_AXIS, ylabel="Conversion gain (dB)",
+                title=f"Gain at each corner ({source(sum(signoff['gain'].values(), []), 'extracted')})")
+
+    for corner, points in sweep.items():
+        lo.plot(*zip(*points), "o-", label=corner)
+    limit(lo, "min", 0, "dB")
+    lo.set(xlabel="LO power available per phase (dBm)", title=f"Gain against LO power ({sweep_source})")
+    lo.legend(loc="lower center")
+    return chart
+
+
+def draw_mismatch(signoff):
+    chart, (leakage, offset) = panels(2)
+    every = sum(signoff["leakage"].values(), [])
+    for place, corner in enumerate(CORNERS):
+        values = [one.value for one in signoff["leakage"][corner]]
+        spread = [place + 0.3 * (index / max(len(values) - 1, 1) - 0.5) for index in range(len(values))]
+        leakage.plot(spread, values, ".", color="tab:blue", alpha=0.7)
+    limit(leakage, "max", -50, "dBm")
+    leakage.set(**CORNER_AXIS, ylim=(None, max(-50, *(one.value for one in every)) + 5),
+                ylabel="Leakage into the RF source (dBm)", title=f"Leakage over mismatch ({source(every, 'extracted')})")
+
+    samples, values = zip(*((one.sample, one.value) for one in signoff["offset"]))
+    mean, sigma = statistics.fmean(values), statistics.stdev(values)
+    offset.axhspan(mean - 3 * sigma, mean + 3 * sigma, color="tab:blue", alpha=0.12,
+                   label=f"mean {mean:.2f} mV, 3\u03c3 = {3 * sigma:.2f} mV")
+    offset.axhline(mean, color="tab:blue", linewidth=0.8)
+    offset.plot(samples, values, "o", color="tab:blue", markersize=3, label="sample at tt")
+    limit(offset, "max", 15, "mV")
+    limit(offset, "min", -15, "mV")
+    bound = max(24, *(abs(value) + 3 for value in values))
+    offset.set(ylim=(-bound, bound), xlabel="Mismatch sample", ylabel="IF offset (mV)",
+               title=f"IF offset at tt ({source(signoff['offset'], 'extracted')})")
+    offset.legend(loc="upper left")
+    return chart
+
+
+def draw_iip2(signoff):
+    chart, axes = panels(1)
+    samples, values = zip(*((one.sample, one.value) for one in signoff["iip2"]))
+    worst = values.index(min(values))
+    axes.plot(samples, values, "o", color="tab:blue", markersize=4, label="sample at tt")
+    axes.plot(samples[worst], values[worst], "o", color="tab:red", markersize=8, fillstyle="none",
+              label=f"worst, sample {samples[worst]}: {values[worst]:.1f} dBm")
+    limit(axes, "min", 35, "dBm")
+    axes.set(ylim=(min(35, *values) - 10, max(values) + 15), xlabel="Mismatch sample", ylabel="IIP2 (dBm)",
+             title=f"IIP2 over the mismatch samples at tt ({source(signoff['iip2'], 'model')})")
+    axes.legend(loc="upper right")
+    return chart
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--signoff", required=True, help="values.csv of the whole sign-off run")
+    parser.add_argument("--lo-sweep", required=True, help="values.csv of the LO power sweep")
+    parser.add_argument("--out", required=True, type=Path, help="folder for the PNG files")
+    arguments = parser.parse_args()
+    try:
+        if not arguments.out.is_dir():
+            raise ValuesError(f"{arguments.out}: no such folder")
+        signoff = read_signoff(arguments.signoff)
+        sweep, sweep_source = read_lo_sweep(arguments.lo_sweep)
+    except ValuesError as error:
+        sys.exit(f"datasheet_plots: {error}")
+
+    draw_gain(signoff, sweep, sweep_source).savefig(arguments.out / "datasheet_gain.png")
+    draw_mismatch(signoff).savefig(arguments.out / "datasheet_mismatch.png")
+    draw_iip2(signoff).savefig(arguments.out / "datasheet_iip2.png")
+
+
+if __name__ == "__main__":
+    main()

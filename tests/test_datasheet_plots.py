@@ -1,0 +1,102 @@
+import sys
+import tempfile
+import unittest
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
+
+from datasheet_plots import ValuesError, read_lo_sweep, read_signoff, source  # noqa: E402
+
+SIGNOFF = """row,where,value,unit,netlist
+gain,tt,1.4086,dB,configured
+gain,ss_hot,0.43,dB,configured
+gain,ss_cold,0.84,dB,configured
+gain,ff_cold,2.01,dB,configured
+offset,tt sample 2,-1.5,mV,configured
+offset,tt sample 1,1.93,mV,configured
+offset,"tt, 3sigma of 2 samples",-10.0,mV,configured
+offset,"tt, 3sigma of 2 samples",10.4,mV,configured
+leakage_mismatch,tt sample 1,-64.0,dBm,configured
+leakage_mismatch,tt sample 2,-66.5,dBm,configured
+leakage_mismatch,ss_hot sample 1,-61.2,dBm,configured
+leakage_mismatch,ss_cold sample 1,-71.2,dBm,configured
+leakage_mismatch,ff_cold sample 1,-68.0,dBm,configured
+iip2_worst,tt sample 1,101.0,dBm,configured
+iip2_worst,tt sample 10,53.3802,dBm,configured
+noise_figure,tt,12.921,dB,configured
+"""
+
+SWEEP = """row,where,value,unit,netlist
+function_typ,tt lo_amp=0.5,1.98,dB,schematic
+gain,tt lo_amp=0.632,2.40234,dB,schematic
+gain,tt lo_amp=0.5,1.98462,dB,schematic
+gain,ss_hot lo_amp=0.5,1.09667,dB,schematic
+"""
+
+
+def values(figures):
+    return [figure.value for figure in figures]
+
+
+class Reading(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.addCleanup(self.folder.cleanup)
+
+    def write(self, text, name="values.csv"):
+        path = Path(self.folder.name) / name
+        path.write_text(text)
+        return path
+
+    def test_signoff_values(self):
+        found = read_signoff(self.write(SIGNOFF))
+        self.assertEqual({corner: values(chosen) for corner, chosen in found["gain"].items()},
+                         {"tt": [1.4086], "ss_hot": [0.43], "ss_cold": [0.84], "ff_cold": [2.01]})
+        self.assertEqual(values(found["leakage"]["tt"]), [-64.0, -66.5])
+        self.assertEqual(values(found["leakage"]["ss_cold"]), [-71.2])
+        # the statistic lines are left out, and the samples come in order
+        self.assertEqual([(one.sample, one.value) for one in found["offset"]], [(1, 1.93), (2, -1.5)])
+        self.assertEqual([(one.sample, one.value) for one in found["iip2"]], [(1, 101.0), (10, 53.3802)])
+        self.assertEqual(source(found["offset"], "extracted"), "extracted")
+        self.assertEqual(source(found["iip2"], "model"), "model")
+
+    def test_lo_sweep_in_dbm(self):
+        sweep, source = read_lo_sweep(self.write(SWEEP))
+        self.assertEqual(source, "schematic")
+        self.assertEqual([gain for _, gain in sweep["tt"]], [1.98462, 2.40234])
+        self.assertAlmostEqual(sweep["tt"][0][0], -2.041, places=3)
+        self.assertAlmostEqual(sweep["tt"][1][0], -0.0063, places=4)
+        self.assertEqual(len(sweep["ss_hot"]), 1)
+
+    def test_garbled_line_fails(self):
+        path = self.write(SIGNOFF.replace("gain,ss_cold,0.84,dB,configured", "gain,ss_cold,0.84,dB"))
+        with self.assertRaisesRegex(ValuesError, r"values.csv:4: garbled line, 4 fields"):
+            read_signoff(path)
+
+    def test_value_that_is_no_number_fails(self):
+        path = self.write(SIGNOFF.replace("-71.2", "-71.2.3"))
+        with self.assertRaisesRegex(ValuesError, r"leakage_mismatch at ss_cold sample 1 is '-71.2.3'"):
+            read_signoff(path)
+
+    def test_missing_row_fails(self):
+        path = self.write("".join(line for line in SIGNOFF.splitlines(True) if not line.startswith("iip2_worst")))
+        with self.assertRaisesRegex(ValuesError, "there is no row iip2_worst"):
+            read_signoff(path)
+
+    def test_corner_without_values_fails(self):
+        path = self.write(SIGNOFF.replace("leakage_mismatch,ff_cold", "leakage_mismatch,ss_cold"))
+        with self.assertRaisesRegex(ValuesError, "leakage_mismatch has no samples at ff_cold"):
+            read_signoff(path)
+
+    def test_offset_with_only_its_statistic_fails(self):
+        path = self.write("".join(line for line in SIGNOFF.splitlines(True) if not line.startswith("offset,tt sample")))
+        with self.assertRaisesRegex(ValuesError, "offset has no samples at tt .it lists only its 3sigma"):
+            read_signoff(path)
+
+    def test_missing_file_fails(self):
+        with self.assertRaisesRegex(ValuesError, "No such file"):
+            read_signoff(Path(self.folder.name) / "absent.csv")
+
+
+if __name__ == "__main__":
+    unittest.main()
