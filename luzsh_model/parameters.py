@@ -3,7 +3,7 @@
 import cmath
 import math
 
-from .blocks import LO_HZ, PHASES, RF_HZ
+from .blocks import LO_HZ, PHASES
 
 # the bench's baseband filter input, 1 kohm in parallel with 1 pF differential
 IF_LOAD_OHM = 1e3
@@ -20,14 +20,6 @@ def wrap(angle):
     return math.atan2(math.sin(angle), math.cos(angle))
 
 
-def source_node_pole(transfer):
-    """Time constant of the one pole with the magnitude of the measured H_S; none where it is 1 or more."""
-    magnitude = abs(transfer)
-    if magnitude >= 1:
-        return 0.0
-    return math.sqrt(1 / magnitude ** 2 - 1) / (2 * math.pi * RF_HZ)
-
-
 def model_terms(blocks):
     """Plusargs of the model, apart from the tones, the window and the output."""
     halves, quads, paths, loads, lo = (blocks[key] for key in ("halves", "quads", "rf", "loads", "lo"))
@@ -40,17 +32,16 @@ def model_terms(blocks):
         terms[order] = (halves["p"][order] + halves["n"][order]) / 2
         terms[f"delta_{order}"] = halves["p"][order] - halves["n"][order]
 
-    # source node: the pole takes |H_S|, the input network the rest, so that
-    # g_m, the input and the pole together give the measured quad current
-    poles = {half: source_node_pole(paths[half]["source_node"]) for half in ("p", "n")}
-    terms["tau_s"], terms["delta_tau_s"] = split(poles["p"], poles["n"])
-    drive = {}
-    for half in ("p", "n"):
-        pole = 1 / complex(1, 2 * math.pi * RF_HZ * poles[half])
-        drive[half] = paths[half]["quad"] / (halves[half]["g_m"] * pole)
+    # input network to each gate, and the source node's complex H_S past it
+    drive = {half: paths[half]["drive"] for half in ("p", "n")}
     terms["hin_mag"], terms["delta_a_bb"] = split(abs(drive["p"]), abs(drive["n"]))
     terms["hin_phase"] = cmath.phase(drive["n"])
     terms["delta_phi"] = wrap(cmath.phase(drive["p"]) - cmath.phase(drive["n"]))
+    source_node = {half: paths[half]["source_node"] for half in ("p", "n")}
+    terms["hs_mag"], terms["delta_hs"] = split(abs(source_node["p"]), abs(source_node["n"]))
+    phases = {half: cmath.phase(value) for half, value in source_node.items()}
+    terms["delta_hs_phase"] = wrap(phases["p"] - phases["n"])
+    terms["hs_phase"] = wrap(phases["n"] + terms["delta_hs_phase"] / 2)
 
     # LO at the gates
     terms["f_lo"] = LO_HZ

@@ -1,6 +1,7 @@
 // Real-number model of the Luzsh mixer after the mismatch analysis of "Characterization of
 // LO Leakage Behavior in Transconductance Mixers" (Le, Tran, Han, Lee), Section II, carried
-// to four LO phases. Each transconductor half feeds its quad through a one-pole source node.
+// to four LO phases. The RF part of each transconductor half's current passes its quad's
+// source node by the complex transfer H_S, while the low-frequency products pass it whole.
 // Each quad's four switches follow the EKV law, and its source node sits where they carry
 // the half's current, so the RF current splits by the switches' conductances. The drain
 // currents, crossed on quad N, are integrated on the IF loads with the quads' own output
@@ -24,10 +25,10 @@ module luzsh_mixer_model;
   real A_BB, hin_phase, delta_a_bb, delta_phi;
   real I_dc, delta_i, g_m, delta_gm, alpha2, delta_alpha2, alpha3, delta_alpha3;
   real I_dcP, I_dcN, g_mP, g_mN, alpha2_P, alpha2_N, alpha3_P, alpha3_N;
-  real v_P, v_N, i_P, i_N;
+  real v_P, v_N, v_SP, v_SN;
 
   // source nodes
-  real tau_s, delta_tau_s, tau_P, tau_N, gain_P, gain_N, i_SP, i_SN;
+  real hs_mag, delta_hs, hs_phase, delta_hs_phase, H_SP, H_SN, i_SP, i_SN;
 
   // LO and quads
   real a_lo, t_d_p, t_d_n, v_s_p, v_s_n, i_spec_p, i_spec_n, g_out_p, g_out_n, g_out;
@@ -75,8 +76,10 @@ module luzsh_mixer_model;
     alpha3 = real_arg("alpha3");
     delta_alpha3 = real_arg("delta_alpha3");
 
-    tau_s = real_arg("tau_s");
-    delta_tau_s = real_arg("delta_tau_s");
+    hs_mag = real_arg("hs_mag");
+    delta_hs = real_arg("delta_hs");
+    hs_phase = real_arg("hs_phase");
+    delta_hs_phase = real_arg("delta_hs_phase");
 
     a_lo = real_arg("a_lo");
     foreach (PHASE_DEGREES[k]) begin
@@ -123,8 +126,8 @@ module luzsh_mixer_model;
     alpha2_N = alpha2 - delta_alpha2 / 2.0;
     alpha3_P = alpha3 + delta_alpha3 / 2.0;
     alpha3_N = alpha3 - delta_alpha3 / 2.0;
-    tau_P = tau_s * (1.0 + delta_tau_s / 2.0);
-    tau_N = tau_s * (1.0 - delta_tau_s / 2.0);
+    H_SP = hs_mag * (1.0 + delta_hs / 2.0);
+    H_SN = hs_mag * (1.0 - delta_hs / 2.0);
     R_P = R * (1.0 + delta_r / 2.0);
     R_N = R * (1.0 - delta_r / 2.0);
     c_P = c_load * (1.0 + delta_c / 2.0);
@@ -135,7 +138,7 @@ module luzsh_mixer_model;
     if (ntones < 0 || ntones > 2) $fatal(1, "+ntones=%0d is not 0, 1 or 2", ntones);
     if (!(f_lo > 0.0)) $fatal(1, "+f_lo must be positive");
     if (!(t_start >= 0.0 && t_stop > t_start)) $fatal(1, "the window %g to %g s is empty", t_start, t_stop);
-    if (!(tau_P >= 0.0 && tau_N >= 0.0)) $fatal(1, "a source-node time constant is negative");
+    if (!(H_SP > 0.0 && H_SN > 0.0)) $fatal(1, "a source-node transfer is not positive");
     if (!(v_s_p > 0.0 && v_s_n > 0.0)) $fatal(1, "+v_s_p and +v_s_n must be positive");
     if (!(i_spec_p > 0.0 && i_spec_n > 0.0)) $fatal(1, "+i_spec_p and +i_spec_n must be positive");
     if (!(g_out_p >= 0.0 && g_out_n >= 0.0)) $fatal(1, "a quad output conductance is negative");
@@ -163,12 +166,7 @@ module luzsh_mixer_model;
     s_NN = (c_N + c_if) / dt + 1.0 / R_N + 1.0 / r_if + g_out;
     determinant = s_PP * s_NN - s_PN * s_PN;
 
-    gain_P = pole_gain(tau_P, dt);
-    gain_N = pole_gain(tau_N, dt);
-
     // starting point
-    i_SP = I_dcP;
-    i_SN = I_dcN;
     v_IFP = vdd - R_P * I_dc;
     v_IFN = vdd - R_N * I_dc;
     node_p = 0.0;
@@ -178,20 +176,23 @@ module luzsh_mixer_model;
       t = n * dt;
 
       // input network
+      // v_S is the drive as the RF current sees it past the source node
       v_P = 0.0;
       v_N = 0.0;
+      v_SP = 0.0;
+      v_SN = 0.0;
       for (int m = 0; m < ntones; m++) begin
         v_P += A_BB * (1.0 + delta_a_bb / 2.0) * a[m] * $cos(2.0 * PI * f[m] * t + p[m] + hin_phase + delta_phi);
         v_N -= A_BB * (1.0 - delta_a_bb / 2.0) * a[m] * $cos(2.0 * PI * f[m] * t + p[m] + hin_phase);
+        v_SP += H_SP * A_BB * (1.0 + delta_a_bb / 2.0) * a[m]
+                * $cos(2.0 * PI * f[m] * t + p[m] + hin_phase + delta_phi + hs_phase + delta_hs_phase / 2.0);
+        v_SN -= H_SN * A_BB * (1.0 - delta_a_bb / 2.0) * a[m]
+                * $cos(2.0 * PI * f[m] * t + p[m] + hin_phase + hs_phase - delta_hs_phase / 2.0);
       end
 
-      // transconductor halves
-      i_P = transconductor(I_dcP, g_mP, alpha2_P, alpha3_P, v_P);
-      i_N = transconductor(I_dcN, g_mN, alpha2_N, alpha3_N, v_N);
-
-      // source nodes
-      i_SP += gain_P * (i_P - i_SP);
-      i_SN += gain_N * (i_N - i_SN);
+      // transconductor halves into the source nodes
+      i_SP = source_current(I_dcP, g_mP, alpha2_P, alpha3_P, v_P, v_SP);
+      i_SN = source_current(I_dcN, g_mN, alpha2_N, alpha3_N, v_N, v_SN);
 
       // quad split
       foreach (gate_p[k]) begin

@@ -4,15 +4,16 @@ package luzsh_mixer_pkg;
 
   localparam real PI = 3.14159265358979323846;
 
-  // transconductor half
+  // transconductor half, i = I_dc + g_m (v + alpha2 v^2 + alpha3 v^3)
   function automatic real transconductor(real I_dc, real g_m, real alpha2, real alpha3, real v);
     return I_dc + g_m * (v + alpha2 * v * v + alpha3 * v * v * v);
   endfunction
 
-  // Fraction of the way an exact one-pole update moves in one step. A zero tau makes
-  // the node follow its input.
-  function automatic real pole_gain(real tau, real dt);
-    return tau > 0.0 ? 1.0 - $exp(-dt / tau) : 1.0;
+  // The same current as it reaches the quad. The source node's capacitance acts
+  // on the RF only, so the linear term takes the drive past H_S (v_s) and the
+  // products near DC keep the drive at the gate.
+  function automatic real source_current(real I_dc, real g_m, real alpha2, real alpha3, real v, real v_s);
+    return transconductor(I_dc, g_m, alpha2, alpha3, v) + g_m * (v_s - v);
   endfunction
 
   // LO phase k (0, 1, 2, 3 for 0, 90, 180, 270 degrees) at the gate of a quad delayed by t_d

@@ -25,7 +25,7 @@ def balanced_mixer(**changes):
         "hin_mag": A_BB, "hin_phase": 0.0, "delta_a_bb": 0.0, "delta_phi": 0.0,
         "i_dc": I_DC, "delta_i": 0.0, "g_m": G_M, "delta_gm": 0.0,
         "alpha2": 0.0, "delta_alpha2": 0.0, "alpha3": 0.0, "delta_alpha3": 0.0,
-        "tau_s": 0.0, "delta_tau_s": 0.0,
+        "hs_mag": 1.0, "delta_hs": 0.0, "hs_phase": 0.0, "delta_hs_phase": 0.0,
         "a_lo": 0.5, "t_d_p": 0.0, "t_d_n": 0.0, "v_s_p": 1e-3, "v_s_n": 1e-3, "i_spec_p": 1.0, "i_spec_n": 1.0,
         "g_out_p": 0.0, "g_out_n": 0.0,
         "vdd": 1.2, "r_load": R, "delta_r": 0.0, "c_load": 1e-18, "delta_c": 0.0, "r_if": 1e12, "c_if": 1e-18,
@@ -40,7 +40,7 @@ def balanced_mixer(**changes):
 
 
 # soft switching, source-node pole and the real IF load
-REAL_LOAD = {"v_s_p": 70e-3, "v_s_n": 70e-3, "i_spec_p": 2e-4, "i_spec_n": 2e-4, "tau_s": 20e-12, "c_load": 2e-12, "r_if": 1e3, "c_if": 1e-12}
+REAL_LOAD = {"v_s_p": 70e-3, "v_s_n": 70e-3, "i_spec_p": 2e-4, "i_spec_n": 2e-4, "hs_mag": 0.87, "hs_phase": -0.5, "c_load": 2e-12, "r_if": 1e3, "c_if": 1e-12}
 
 
 class ModelCase(unittest.TestCase):
