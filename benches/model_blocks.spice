@@ -20,9 +20,12 @@ vqnb qnb 0 dc {drain_v}
 xlsp sp tail luzsh_coil
 xlsn sn tail luzsh_coil
 
-* RF from 2 x 50 ohm, 1 V differential open-circuit in the AC run
-vrfp rfsp 0 dc 0 ac 0.5
-vrfn rfsn 0 dc 0 ac 0.5 180
+* RF from 2 x 50 ohm, 1 V differential open-circuit in the AC runs
+* In the switching transient a -30 dBm tone 56 MHz above twice the LO shows
+* how the quads convert a small RF current, which their large-signal split
+* alone does not tell.
+vrfp rfsp 0 dc 0 ac 0.5 sin(0 14.142m 5.656g 0 0 0)
+vrfn rfsn 0 dc 0 ac 0.5 180 sin(0 -14.142m 5.656g 0 0 0)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 xcrp rfp gp cap_cmim w=36.5u l=36.5u
@@ -128,17 +131,24 @@ let is_p = -(i(vqpa) + i(vqpb))
 let is_n = -(i(vqna) + i(vqnb))
 print real(pin) imag(pin) real(vgs_p) imag(vgs_p) real(vgs_n) imag(vgs_n) real(is_p) imag(is_p) real(is_n) imag(is_n) > rf.txt
 
+* the same at the switching transient's tone
+ac lin 1 5.656g 5.656g
+let is_p = -(i(vqpa) + i(vqpb))
+let is_n = -(i(vqna) + i(vqnb))
+print real(is_p) imag(is_p) real(is_n) imag(is_n) > rf_tone.txt
+
 * loads at 10 MHz, 1 A into each IF node
 ac lin 1 10meg 10meg
 let z_p = v(ifp)
 let z_n = v(ifn)
 print real(z_p) imag(z_p) real(z_n) imag(z_n) > load.txt
 
-* switching law: the quads with the LO running, gates released
+* switching law: the quads with the LO and the RF tone running, gates released
+* 15 ns to settle, then one period of the 56 MHz product (50 LO periods)
 alter vh0 dc = 0
 alter vh180 dc = 0
 save v(g0) v(g90) v(g180) v(g270) vqpa#branch vqpb#branch vqna#branch vqnb#branch
-tran 0.5p 20n 15n 0.5p
+tran 0.5p 32.857n 15n 0.5p
 linearize v(g0) v(g90) v(g180) v(g270) vqpa#branch vqpb#branch vqna#branch vqnb#branch
 let i_pa = -vqpa#branch
 let i_pb = -vqpb#branch
@@ -153,7 +163,7 @@ let pair_p = mean(i_pa - i_pb)
 let pair_n = mean(i_na - i_nb)
 print pair_p pair_n > pairs_held.txt
 
-* quads' output conductance: drain pairs 10 mV apart, LO running
+* quads' output conductance: drain pairs 10 mV apart, LO running, RF off
 * The IF swing moves each quad's split through the switches' DIBL, which
 * loads the IF like a resistor between IFP and IFN.
 let drain_a = op3.drain_v + 5m
@@ -162,6 +172,8 @@ alter vqpa dc = drain_a
 alter vqpb dc = drain_b
 alter vqna dc = drain_a
 alter vqnb dc = drain_b
+alter @vrfp[sin] = [ 0 0 5.656g 0 0 0 ]
+alter @vrfn[sin] = [ 0 0 5.656g 0 0 0 ]
 tran 0.5p 20n 15n 0.5p
 linearize vqpa#branch vqpb#branch vqna#branch vqnb#branch
 let pair_p = mean(vqpb#branch - vqpa#branch)

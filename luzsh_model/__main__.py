@@ -123,6 +123,17 @@ def cross(folder):
         raise blocks.BlockError(f"cannot read the samples to cross-check from {CROSS_SEEDS}: {error}") from None
     seed = os.environ.get("SIGNOFF_SEED", "")
     if not seed or int(seed) not in seeds:
+        # a sample not chosen gets the mixer's operating point only
+        deck = folder / "operating.sp"
+        deck.write_text("Luzsh mixer operating point\n"
+                        f".include {environment('SIGNOFF_HEADER')}\n"
+                        f".include {environment('SIGNOFF_NETLIST')}\n"
+                        + "".join(f".include {ROOT / 'spice' / name}\n"
+                                  for name in ("luzsh_mixer.spice", "luzsh_bias.spice", "luzsh_load.spice"))
+                        + "vdd vdd 0 {vdd}\n"
+                        "xdut vdd 0 0 0 0 0 0 0 ifp ifn luzsh_mixer\n"
+                        ".op\n.end\n")
+        run_deck(folder, deck, 10)
         return {"cross_run": 0}
     run_deck(folder, wrapped_deck(folder, "iip2_cross.sp"), 90)
     plus = read_wrdata(folder / "plus.dat")

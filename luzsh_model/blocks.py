@@ -17,9 +17,13 @@ DECK = Path(__file__).resolve().parent.parent / "benches" / "model_blocks.spice"
 SWEEP_FIT_V = 0.03
 SWEEP_ORDER = 6
 
-# switching-law fit: the window's last whole LO periods, and its acceptance
-SWITCH_PERIODS = 8
+# switching-law fit: the window's last whole LO periods (one period of the
+# RF tone's 56 MHz product), the subsampling, and its acceptance
+SWITCH_PERIODS = 50
+SWITCH_SUBSAMPLE = 8
 SWITCH_RMS_LIMIT = 0.03
+TONE_HZ = 5.656e9
+TONE_V = 2 * 14.142e-3
 
 
 class BlockError(Exception):
@@ -194,11 +198,11 @@ def lo_gates(time, lo, delay):
     return numpy.array(gates)
 
 
-def share_law(time, lo, i_spec, v_s, delay, offsets, current):
-    """Share of the quad current in the 0/180 pair, as the model computes it.
+def quad_state(time, lo, i_spec, v_s, delay, offsets, current):
+    """Each switch's current and conductance with the quad's source node where they carry its current.
 
-    The source node sits where the four switches carry the quad's current; it is
-    found by bisection, since their sum falls monotonically as the node rises.
+    The node is found by bisection, since the switches' sum falls monotonically
+    as it rises.
     """
     overdrive = lo_gates(time, lo, delay) - numpy.array(offsets)[:, None]
     high = overdrive.max(axis=0) + 40 * v_s
@@ -208,24 +212,46 @@ def share_law(time, lo, i_spec, v_s, delay, offsets, current):
         more = switch_current(i_spec, v_s, overdrive - node).sum(axis=0) > current
         low = numpy.where(more, node, low)
         high = numpy.where(more, high, node)
-    switches = switch_current(i_spec, v_s, overdrive - (low + high) / 2)
-    return (switches[0] + switches[2]) / switches.sum(axis=0)
+    x = (overdrive - (low + high) / 2) / v_s
+    level = softplus(x)
+    return i_spec * level ** 2, 2 * i_spec * level / (1 + numpy.exp(-x)) / v_s
 
 
-def switching(table, lo):
-    """EKV scale, specific current, delay and switch offsets of each quad, fitted to its split.
+def conversion(time, pair_a, pair_b):
+    """|Fourier coefficient| at twice the LO of the pairs' difference over their sum."""
+    difference = (pair_a - pair_b) / (pair_a + pair_b)
+    return abs(2 * numpy.mean(difference * numpy.exp(-4j * math.pi * LO_HZ * time)))
 
-    The model's time origin is the gates' reference phase, so the time axis is
-    shifted by it before the fit. The fit takes every fourth sample of the
-    window, 178 a period.
+
+def converted(table, tone):
+    """The small-signal conversion of the RF tone, against what its RF current would give with c = 1.
+
+    The tone's product at 56 MHz in the drain pairs' difference is set against
+    the quad current that the AC run gives at the tone, (|Y_P| + |Y_N|) a / 2.
     """
     window = switching_window(table)
-    time = table["time"][window] + lo["reference"] / (2 * math.pi * LO_HZ)
-    time = time[::4]
+    time = table["time"][window]
+    difference = (table["i_pa"] - table["i_pb"] - table["i_na"] + table["i_nb"])[window]
+    product = abs(2 * numpy.mean(difference * numpy.exp(-2j * math.pi * (TONE_HZ - 2 * LO_HZ) * time)))
+    quad = sum(abs(complex(tone[f"real(is_{half})"], tone[f"imag(is_{half})"])) for half in ("p", "n"))
+    return 2 * product / (quad * TONE_V)
+
+
+def switching(table, lo, target):
+    """EKV scale, specific current, delay and switch offsets of each quad.
+
+    They are fitted to the quad's split in the transient and, with a heavy
+    weight, to the conversion of the small RF tone (target), which sets how far
+    the switches sit from weak inversion. The model's time origin is the gates'
+    reference phase, so the time axis is shifted by it first.
+    """
+    window = switching_window(table)
+    time = (table["time"][window] + lo["reference"] / (2 * math.pi * LO_HZ))[::SWITCH_SUBSAMPLE]
+    weight = 2 * math.sqrt(len(time))
     result = {}
     for quad in ("p", "n"):
-        a = table[f"i_{quad}a"][window][::4]
-        b = table[f"i_{quad}b"][window][::4]
+        a = table[f"i_{quad}a"][window][::SWITCH_SUBSAMPLE]
+        b = table[f"i_{quad}b"][window][::SWITCH_SUBSAMPLE]
         total = a + b
         if numpy.min(total) <= 0:
             raise BlockError(f"quad {quad} carries no current somewhere in the LO period")
@@ -234,23 +260,26 @@ def switching(table, lo):
         def law(parameters):
             v_s, log_i_spec, delay, first, second, third = parameters
             offsets = (first, second, third, -(first + second + third))
-            return share_law(time, lo, math.exp(log_i_spec), abs(v_s), delay, offsets, total)
+            currents, conductances = quad_state(time, lo, math.exp(log_i_spec), abs(v_s), delay, offsets, total)
+            share = (currents[0] + currents[2]) / currents.sum(axis=0)
+            small = conversion(time, conductances[0] + conductances[2], conductances[1] + conductances[3])
+            return numpy.append(share - split, weight * (small / target - 1)), share, small
 
         parameters = numpy.array([0.078, math.log(2e-4), 2e-12, 0.0, 0.0, 0.0])
         scale = numpy.array([1e-4, 1e-3, 1e-14, 1e-5, 1e-5, 1e-5])
         damping = 1e-3
-        residual = law(parameters) - split
+        residual = law(parameters)[0]
         cost = residual @ residual
         for _ in range(40):
-            jacobian = numpy.empty((len(time), len(parameters)))
+            jacobian = numpy.empty((len(residual), len(parameters)))
             for column in range(len(parameters)):
                 moved = parameters.copy()
                 moved[column] += scale[column]
-                jacobian[:, column] = (law(moved) - law(parameters)) / scale[column]
+                jacobian[:, column] = (law(moved)[0] - residual) / scale[column]
             normal = jacobian.T @ jacobian
             step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ residual)
             trial = parameters + step
-            trial_residual = law(trial) - split
+            trial_residual = law(trial)[0]
             trial_cost = trial_residual @ trial_residual
             if trial_cost < cost:
                 parameters, residual, cost = trial, trial_residual, trial_cost
@@ -259,13 +288,17 @@ def switching(table, lo):
                     break
             else:
                 damping *= 10
-        rms = math.sqrt(cost / len(time))
+        _, fitted, small = law(parameters)
+        rms = math.sqrt(numpy.mean((fitted - split) ** 2))
         if rms > SWITCH_RMS_LIMIT:
             raise BlockError(f"the switching law of quad {quad} fits its split only to {rms:.3f} rms")
+        if abs(small / target - 1) > 0.02:
+            raise BlockError(f"the switching law of quad {quad} converts {small:.4f} against {target:.4f}")
         v_s, log_i_spec, delay, first, second, third = parameters
         offsets = (first, second, third, -(first + second + third))
-        fitted = law(parameters)
         result[quad] = {"v_s": abs(v_s), "i_spec": math.exp(log_i_spec), "t_d": delay, "rms": rms,
+                        "conversion": small, "conversion_target": target,
+                        "conversion_large_signal": conversion(time, split, 1 - split),
                         "duty": float(numpy.mean(2 * split - 1)), "duty_fit": float(numpy.mean(2 * fitted - 1)),
                         "i_dc": float(numpy.mean(table[f"i_{quad}a"][window] + table[f"i_{quad}b"][window]))}
         for phase, offset in zip(PHASES, offsets):
@@ -299,7 +332,9 @@ def extract(folder):
     halves = transconductor(sweep)
     paths = rf_path(rf, {half: halves[half]["g_m"] for half in halves})
     lo = lo_terms(table)
-    quads = switching(table, lo)
+    tone = read_prints(folder / "rf_tone.txt")
+    need(tone, ["real(is_p)", "imag(is_p)", "real(is_n)", "imag(is_n)"], "rf_tone.txt")
+    quads = switching(table, lo, converted(table, tone))
     held = read_prints(folder / "pairs_held.txt")
     apart = read_prints(folder / "pairs_apart.txt")
     for name, values in (("pairs_held.txt", held), ("pairs_apart.txt", apart)):
