@@ -1,24 +1,62 @@
 Behavioural model
 =================
 
-The behavioural model is a real-number SystemVerilog description of the mixer, built by Verilator into one binary that runs a 120 ns transient in about 0.04 s. We use it where the transistor benches are too slow, for example to sweep mismatch for IIP2 or to look at one imbalance at a time. It follows the mismatch analysis of "Characterization of LO Leakage Behavior in Transconductance Mixers" (Le, Tran, Han, Lee), Section II, with the two LO phases of that paper carried to our four, and it keeps the paper's names for the terms (g_m, delta_gm, I_dc, delta_i, A_BB, delta_a_bb, delta_phi, R, delta_r).
+The behavioural model is a real-number SystemVerilog description of the mixer, built by Verilator into one binary. We use it where the transistor benches are too slow or cannot separate the causes: the IIP2 of every mismatch sample, the IIP3, and the error budget, which moves one imbalance at a time. It follows the mismatch analysis of "Characterization of LO Leakage Behavior in Transconductance Mixers" (Le, Tran, Han, Lee), Section II, with the two LO phases of that paper carried to our four, and it keeps the paper's names for the terms (g_m, delta_gm, I_dc, delta_i, A_BB, delta_a_bb, delta_phi, R, delta_r).
 
-The model is in ``model/``. The top module ``luzsh_mixer_model`` holds the time loop, ``luzsh_mixer_pkg`` has one function for each stage, and ``luzsh_args_pkg`` reads the plusargs.
+The model is in ``model/``. The top module ``luzsh_mixer_model`` holds the time loop, ``luzsh_mixer_pkg`` has one function for each stage, and ``luzsh_args_pkg`` reads the plusargs. Its parameters come from block simulations of the extracted core at the same corner and sample (``luzsh_model/blocks.py``), and the command benches model and agree run both (``luzsh_model/__main__.py``).
 
 The signal path
 ---------------
 
-Each source tone m reaches the gate of half P as +A_BB (1 + delta_a_bb/2) a_m cos(2π f_m t + p_m + hin_phase + delta_phi) and the gate of half N as -A_BB (1 - delta_a_bb/2) a_m cos(2π f_m t + p_m + hin_phase). Each half then gives
+Each source tone m reaches the gate-source of half P as +A_BB (1 + delta_a_bb/2) a_m cos(2π f_m t + p_m + hin_phase + delta_phi) and that of half N as -A_BB (1 - delta_a_bb/2) a_m cos(2π f_m t + p_m + hin_phase). A_BB is the gate-source drive per volt of the source's open-circuit voltage, so the coupling caps, the gate bias and the coils' series feedback are all in it. Each half then gives
 
     i = I_dc + g_m (v + alpha2 v² + alpha3 v³)
 
-with its own I_dc, g_m, alpha2 and alpha3, each split evenly about the nominal by its delta (I_dcP = I_dc (1 + delta_i/2), alpha2_P = alpha2 + delta_alpha2/2, and so on).
+with its own I_dc, g_m, alpha2 and alpha3, each split about the nominal by its delta (I_dcP = I_dc (1 + delta_i/2), alpha2_P = alpha2 + delta_alpha2/2, and so on).
 
-The current of each half reaches its quad's source node through one pole, tau_h di_S/dt = i_h - i_S, with tau_P and tau_N split from tau_s by delta_tau_s. The quad hands a share of i_S to each drain pair. Each switch k gets the weight exp((g_k - offset_k)/v_s), where g_k is the LO at its gate, and pair A (switches 0 and 180) takes share_A = (w_0 + w_180) / (w_0 + w_90 + w_180 + w_270). A small v_s gives hard switching, and a v_s near the gate swing gives the soft split of the real quads. The LO at gate k of quad q is a_lo (1 + delta_a_lo_k) cos(2π f_lo (t - t_d,q) - k π/2 + delta_phase_lo_k).
+The source node's capacitance acts on the RF current only. The linear term of each half's current therefore passes the complex transfer H_S (hs_mag and hs_phase, split by delta_hs and delta_hs_phase), while the products near DC reach the quad whole.
 
-Quad N is crossed, as in luzsh_mixer, so i_IFP = i_PA + i_NB and i_IFN = i_PB + i_NA. Each IF node has R_P or R_N to vdd and c_P or c_N to ground, and the bench's r_if and c_if sit between IFP and IFN.
+Each switch k of a quad follows the EKV interpolation from weak to strong inversion,
+
+    I_k = i_spec ln²(1 + exp((g_k - offset_k - V_S) / v_s))
+
+where g_k = a_lo (1 + delta_a_lo_k) cos(2π f_lo (t - t_d) - k π/2 + delta_phase_lo_k) is the LO at its gate and V_S is the quad's source node. The model solves V_S at every step so that the four switches carry the half's current, and drain pair A takes switches 0 and 180. An RF current thus splits by the switches' conductances, which is what the real quad does, and not by their share of the DC current. In weak inversion the two are the same; at the crest our switches are in moderate inversion and the difference is about 0.3 dB of gain.
+
+Quad N is crossed, as in luzsh_mixer, so i_IFP = i_PA + i_NB and i_IFN = i_PB + i_NA. Each IF node has R_P or R_N to vdd and c_P or c_N to ground, and the bench's r_if and c_if sit between IFP and IFN. Each quad also loads the IF with its own output conductance g_out, which acts between IFP and IFN. The differential IF voltage moves each quad's split through the switches' DIBL, and at our L of 0.13 um this costs about 1 dB of gain.
 
 The model writes the complex amplitude of the cosine of v_diff = v_IFP - v_IFN at each requested frequency, X = (2/N) Σ v_diff e^(-j2πft), over the window [t_start, t_stop). At 0 Hz it writes the signed mean.
+
+Parameters from the block simulations
+-------------------------------------
+
+``benches/model_blocks.spice`` puts the extracted luzsh_core, the bias, the coils, the interface parts of luzsh_mixer and the loads in one deck, because two runs of one cell with the same seed draw the same mismatch and would cancel the imbalances. The core is driven through its ports, and its four drain-pair ports are held at the IF's operating voltage by sources that sense their currents. The deck runs:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - State
+     - Gives
+   * - Operating point
+     - LO0 held at its crest, loads fed with half the tail current
+     - The drain-pair voltage, R_P and R_N
+   * - DC sweep
+     - Differential gate offset ±40 mV in series with the gate bias, crest held
+     - I_dc, g_m, alpha2 and alpha3 of each half, fitted (6th order, ±30 mV) against half the differential gate-source voltage. The tail's common-mode response stays in alpha2.
+   * - AC at 5.61 GHz
+     - Crest held, 1 V differential from the 50 ohm sources
+     - A_BB and delta_a_bb, delta_phi (gate-source voltage of each half), H_S (quad current over g_m times that voltage), the pin voltage
+   * - AC at 10 MHz
+     - Each IF node driven with 1 A
+     - c_P and c_N
+   * - Transient, 15 to 32.9 ns
+     - LO running, gates released, a -30 dBm tone at 5.656 GHz
+     - The LO at each gate (amplitude and phase of each phase), each quad's split I_A/(I_A + I_B), and the conversion of the small tone
+   * - Transient, 15 to 20 ns
+     - LO running, RF off, drain pairs 10 mV apart
+     - g_out of each quad
+
+The switching law of each quad (v_s, i_spec, t_d and the four offsets, whose sum is held at zero) is fitted by Levenberg-Marquardt to the quad's split over the 50 LO periods and, with a heavy weight, to the conversion of the small tone. The split alone leaves the inversion level loose: a law fitted to it alone read 0.7 dB of conversion loss where the transistors show 0.35 dB (note Model gain). The fit is refused when its split is off by more than 0.03 rms or its conversion by more than 2 %. The mean duty of each quad is recorded beside the law's own, and at tt they agree within 0.002 %.
 
 Plusargs
 --------
@@ -41,17 +79,17 @@ All values are in SI units. Every plusarg must be given except steps_per_lo, and
    * - f1, a1, p1, f2, a2, p2
      - Frequency (Hz), amplitude (V) and phase (rad) of each tone of the differential open-circuit source
    * - hin_mag, hin_phase
-     - A_BB, the gate drive per volt of source, and its phase (rad)
+     - A_BB, the gate-source drive per volt of source, and its phase (rad)
    * - delta_a_bb, delta_phi
-     - Amplitude and phase (rad) imbalance of the gate drive between the halves
+     - Amplitude and phase (rad) imbalance of the drive between the halves
    * - i_dc, delta_i
      - I_dc of a half (A) and its imbalance
    * - g_m, delta_gm
      - Transconductance of a half (S) and its imbalance
    * - alpha2, delta_alpha2, alpha3, delta_alpha3
      - Second and third order coefficients (1/V, 1/V²) and their imbalances
-   * - tau_s, delta_tau_s
-     - Time constant of the quad source node (s) and its imbalance
+   * - hs_mag, delta_hs, hs_phase, delta_hs_phase
+     - H_S of the source node, its imbalance, its phase and phase imbalance (rad)
    * - a_lo
      - LO amplitude at the switch gates (V)
    * - delta_a_lo_0, _90, _180, _270
@@ -59,11 +97,13 @@ All values are in SI units. Every plusarg must be given except steps_per_lo, and
    * - delta_phase_lo_0, _90, _180, _270
      - Phase error of each LO phase (rad)
    * - t_d_p, t_d_n
-     - LO delay at the gates of quad P and quad N (s)
-   * - v_s_p, v_s_n
-     - Switching voltage of each quad (V)
+     - Lag of each quad's split behind its gates (s)
+   * - v_s_p, v_s_n, i_spec_p, i_spec_n
+     - EKV voltage scale (2 n U_T, V) and specific current (A) of each quad's switches
    * - offset_p_0 to offset_p_270, offset_n_0 to offset_n_270
      - Offset of each switch (V)
+   * - g_out_p, g_out_n
+     - Output conductance of each quad from its drain pairs' voltage difference (S)
    * - vdd, r_load, delta_r
      - Supply (V), the load R (ohm) and its imbalance
    * - c_load, delta_c
@@ -75,12 +115,17 @@ All values are in SI units. Every plusarg must be given except steps_per_lo, and
 
 The tones file has one line naming its columns (frequency_hz amplitude_v phase_rad) and then one line per requested frequency, in the order asked.
 
+Figures
+-------
+
+The model bench runs one tone at 5.61 GHz and -30 dBm, as conv does, for the gain from the pins over 50 to 150 ns. For the intercepts it runs two tones at 5.610 and 5.611 GHz at -40, -35 and -30 dBm each, over 20 ns to 1.02 us. The products then fall at 1 MHz (IM2) and at 9 and 12 MHz (IM3), where the tail's DC rejection, which the DC sweep measures, holds. ``luzsh_measure/intercept.py`` fits the lines and refuses slopes that are not 1, 2 and 3 within 0.15 dB/dB. The agree bench runs the same gain and the conv transient of its corner, and prints the difference.
+
 Numerics
 --------
 
-The step is dt = 1/(f_lo · steps_per_lo), about 2.8 ps at the default. Time is n · dt, so it does not drift over a long run. The source node uses the exact update of a pole over one step, i_S += (1 - exp(-dt/tau)) (i - i_S), and follows i directly when tau is 0. The loads are solved by backward Euler as a 2 x 2 system each step. We chose it over the trapezoidal rule because the known-answer tests make the capacitances vanishingly small, and there the trapezoidal rule rings almost undamped. At the real load (0.7 ns against a 2.8 ps step) its gain is off by less than 0.01 % at 30 MHz.
+The step is dt = 1/(f_lo · steps_per_lo), about 2.8 ps at the default. Time is n · dt, so it does not drift over a long run. The source node is solved by Newton's method inside a bracket, with bisection where a step would leave it, to 1e-12 of the quad current. The loads are solved by backward Euler as a 2 x 2 system each step. We chose it over the trapezoidal rule because the known-answer tests make the capacitances vanishingly small, and there the trapezoidal rule rings almost undamped. At the real load (0.7 ns against a 2.8 ps step) its gain is off by less than 0.01 % at 30 MHz. A 120 ns run takes about 0.4 s and a 1.02 us run about 3.3 s.
 
-The switch weights would overflow at a v_s of 1 mV, so the largest argument is taken out of every exponent first. Every frequency asked for must have a whole number of periods in the window (within 0.001), since the model does no windowing. Otherwise the model stops and says so. It also stops if an IF node or a bin is not finite.
+Every frequency asked for must have a whole number of periods in the window (within 0.001), since the model does no windowing. Otherwise the model stops and says so. It also stops if an IF node or a bin is not finite, or a source node cannot be found.
 
 Running
 -------
@@ -100,7 +145,7 @@ It raises ``ModelError`` if the binary is missing, exits with a non-zero status,
 Known answers
 -------------
 
-The tests in ``tests/test_model.py`` check the model against values that follow from the equations by hand, each derived in the test. They run with f_lo = 2.8 GHz, tones at 5.63 and 5.64 GHz and the window 20 to 120 ns.
+The tests in ``tests/test_model.py`` check the model against values that follow from the equations by hand, each derived in the test. They run with f_lo = 2.8 GHz, tones at 5.63 and 5.64 GHz and the window 20 to 120 ns. Hard switching is a v_s of 1 mV with an i_spec of 1 A, which puts the whole quad current in the highest gate.
 
 .. list-table::
    :header-rows: 1
@@ -110,6 +155,9 @@ The tests in ``tests/test_model.py`` check the model against values that follow 
      - Tolerance
    * - Hard switching, one tone above or below 2 f_lo
      - 4 R g_m A_BB a / π at phase p + π or π - p
+     - 0.5 %
+   * - Hard switching with g_out = 1/(2R) on each quad
+     - Half of the above
      - 0.5 %
    * - No imbalance, alpha2 and alpha3 nonzero
      - Nothing at f2 - f1
@@ -127,4 +175,4 @@ The tests in ``tests/test_model.py`` check the model against values that follow 
      - The same bins
      - 1 pV
 
-With 64 samples on each period of the doubled LO, the square wave's fundamental is 0.08 % under 4/π, and the hard-switching case reads exactly that.
+With 64 samples on each period of the doubled LO, the square wave's fundamental is 0.08 % under 4/π, and the hard-switching case reads exactly that. Writing the LO phases as +k π/2 instead of -k π/2 swaps the 90 and 270 degree gates, which sit in one pair, and no test catches it unless those two phases carry different errors.

@@ -67,7 +67,10 @@ def model_figures(folder):
     extracted = blocks.extract(folder)
     terms = model_terms(extracted)
     pins = pin_transfer(extracted)
-    (folder / "terms.json").write_text(json.dumps({"terms": terms, "pins": pins}, indent=1) + "\n")
+    record = {"cycle": extracted["cycle"], "tail_i": extracted["operating"]["tail_i"],
+              "quads": {quad: {key: float(value) for key, value in values.items()}
+                        for quad, values in extracted["quads"].items()}}
+    (folder / "terms.json").write_text(json.dumps({"terms": terms, "pins": pins, "record": record}, indent=1) + "\n")
     gain, offset = gain_run(terms, pins)
     return terms, pins, gain, offset
 

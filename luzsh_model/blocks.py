@@ -22,6 +22,9 @@ SWEEP_ORDER = 6
 SWITCH_PERIODS = 50
 SWITCH_SUBSAMPLE = 8
 SWITCH_RMS_LIMIT = 0.03
+# the law's search range, well beyond any corner
+V_S_RANGE = (0.02, 0.5)
+I_SPEC_RANGE = (1e-7, 1.0)
 TONE_HZ = 5.656e9
 TONE_V = 2 * 14.142e-3
 
@@ -237,17 +240,15 @@ def converted(table, tone):
     return 2 * product / (quad * TONE_V)
 
 
-def switching(table, lo, target):
-    """EKV scale, specific current, delay and switch offsets of each quad.
+def switching(table, lo):
+    """EKV scale, specific current, delay and switch offsets of each quad, fitted to its split.
 
-    They are fitted to the quad's split in the transient and, with a heavy
-    weight, to the conversion of the small RF tone (target), which sets how far
-    the switches sit from weak inversion. The model's time origin is the gates'
-    reference phase, so the time axis is shifted by it first.
+    The model's time origin is the gates' reference phase, so the time axis is
+    shifted by it first. Beside the split, the law's conversion of a small RF
+    current (by the switches' conductances) is returned.
     """
     window = switching_window(table)
     time = (table["time"][window] + lo["reference"] / (2 * math.pi * LO_HZ))[::SWITCH_SUBSAMPLE]
-    weight = 2 * math.sqrt(len(time))
     result = {}
     for quad in ("p", "n"):
         a = table[f"i_{quad}a"][window][::SWITCH_SUBSAMPLE]
@@ -259,11 +260,13 @@ def switching(table, lo, target):
 
         def law(parameters):
             v_s, log_i_spec, delay, first, second, third = parameters
+            if not (V_S_RANGE[0] <= v_s <= V_S_RANGE[1] and I_SPEC_RANGE[0] <= math.exp(log_i_spec) <= I_SPEC_RANGE[1]):
+                return None, None, None
             offsets = (first, second, third, -(first + second + third))
             currents, conductances = quad_state(time, lo, math.exp(log_i_spec), abs(v_s), delay, offsets, total)
             share = (currents[0] + currents[2]) / currents.sum(axis=0)
             small = conversion(time, conductances[0] + conductances[2], conductances[1] + conductances[3])
-            return numpy.append(share - split, weight * (small / target - 1)), share, small
+            return share - split, share, small
 
         parameters = numpy.array([0.078, math.log(2e-4), 2e-12, 0.0, 0.0, 0.0])
         scale = numpy.array([1e-4, 1e-3, 1e-14, 1e-5, 1e-5, 1e-5])
@@ -275,12 +278,16 @@ def switching(table, lo, target):
             for column in range(len(parameters)):
                 moved = parameters.copy()
                 moved[column] += scale[column]
-                jacobian[:, column] = (law(moved)[0] - residual) / scale[column]
+                ahead = law(moved)[0]
+                if ahead is None:
+                    moved[column] -= 2 * scale[column]
+                    ahead = 2 * residual - law(moved)[0]
+                jacobian[:, column] = (ahead - residual) / scale[column]
             normal = jacobian.T @ jacobian
             step = numpy.linalg.solve(normal + damping * numpy.diag(numpy.diag(normal)), -jacobian.T @ residual)
             trial = parameters + step
             trial_residual = law(trial)[0]
-            trial_cost = trial_residual @ trial_residual
+            trial_cost = math.inf if trial_residual is None else trial_residual @ trial_residual
             if trial_cost < cost:
                 parameters, residual, cost = trial, trial_residual, trial_cost
                 damping = max(damping / 3, 1e-9)
@@ -292,12 +299,10 @@ def switching(table, lo, target):
         rms = math.sqrt(numpy.mean((fitted - split) ** 2))
         if rms > SWITCH_RMS_LIMIT:
             raise BlockError(f"the switching law of quad {quad} fits its split only to {rms:.3f} rms")
-        if abs(small / target - 1) > 0.02:
-            raise BlockError(f"the switching law of quad {quad} converts {small:.4f} against {target:.4f}")
         v_s, log_i_spec, delay, first, second, third = parameters
         offsets = (first, second, third, -(first + second + third))
         result[quad] = {"v_s": abs(v_s), "i_spec": math.exp(log_i_spec), "t_d": delay, "rms": rms,
-                        "conversion": small, "conversion_target": target,
+                        "conversion": small,
                         "conversion_large_signal": conversion(time, split, 1 - split),
                         "duty": float(numpy.mean(2 * split - 1)), "duty_fit": float(numpy.mean(2 * fitted - 1)),
                         "i_dc": float(numpy.mean(table[f"i_{quad}a"][window] + table[f"i_{quad}b"][window]))}
@@ -334,7 +339,9 @@ def extract(folder):
     lo = lo_terms(table)
     tone = read_prints(folder / "rf_tone.txt")
     need(tone, ["real(is_p)", "imag(is_p)", "real(is_n)", "imag(is_n)"], "rf_tone.txt")
-    quads = switching(table, lo, converted(table, tone))
+    quads = switching(table, lo)
+    law = (quads["p"]["conversion"] + quads["n"]["conversion"]) / 2
+    cycle = converted(table, tone) / law
     held = read_prints(folder / "pairs_held.txt")
     apart = read_prints(folder / "pairs_apart.txt")
     for name, values in (("pairs_held.txt", held), ("pairs_apart.txt", apart)):
@@ -342,4 +349,4 @@ def extract(folder):
     for quad, conductance in output_conductance(held, apart).items():
         quads[quad]["g_out"] = conductance
     return {"operating": operating, "halves": halves, "rf": paths, "loads": loads(operating, impedance),
-            "lo": lo, "quads": quads}
+            "lo": lo, "quads": quads, "cycle": cycle}

@@ -38,7 +38,11 @@ def model_terms(blocks):
     terms["hin_phase"] = cmath.phase(drive["n"])
     terms["delta_phi"] = wrap(cmath.phase(drive["p"]) - cmath.phase(drive["n"]))
     source_node = {half: paths[half]["source_node"] for half in ("p", "n")}
+    # The crest AC run cannot see the node as the switches hand over. The
+    # conversion of the small tone in the transient, over the law's own, gives
+    # that cycle's factor, which goes onto H_S.
     terms["hs_mag"], terms["delta_hs"] = split(abs(source_node["p"]), abs(source_node["n"]))
+    terms["hs_mag"] *= blocks["cycle"]
     phases = {half: cmath.phase(value) for half, value in source_node.items()}
     terms["delta_hs_phase"] = wrap(phases["p"] - phases["n"])
     terms["hs_phase"] = wrap(phases["n"] + terms["delta_hs_phase"] / 2)
