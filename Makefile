@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test model budget iip2-cross lo-sweep crossings datasheet-plots layout layout-png extract
+.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings datasheet-plots layout layout-png extract
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
@@ -84,30 +84,32 @@ crossings: all
 	@$(SWEEP_TABLE) crossings --corners $(CROSSING_CORNERS) --ramps 1e-6,1e-3 \
 		$(CROSSING_OUT)/conv.log $(CROSSING_OUT)/idle.log $(CROSSING_OUT)/startup.log $(CROSSING_OUT)/headroom.log
 
-# Error budget of IIP2 and offset: the model's 30 samples at tt, then each
-# imbalance term alone at 3 sigma, all together, and the worst sample's terms
-BUDGET_OUT := build/budget
+# The model's 30 mismatch samples at tt, which the budget and the cross-check
+# read. make budget iip2-cross runs them once for both.
+MODEL_SAMPLES := build/model_samples
 
-budget: all extract
-	mkdir -p $(BUDGET_OUT)
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 -j $(SIM_JOBS) --out $(BUDGET_OUT)/model \
-		2>&1 | tee $(BUDGET_OUT)/model.log
-	$(PYTHON) -m luzsh_model.budget $(BUDGET_OUT)/model -j $(SIM_JOBS) | tee $(BUDGET_OUT)/budget.txt
+model-samples: all extract
+	mkdir -p $(MODEL_SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 -j $(SIM_JOBS) --out $(MODEL_SAMPLES) \
+		2>&1 | tee $(MODEL_SAMPLES).log
+
+# Error budget of IIP2 and offset: each imbalance term alone at 3 sigma, all
+# together, and the worst sample's terms
+budget: model-samples
+	$(PYTHON) -m luzsh_model.budget $(MODEL_SAMPLES) -j $(SIM_JOBS) | tee build/budget.txt
 
 # Two-tone IIP2 of the whole mixer on transistors for the model's five worst
 # samples at tt, both RF polarities in one deck. The cross bench simulates only
-# the samples listed in $(CROSS_OUT)/seeds.txt and prints cross_run = 0 for
-# the others.
+# the samples listed in $(CROSS_OUT)/seeds.txt and runs an operating point for
+# the others, which print cross_run = 0.
 CROSS_OUT := build/iip2_cross
 
-iip2-cross: all extract
+iip2-cross: model-samples
 	mkdir -p $(CROSS_OUT)
-	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 -j $(SIM_JOBS) --out $(CROSS_OUT)/model \
-		2>&1 | tee $(CROSS_OUT)/model.log
-	$(PYTHON) -m luzsh_model.cross_table pick $(CROSS_OUT)/model > $(CROSS_OUT)/seeds.txt
+	$(PYTHON) -m luzsh_model.cross_table pick $(MODEL_SAMPLES) > $(CROSS_OUT)/seeds.txt
 	$(SIGNOFF) sim $(CONFIG) cross --corner tt --samples 30 -j $(SIM_JOBS) --out $(CROSS_OUT)/transistors \
 		2>&1 | tee $(CROSS_OUT)/transistors.log
-	$(PYTHON) -m luzsh_model.cross_table table $(CROSS_OUT)/model $(CROSS_OUT)/transistors \
+	$(PYTHON) -m luzsh_model.cross_table table $(MODEL_SAMPLES) $(CROSS_OUT)/transistors \
 		| tee $(CROSS_OUT)/table.txt
 
 # datasheet plots, drawn from what make signoff and make lo-sweep left behind

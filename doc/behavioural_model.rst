@@ -43,20 +43,22 @@ Parameters from the block simulations
    * - DC sweep
      - Differential gate offset ±40 mV in series with the gate bias, crest held
      - I_dc, g_m, alpha2 and alpha3 of each half, fitted (6th order, ±30 mV) against half the differential gate-source voltage. The tail's common-mode response stays in alpha2.
-   * - AC at 5.61 GHz
+   * - AC at 5.61 and 5.656 GHz
      - Crest held, 1 V differential from the 50 ohm sources
-     - A_BB and delta_a_bb, delta_phi (gate-source voltage of each half), H_S (quad current over g_m times that voltage), the pin voltage
+     - A_BB and delta_a_bb, delta_phi (gate-source voltage of each half), H_S (quad current over g_m times that voltage), the pin voltage, and the quad currents at the transient's tone
    * - AC at 10 MHz
      - Each IF node driven with 1 A
      - c_P and c_N
    * - Transient, 15 to 32.9 ns
      - LO running, gates released, a -30 dBm tone at 5.656 GHz
-     - The LO at each gate (amplitude and phase of each phase), each quad's split I_A/(I_A + I_B), and the conversion of the small tone
+     - The LO at each gate (amplitude and phase of each phase), each quad's split I_A/(I_A + I_B), and the conversion of the small tone (the cycle's factor on H_S)
    * - Transient, 15 to 20 ns
      - LO running, RF off, drain pairs 10 mV apart
      - g_out of each quad
 
-The switching law of each quad (v_s, i_spec, t_d and the four offsets, whose sum is held at zero) is fitted by Levenberg-Marquardt to the quad's split over the 50 LO periods and, with a heavy weight, to the conversion of the small tone. The split alone leaves the inversion level loose: a law fitted to it alone read 0.7 dB of conversion loss where the transistors show 0.35 dB (note Model gain). The fit is refused when its split is off by more than 0.03 rms or its conversion by more than 2 %. The mean duty of each quad is recorded beside the law's own, and at tt they agree within 0.002 %.
+The switching law of each quad (v_s, i_spec, t_d and the four offsets, whose sum is held at zero) is fitted by Levenberg-Marquardt to the quad's split over the 50 LO periods, and the fit is refused when it is off by more than 0.03 rms. The mean duty of each quad is recorded beside the law's own, and at tt they agree within 0.002 %.
+
+The crest AC run gives H_S with the winning switch alone on the node, and it cannot see the node as the switches hand over. The small tone in the transient does: its product in the drain pairs, set against the quad current that the AC run gives at the tone, is the conversion that the quads really make. Its ratio to the conversion of the fitted law (by the switches' conductances) is the cycle's factor, 1.04 at tt, and it multiplies hs_mag. Without it the model read 0.4 to 0.5 dB low, and a law fitted to the split and the tone together fails where the switches sit deeper in weak inversion (note Model gain).
 
 Plusargs
 --------

@@ -15,4 +15,6 @@ The RF current splits by the switches' conductances, not by their share of the D
 Fix
 ---
 
-The block deck measures each quad's output conductance (a second transient with the drain pairs 10 mV apart and the RF off), and the model puts it between the IF nodes. The switching law is the EKV interpolation with the quad's source node solved at every step, and it is fitted to the split and, with a heavy weight, to the conversion of a -30 dBm tone at 5.656 GHz in the same transient. The agree bench then gave 0.086 dB at tt and 0.094 dB at ss_hot (signoff sim signoff/luzsh.toml agree, one corner at a time). The other corners are in the sign-off run.
+The block deck measures each quad's output conductance (a second transient with the drain pairs 10 mV apart and the RF off), and the model puts it between the IF nodes. The switching law is the EKV interpolation with the quad's source node solved at every step, fitted to the split. A -30 dBm tone at 5.656 GHz runs in the same transient, and its conversion over the law's own is the cycle's factor on H_S (1.04 at tt).
+
+A law fitted to the split and, with a heavy weight, to the tone's conversion at once gave 0.086 dB at tt and 0.094 dB at ss_hot. It was dropped because it cannot fit where the switches sit deeper in weak inversion: with the VB_GM replica's foot shorted (the model fault) the tone converts 1.248 against the large-signal split's 1.203, which no quasi-static law reaches, and the fit failed. With the cycle's factor the agree bench gives 0.09 dB at tt (scratch run of the block folder against conv's 1.41 dB), and the sign-off run gives every corner.

@@ -98,7 +98,7 @@ def budget(run, workers):
 
     worst_number = min(found, key=lambda number: found[number][1])
     worst = found[worst_number][0]
-    cases = {"base": base, "together": dict(base, **{term: base[term] + 3 * spread[term] for term in terms})}
+    cases = {"base": base}
     for term in terms:
         cases[f"alone {term}"] = dict(base, **{term: base[term] + 3 * spread[term]})
     for name, group in GROUPS:
@@ -107,7 +107,20 @@ def budget(run, workers):
     with ThreadPoolExecutor(workers) as pool:
         results = dict(zip(cases, pool.map(figures, cases.values())))
 
+    # every term at 3 sigma together, each with the sign that adds to the
+    # largest term's IM2 (or to the offset's sign)
     base_result = results["base"]
+    change = {term: results[f"alone {term}"]["im2"] - base_result["im2"] for term in terms}
+    largest = change[max(terms, key=lambda term: abs(change[term]))]
+    im2_signs = {term: 1 if (change[term] * largest.conjugate()).real >= 0 else -1 for term in terms}
+    offset_change = {term: results[f"alone {term}"]["offset"] - base_result["offset"] for term in terms}
+    offset_signs = {term: 1 if offset_change[term] >= 0 else -1 for term in terms}
+    together = {
+        "iip2": dict(base, **{term: base[term] + 3 * im2_signs[term] * spread[term] for term in terms}),
+        "offset": dict(base, **{term: base[term] + 3 * offset_signs[term] * spread[term] for term in terms})}
+    with ThreadPoolExecutor(workers) as pool:
+        together = dict(zip(together, pool.map(figures, together.values())))
+
     rows = []
     for name, group in GROUPS:
         im2 = math.sqrt(sum(abs(results[f"alone {term}"]["im2"] - base_result["im2"]) ** 2 for term in group))
@@ -119,7 +132,7 @@ def budget(run, workers):
     total_im2 = math.sqrt(sum(row["im2"] ** 2 for row in rows))
     total_offset = math.sqrt(sum(row["offset"] ** 2 for row in rows))
     worst_total = math.sqrt(sum(row["worst_im2"] ** 2 for row in rows))
-    return {"rows": rows, "base": base_result, "together": results["together"], "worst": results["worst"],
+    return {"rows": rows, "base": base_result, "together": together, "worst": results["worst"],
             "worst_number": worst_number, "worst_bench": found[worst_number][1], "total_im2": total_im2,
             "total_offset": total_offset, "worst_total": worst_total, "samples": len(found)}
 
@@ -149,13 +162,13 @@ def report(result):
     dominant_offset = max(rows, key=lambda row: row["offset"])
     worst_dominant = max(rows, key=lambda row: row["worst_im2"])
     lines += [f"IIP2 with no imbalance: {base['iip2']:.1f} dBm",
-              f"IIP2, every term at +3 sigma together: {result['together']['iip2']:.1f} dBm "
+              f"IIP2, every term at 3 sigma together, signs that add: {result['together']['iip2']['iip2']:.1f} dBm "
               f"(row at least {IIP2_ROW_DBM:g} dBm)",
               f"IIP2, the terms added in quadrature: {root_sum:.1f} dBm",
               f"dominant IIP2 term: {dominant['name']}",
               f"offset, the terms added in quadrature: {result['total_offset']:.2f} mV "
               f"(row within {OFFSET_ROW_MV:g} mV); dominant: {dominant_offset['name']}",
-              f"offset, every term at +3 sigma together: {result['together']['offset']:.2f} mV",
+              f"offset, every term at 3 sigma together, signs that add: {result['together']['offset']['offset']:.2f} mV",
               f"worst sample: {result['worst_number']} at {result['worst_bench']:.1f} dBm in the model bench, "
               f"{result['worst']['iip2']:.1f} dBm rebuilt here; its dominant term: {worst_dominant['name']}"]
     return "\n".join(lines)
