@@ -15,10 +15,12 @@ conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
 # Both configurations run whole, and a FAIL or ERROR from either fails.
+SIGNOFF_JOBS ?= 6
+
 signoff: all extract
 	status=0; \
-	$(SIGNOFF) run signoff/luzsh_core.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/luzsh_core.toml -j $(SIGNOFF_JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 test: check signoff
@@ -114,11 +116,13 @@ iip2-cross: model-samples
 
 # datasheet plots, drawn from what make signoff and make lo-sweep left behind
 SIGNOFF_VALUES ?= build/signoff/luzsh/spec/values.csv
+IDLE_RUN ?= build/signoff/luzsh
 LO_SWEEP_VALUES ?= $(LO_OUT)/conv/spec/values.csv
 
 datasheet-plots:
 	$(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) design/datasheet_plots.py --signoff $(SIGNOFF_VALUES) --lo-sweep $(LO_SWEEP_VALUES) --out doc
+	$(PYTHON) design/datasheet_plots.py --signoff $(SIGNOFF_VALUES) --idle-run $(IDLE_RUN) \
+		--lo-sweep $(LO_SWEEP_VALUES) --out doc
 
 # The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

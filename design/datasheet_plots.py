@@ -27,8 +27,19 @@ class ValuesError(Exception):
     pass
 
 
-def read_values(path, rows):
-    """{row: [Figure]} for the given rows, which must all be there. Other rows are skipped."""
+def read_values(paths, rows):
+    """{row: [Figure]} for the given rows from one or more files, which together must hold them all."""
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
+    found = {row: [] for row in rows}
+    for path in paths:
+        read_file(path, found)
+    if missing := [row for row in rows if not found[row]]:
+        raise ValuesError(f"{', '.join(map(str, paths))}: there is no row {', '.join(missing)}")
+    return found
+
+
+def read_file(path, found):
+    """Adds the figures of the rows in found from one file. Other rows are skipped."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
@@ -36,7 +47,6 @@ def read_values(path, rows):
     if not lines or next(csv.reader(lines[:1])) != HEADER:
         raise ValuesError(f"{path}:1: the header is not {','.join(HEADER)}")
 
-    found = {row: [] for row in rows}
     for number, fields in enumerate(csv.reader(lines[1:]), 2):
         if len(fields) != len(HEADER):
             raise ValuesError(f"{path}:{number}: garbled line, {len(fields)} fields where {len(HEADER)} belong")
@@ -52,9 +62,19 @@ def read_values(path, rows):
         changes = dict(word.split("=", 1) for word in changes.split())
         found[row].append(Figure(corner, int(sample) if sample else None, changes, float(text), netlist, statistic))
 
-    if missing := [row for row in rows if not found[row]]:
-        raise ValuesError(f"{path}: there is no row {', '.join(missing)}")
-    return found
+
+def read_offsets(run):
+    """The offset of every sample at tt from the idle runs' post.log, since values.csv lists only its 3 sigma."""
+    figures = []
+    for log in sorted(Path(run).glob("spec/idle/tt_sample_*/post.log")):
+        found = re.search(r"^offset_mv = (\S+)$", log.read_text(), re.MULTILINE)
+        if not found or not NUMBER.fullmatch(found.group(1)):
+            raise ValuesError(f"{log}: no offset_mv figure")
+        sample = int(log.parent.name.rsplit("_", 1)[1])
+        figures.append(Figure("tt", sample, {}, float(found.group(1)), "configured", None))
+    if len(figures) < 2:
+        raise ValuesError(f"{run}: {len(figures)} idle samples at tt, and the offset's sigma needs two")
+    return sorted(figures, key=lambda figure: figure.sample)
 
 
 def pick(path, figures, row, corner, sampled):
@@ -73,12 +93,15 @@ def source(figures, configured):
     return " and ".join(sorted({NETLISTS[figure.netlist] or configured for figure in figures}))
 
 
-def read_signoff(path):
-    """The Figures of gain and leakage at each corner, and of offset and IIP2 at tt."""
-    figures = read_values(path, ["gain", "offset", "leakage_mismatch", "iip2_worst"])
+def read_signoff(path, idle_run=None):
+    """The Figures of gain and leakage at each corner, and of offset and IIP2 at tt.
+
+    With idle_run the offsets come from that run's sample folders.
+    """
+    figures = read_values(path, ["gain", "leakage_mismatch", "iip2_worst"] + ([] if idle_run else ["offset"]))
     found = {"gain": {corner: pick(path, figures, "gain", corner, False) for corner in CORNERS},
              "leakage": {corner: pick(path, figures, "leakage_mismatch", corner, True) for corner in CORNERS},
-             "offset": pick(path, figures, "offset", "tt", True),
+             "offset": read_offsets(idle_run) if idle_run else pick(path, figures, "offset", "tt", True),
              "iip2": pick(path, figures, "iip2_worst", "tt", True)}
     if len(found["offset"]) < 2:
         raise ValuesError(f"{path}: row offset has one sample at tt, and its sigma needs two")
@@ -175,14 +198,15 @@ def draw_iip2(signoff):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--signoff", required=True, help="values.csv of the whole sign-off run")
+    parser.add_argument("--signoff", required=True, nargs="+", help="values.csv of the sign-off run, or of its benches")
+    parser.add_argument("--idle-run", help="out folder of the idle runs, for the offset of each sample")
     parser.add_argument("--lo-sweep", required=True, help="values.csv of the LO power sweep")
     parser.add_argument("--out", required=True, type=Path, help="folder for the PNG files")
     arguments = parser.parse_args()
     try:
         if not arguments.out.is_dir():
             raise ValuesError(f"{arguments.out}: no such folder")
-        signoff = read_signoff(arguments.signoff)
+        signoff = read_signoff(arguments.signoff, arguments.idle_run)
         sweep, sweep_source = read_lo_sweep(arguments.lo_sweep)
     except ValuesError as error:
         sys.exit(f"datasheet_plots: {error}")

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, and its milestone-two section again with the milestone-one circuits in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row that points at a later milestone has no test yet, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
+The plan was reviewed before any circuit was drawn up, and its milestone-two section again with the milestone-one circuits in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row whose fix could not be carried out says so, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
      - A load drawn a segment short moves IIP2 only to about +38 dBm, still above the limit.
      - Serious
      - The fault that must move a model figure removes the tail's common-mode rejection (the tail at minimum length), sized with the model first.
-     - Milestone three, with the model. Listed in ``signoff/pending`` as fault_tail_min_length.
+     - Sized with the model: three slips were tried and none takes the worst sample under +35 dBm (tail at minimum length 49.7 dBm, VB_GM replica's source to VSS 37.3 dBm, coils to VSS no working point), so no fault is planted and fault_tail_rejection stands in ``signoff/pending``. Recorded in the note Model fault.
    * - R6
      - The quad source node (0.2 to 0.35 pF) diverts about 1 dB of RF current, which neither the gain budget nor a memoryless model holds.
      - Serious
      - The switches are 50 um wide so the node stays small, and the model will take the complex transfer H_S from an AC run at each corner.
-     - The conv bench measures the loss on transistors now (row gain). The model's share is the row model_agreement, pending until milestone three.
+     - The model's block deck takes H_S from an AC run of the extracted core into the quads held at the crest, at every corner and sample. The crest alone left the model 0.4 to 0.5 dB low, and with the quads' output conductance left out 1.3 dB high (note Model gain), so the small-tone conversion of the switching transient now scales it. Row model_agreement, 0.06 to 0.15 dB at the four corners in the sign-off run.
    * - R7
      - With a constant-gm bias in strong inversion the stack needs 1.10 to 1.15 V at ss_hot, and three devices enter triode together.
      - Serious
@@ -56,12 +56,12 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
      - Two block runs of one cell with the same seed draw the same mismatch, which cancels the imbalance terms.
      - Minor
      - The model's block simulations will put both halves, both quads and both loads in one deck.
-     - Milestone three, row iip2_worst (pending).
+     - ``benches/model_blocks.spice`` holds the extracted core, bias, coils, interface parts and loads in one deck per sample. Row iip2_worst, whose 30 samples show switch offsets of sigma 1.7 to 2.5 mV that differ between the quads (note Error budget).
    * - R10
      - The LO power window at ss_hot is only about +-1.5 dB.
      - Minor
-     - The datasheet will state it, from a recorded LO-power sweep.
-     - ``make lo-sweep``, recorded in the note LO power sweep. The datasheet of milestone three will state the window.
+     - The datasheet states it, from a recorded LO-power sweep.
+     - ``make lo-sweep``, recorded in the note LO power sweep, and the operating conditions of the datasheet (about -3.1 to -1.45 dBm per phase at ss_hot).
    * - R11
      - A configuration of kind models has no DRC or LVS check.
      - Minor
@@ -96,7 +96,7 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
      - Joining the IF inside the core hides each quad's split, so a held-state split comparison passes vacuously.
      - Serious
      - luzsh_core brings out QPA, QPB, QNA and QNB, and luzsh_mixer joins them, crossed on quad N. The noise bench senses the four drain pairs through these ports.
-     - The noise bench's held-state comparison through the drain-pair ports, at every corner of the row noise_figure.
+     - The noise bench's held-state comparison through the drain-pair ports, at every corner of the row noise_figure, and the model's block deck, which holds and senses the four ports for each quad's split, I_dc and output conductance (rows iip2_worst and model_agreement).
    * - R18
      - The leakage over the mismatch run ran at tt only, where the other corners read the 1e-30 W floor.
      - Minor

@@ -93,6 +93,19 @@ class Reading(unittest.TestCase):
         with self.assertRaisesRegex(ValuesError, "offset has no samples at tt .it lists only its 3sigma"):
             read_signoff(path)
 
+    def test_offsets_from_the_idle_runs(self):
+        run = Path(self.folder.name) / "idle"
+        for sample, value in ((2, "-1.5"), (1, "1.93"), (3, "0.25")):
+            folder = run / "spec" / "idle" / f"tt_sample_{sample}"
+            folder.mkdir(parents=True)
+            (folder / "post.log").write_text(f"offset_mv = {value}\nleak_dbm = -70\n")
+        found = read_signoff(self.write(SIGNOFF), run)
+        self.assertEqual([(one.sample, one.value) for one in found["offset"]], [(1, 1.93), (2, -1.5), (3, 0.25)])
+
+        (run / "spec" / "idle" / "tt_sample_3" / "post.log").write_text("offset_mv = nan\n")
+        with self.assertRaisesRegex(ValuesError, "tt_sample_3/post.log: no offset_mv figure"):
+            read_signoff(self.write(SIGNOFF), run)
+
     def test_missing_file_fails(self):
         with self.assertRaisesRegex(ValuesError, "No such file"):
             read_signoff(Path(self.folder.name) / "absent.csv")

@@ -1,0 +1,203 @@
+Luzsh datasheet
+===============
+
+Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. One channel is delivered; the I and Q pair shares one LO distribution in later work.
+
+The IP is all transistors on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors, with no logic. Its transconductor, tail and both quads form the drawn core luzsh_core (77.22 x 87.40 um), which every figure below marked extracted simulates from its extraction. The bias, loads, degeneration coils and interface parts are schematics with estimated wire loads of the routing outside the core. The coils are a lumped model (1.0 nH, Q 8.7 at 5.6 GHz), because the kit has no inductor model, and they are meant to be drawn outside the core.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V. The IP draws 2.99 mA at tt with the LO on.
+   * - RFP, RFN
+     - input
+     - Differential RF, AC coupled inside through 2 pF each, no DC path. Input impedance about 104 - j138 ohm differential at 5.61 GHz (tt, from the AC run of the model's block deck with LO0 held at its crest).
+   * - LO0, LO90, LO180, LO270
+     - input
+     - The four LO phases at 2.8 GHz, sine-like, each AC coupled inside through 1 pF to two switch gates. The switches need sine-like phases: four square waves of 50 % duty convert nothing.
+   * - IFP, IFN
+     - output
+     - Differential IF at about VDD - 0.37 V (0.83 V at tt). Each node holds 2 pF to VSS inside.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -20 to 85 C
+   * - RF source
+     - 100 ohm differential. Input powers below are available powers from it, V²/(8 x 100 ohm) for an open-circuit amplitude V.
+   * - LO drive
+     - -2 dBm available per phase from 50 ohm (0.50 V open-circuit, about 0.44 V at the gates). The window in which every device of the stack stays saturated at ss_hot is about -3.1 to -1.45 dBm (note LO power sweep, schematic), and the LO source must hold its amplitude inside it.
+   * - IF load
+     - 1 kohm in parallel with 1 pF, differential (the baseband filter's input)
+
+Performance
+-----------
+
+Every row of the specification at every corner where it is judged. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst-case passives), ss_cold (1.08 V, -20 C, worst-case passives) and ff_cold (1.32 V, -20 C, best-case passives). Mismatch figures are 30 fixed-seed samples. The source column says whether a figure comes from the model, the schematic or the extracted core, and the run column names the run that made it. ``signoff run`` is ``signoff run signoff/luzsh.toml``, which ``make test`` and CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Source
+     - Run
+   * - Conversion gain, 5.61 GHz to 10 MHz, from the RF pins
+     - at least 0 dB
+     - 1.41 dB
+     - 0.43 dB
+     - 0.84 dB
+     - 2.01 dB
+     - extracted
+     - signoff run (rows gain, function_typ)
+   * - Conversion gain, as above
+     -
+     - 1.97 dB
+     - 1.09 dB
+     - 1.51 dB
+     - 2.49 dB
+     - schematic
+     - signoff sim signoff/luzsh_core.toml conv --schematic
+   * - DSB noise figure at 1 MHz IF, estimate
+     - at most 16 dB (stretch 13 dB at tt)
+     - 12.92 dB
+     - 13.96 dB
+     - 11.44 dB
+     - 12.33 dB
+     - extracted
+     - signoff run (row noise_figure)
+   * - IF offset, mean and 3 sigma, LO on, untrimmed
+     - within ±15 mV
+     - -6.46 to +6.94 mV
+     -
+     -
+     -
+     - extracted
+     - signoff run (row offset)
+   * - 5.6 GHz leakage into the RF source, no mismatch
+     - at most -50 dBm
+     - -114.6 dBm
+     - -115.5 dBm
+     - -115.2 dBm
+     - -114.1 dBm
+     - extracted
+     - signoff run (row leakage)
+   * - 5.6 GHz leakage, worst of 30 samples
+     - at most -50 dBm
+     - -62.3 dBm
+     - -64.2 dBm
+     - -63.0 dBm
+     - -60.9 dBm
+     - extracted
+     - signoff run (row leakage_mismatch)
+   * - Supply current, LO on
+     - at most 6 mA
+     - 2.99 mA
+     -
+     -
+     -
+     - extracted core, schematic bias
+     - signoff run (row supply_current)
+   * - Bias start-up after 1 us and 1 ms supply ramps
+     - at most 5 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - 0 us
+     - schematic bias
+     - signoff run (row startup)
+   * - IIP2, worst of 30 samples (1 MHz tone spacing)
+     - at least +35 dBm
+     - 53.6 dBm
+     -
+     -
+     -
+     - model
+     - signoff run (row iip2_worst)
+   * - IIP2, no mismatch
+     -
+     - 121.0 dBm
+     - 116.6 dBm
+     - 111.7 dBm
+     - 127.7 dBm
+     - model
+     - signoff run (row iip2_worst)
+   * - IIP3
+     - stretch, at least -5 dBm
+     - -1.49 dBm
+     - -2.88 dBm
+     - -5.38 dBm
+     - -0.06 dBm
+     - model
+     - signoff run (row iip3)
+   * - Model against transistors on conversion gain
+     - within 1 dB
+     - 0.09 dB
+     - 0.11 dB
+     - 0.15 dB
+     - 0.06 dB
+     - model and extracted
+     - signoff run (row model_agreement)
+   * - Core area
+     -
+     - 6749 um²
+     -
+     -
+     -
+     - layout
+     - signoff run signoff/luzsh_core.toml
+
+The IIP3 at ss_cold misses the stretch row by 0.38 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
+
+The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for the five worst samples (note IIP2 cross-check). The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
+
+Noise figure
+------------
+
+The noise figure is an estimate, not a measurement of the switching mixer. ngspice has no periodic noise analysis, and its devices are silent in a transient. The noise bench holds the quads in eight states over a quarter LO period and runs .noise in each. The source and every device ahead of the switches are counted at 5.61 GHz with LO0 at its crest, in both sidebands, and the switches, loads and IF load at 1 MHz, averaged over the eight states. Each held state is checked against the running transient at the same LO phase. The estimate leaves out noise folded down from the higher harmonics of the commutation, flicker noise that mismatch converts to the IF, and the source node's slewing near the crossings, where the highest gate falls faster than the half current can slew the node. Add margin for these before a receiver budget relies on the figure.
+
+Plots
+-----
+
+.. image:: datasheet_gain.png
+
+Conversion gain at each corner with the core extracted (left), and against the LO power available per phase at tt and ss_hot on the schematic (right, ``make lo-sweep`` of milestone two).
+
+.. image:: datasheet_mismatch.png
+
+Leakage into the RF source over the 30 mismatch samples at each corner (left) and the IF offset over the 30 samples at tt (right), with the core extracted.
+
+.. image:: datasheet_iip2.png
+
+IIP2 of the model over the 30 mismatch samples at tt.
+
+.. image:: luzsh_core_layout.png
+
+The drawn core, luzsh_core. The IF rails run along the top, the tail along the bottom, and the floorplan is mirror-symmetric about the vertical axis (note Core layout).
+
+The plots are drawn by ``make datasheet-plots`` from the values that the sign-off benches leave (``design/datasheet_plots.py``).
+
+Limits of use
+-------------
+
+At the crossing of fast devices, 85 C and 1.08 V, which the sign-off corners do not include, the gain with the core extracted is -0.003 dB against the 0 dB row (note Crossings). The switches leave saturation at the crest there. The LO amplitude must stay inside the window above, and the later on-chip LO generator must hold it there. The IIP2 figures are the model's. The cross-check on transistors gives how far they can be trusted. The even-order products were taken at 1 MHz spacing, where the tail's DC rejection holds. At wider spacing the tail's capacitance lowers that rejection, which the model does not hold.

@@ -40,7 +40,7 @@ The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_co
 
 ## Results
 
-The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The rows marked model are to come from the behavioural model (note Behavioural model), which is built and meets its known-answer tests but has not yet been run for these rows. Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project).
+The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model rows come from the behavioural model in the same sign-off run, fed by block simulations of the extracted core at the same corner and sample (note Behavioural model). Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project). The datasheet (note Luzsh datasheet) gives the same figures with the pins, operating conditions and plots.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
 |---|---|---|---|---|---|---|
@@ -52,37 +52,44 @@ The table gives every row of the specification at every corner where it is judge
 | 5.6 GHz leakage, worst of 30 samples | at most -50 dBm | -62.3 dBm | -64.2 dBm | -63.0 dBm | -60.9 dBm | extracted |
 | Supply current, LO on | at most 6 mA | 2.99 mA | | | | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0 us | 0 us | schematic bias |
-| IIP2, worst mismatch sample | at least +35 dBm | not built | | | | model |
-| IIP3 (stretch) | at least -5 dBm | not built | | | | model |
-| Model against transistors on gain | within 1 dB | not built | | | | model |
+| IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 53.6 dBm | | | | model |
+| IIP2, no mismatch | | 121.0 dBm | 116.6 dBm | 111.7 dBm | 127.7 dBm | model |
+| IIP3 (stretch) | at least -5 dBm | -1.49 dBm | -2.88 dBm | -5.38 dBm | -0.06 dBm | model |
+| Model against transistors on gain | within 1 dB | 0.09 dB | 0.11 dB | 0.15 dB | 0.06 dB | model and extracted |
 
 The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6749 um² (77.22 x 87.40 um), 610 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
 
 The extraction takes 0.48 to 0.67 dB of gain, mostly through the 82 fF of wiring on each quad source node, and leaves 0.43 dB at ss_hot (note Gain lost to the core's wiring). The extracted layout is no longer exactly symmetric, so the leakage without mismatch reads about -115 dBm rather than the floor of its measurement. The noise figure at tt meets the 13 dB stretch row by 0.08 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.016, worst Vds difference 31.8 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
 
-The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -59.6 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 8 runs, which fails startup. At ss_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
+The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The IIP3 at ss_cold misses the stretch row by 0.38 dB, which gates nothing and is listed in `signoff/pending`. The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples (`make iip2-cross`, note IIP2 cross-check).
+
+The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -59.6 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 8 runs, which fails startup. At ss_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`. No circuit fault that moves a model figure is planted: three slips that remove the tail's common-mode rejection were sized with the model, and the closest leaves the worst sample at 37.3 dBm, above the +35 dBm row (note Model fault). That item stands in `signoff/pending`.
 
 At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met on the schematic. With the core extracted the gain is +0.015 dB at ss_hot_bcs, +0.79 dB at ss_cold_bcs and -0.003 dB at ff_hot, where fast devices at 1.08 V draw enough current that the switches leave saturation at the crest. That miss stands in `signoff/pending`.
 
-Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The whole `make test` took 327 s on eight cores (`bash .ci/run` on a clean clone). The open items, with their reasons, are listed in `signoff/pending`.
+Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The open items, with their reasons, are listed in `signoff/pending`.
+
+The IP has no logic, so it has no logic bench, no reset test and no OpenROAD flow.
 
 ## Running
 
-The project needs the `signoff` command, Verilator 5, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs the `signoff` command, Verilator 5, NumPy for Python 3, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
 
 The main job, the conversion bench at typical on the extracted core, which prints the gain:
 
     make extract conv
 
-The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model` and run from Python with `luzsh_model.run_model` (note Behavioural model):
+The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model` and run from Python with `luzsh_model.run_model` (note Behavioural model). Its command benches model and agree simulate the blocks of the extracted core and then run it:
 
     make model
+    make extract
+    signoff sim signoff/luzsh.toml model --corner tt
 
 The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of both configurations (`signoff run signoff/luzsh_core.toml`, then `signoff run signoff/luzsh.toml`), which fails on a FAIL or ERROR from either:
 
     make test
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt and ss_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`) and `make layout-png` (the picture of the core).
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt and ss_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
@@ -90,11 +97,11 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt an
 |---|---|
 | `spice/` | One subcircuit per block, the core and top cells and the coil model |
 | `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
-| `benches/` | ngspice decks: conv, idle, noise, startup, and headroom (a design aid with no row) |
+| `benches/` | ngspice decks: conv, idle, noise, startup, the model's block simulations, the two-tone cross-check, and headroom (a design aid with no row) |
 | `model/` | The behavioural model in SystemVerilog |
-| `luzsh_model/` | The runner of the Verilated model |
-| `luzsh_measure/` | DFT, window means and the noise-figure estimator that the decks' post commands run |
+| `luzsh_model/` | The command benches model, agree and cross, the fit of the model's terms from the block simulations, the Verilated model's runner, and the error budget |
+| `luzsh_measure/` | DFT, window means, the IIP2 and IIP3 extraction and the noise-figure estimator |
 | `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits and the open items |
-| `design/` | The crossings configuration and the table script of the sweeps |
+| `design/` | The crossings configuration, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Design review table, layout, headroom, crossings, LO power and noise records, the behavioural model, and design notes |
+| `doc/` | Datasheet and its plots, design review table, behavioural model, error budget, IIP2 cross-check, model fault, layout, headroom, crossings, LO power and noise records, and design notes |
