@@ -75,7 +75,7 @@ def read_prints(path):
             values[name.strip()] = float(value)
         except ValueError:
             raise BlockError(f"{path} line {number} is not 'name = number': {line[:60]}") from None
-        if not equals or not math.isfinite(values[name.strip()]):
+        if not equals or not name.strip() or not math.isfinite(values[name.strip()]):
             raise BlockError(f"{path} line {number} is not 'name = number': {line[:60]}")
     return values
 

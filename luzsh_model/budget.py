@@ -56,7 +56,10 @@ def samples(run):
         figure = re.search(r"^iip2_dbm = (\S+)$", log, re.MULTILINE)
         if not figure:
             raise BudgetError(f"sample {number} printed no iip2_dbm")
-        found[number] = (terms, float(figure.group(1)))
+        try:
+            found[number] = (terms, float(figure.group(1)))
+        except ValueError:
+            raise BudgetError(f"sample {number} printed iip2_dbm = {figure.group(1)}") from None
     if len(found) < 10:
         raise BudgetError(f"{run} holds {len(found)} samples, fewer than 10")
     return found

@@ -12,7 +12,7 @@ def figures(run, bench, name):
     found = {}
     for log in Path(run).glob(f"spec/{bench}/tt_sample_*/command.log"):
         number = int(log.parent.name.rsplit("_", 1)[1])
-        figure = re.search(rf"^{name} = (\S+)$", log.read_text(), re.MULTILINE)
+        figure = re.search(rf"^{name} = ([-+0-9.eE]+)$", log.read_text(), re.MULTILINE)
         if figure:
             found[number] = float(figure.group(1))
     return found
