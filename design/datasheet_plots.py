@@ -20,6 +20,10 @@ NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 # configured means the extracted core for a transistor row and the model for iip2_worst
 NETLISTS = {"schematic": "schematic", "extracted": "extracted", "layout": "extracted", "configured": None}
 
+# signoff writes schematic for a run with any cell left as its schematic, so the
+# header of each run's cells.spice tells whether the core inside was extracted
+EXTRACTED_CORE = "* luzsh_core, extracted by the project"
+
 Figure = namedtuple("Figure", "corner sample changes value netlist statistic")
 
 
@@ -38,12 +42,25 @@ def read_values(paths, rows):
     return found
 
 
+def core_netlist(path):
+    """extracted when every run beside a values.csv simulated luzsh_core from its extraction, else schematic."""
+    headers = []
+    for cells in sorted(Path(path).parent.glob("*/*/cells.spice")):
+        lines = cells.read_text().splitlines()
+        headers.append(EXTRACTED_CORE in lines[:next((n for n, line in enumerate(lines) if not line.startswith("*")),
+                                                      len(lines))])
+    if any(headers) and not all(headers):
+        raise ValuesError(f"{path}: some runs beside it have the extracted core and some its schematic")
+    return "extracted" if any(headers) else "schematic"
+
+
 def read_file(path, found):
     """Adds the figures of the rows in found from one file. Other rows are skipped."""
     try:
         lines = Path(path).read_text().splitlines()
     except OSError as error:
         raise ValuesError(f"{path}: {error.strerror}") from None
+    core = core_netlist(path)
     if not lines or next(csv.reader(lines[:1])) != HEADER:
         raise ValuesError(f"{path}:1: the header is not {','.join(HEADER)}")
 
@@ -60,6 +77,7 @@ def read_file(path, found):
             raise ValuesError(f"{path}:{number}: {row} at {where} is {text!r}, which is not a number")
         corner, changes, sample, statistic = match.groups()
         changes = dict(word.split("=", 1) for word in changes.split())
+        netlist = core if netlist == "schematic" else netlist
         found[row].append(Figure(corner, int(sample) if sample else None, changes, float(text), netlist, statistic))
 
 

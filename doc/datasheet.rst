@@ -181,7 +181,7 @@ Plots
 
 .. image:: datasheet_gain.png
 
-Conversion gain at each corner with the core extracted (left), and against the LO power available per phase at tt and ss_hot on the schematic (right, ``make lo-sweep`` of milestone two).
+Conversion gain at each corner (left) and against the LO power available per phase at tt and ss_hot (right), both with the core extracted. The right panel comes from the conv runs of ``make lo-sweep``. Its -2 dBm points (1.42 dB at tt, 0.44 dB at ss_hot) sit at 0.502 V rather than the benches' 0.50 V, so they read about 0.01 dB above the left panel. The headroom window in the operating conditions comes from the schematic runs of the same target.
 
 .. image:: datasheet_mismatch.png
 
@@ -195,7 +195,7 @@ IIP2 of the model over the 30 mismatch samples at tt.
 
 The drawn core, luzsh_core. The IF rails run along the top, the tail along the bottom, and the floorplan is mirror-symmetric about the vertical axis (note Core layout).
 
-The plots are drawn by ``make datasheet-plots`` from the values that the sign-off benches leave (``design/datasheet_plots.py``).
+The plots are drawn by ``make datasheet-plots`` (``design/datasheet_plots.py``) from the values.csv files and run folders that the benches leave. The PNGs in this folder were drawn from ``signoff sim signoff/luzsh.toml`` runs of this design: idle with 30 samples and conv, each at the four corners, model with 30 samples at tt (as ``make model-samples``), and the conv runs of ``make lo-sweep``. Their figures equal those of the sign-off run in the table above. The script reads whether a run simulated the core extracted from the header of that run's cells.spice, because signoff marks any run with a schematic cell in it as schematic.
 
 Limits of use
 -------------

@@ -68,6 +68,19 @@ class Reading(unittest.TestCase):
         self.assertAlmostEqual(sweep["tt"][1][0], -0.0063, places=4)
         self.assertEqual(len(sweep["ss_hot"]), 1)
 
+    def test_core_source_from_the_runs_beside(self):
+        path = self.write(SWEEP)
+        for run, header in (("tt_lo_amp_0.5", "* luzsh_core, extracted by the project\n"), ("tt_lo_amp_0.632", "")):
+            folder = Path(self.folder.name) / "conv" / run
+            folder.mkdir(parents=True)
+            (folder / "cells.spice").write_text(f"* The cells of bench conv\n{header}.subckt luzsh_core A B\n")
+        with self.assertRaisesRegex(ValuesError, "some runs beside it have the extracted core and some its schematic"):
+            read_lo_sweep(path)
+
+        (Path(self.folder.name) / "conv" / "tt_lo_amp_0.632" / "cells.spice").write_text(
+            "* The cells of bench conv\n* luzsh_core, extracted by the project\n.subckt luzsh_core A B\n")
+        self.assertEqual(read_lo_sweep(path)[1], "extracted")
+
     def test_garbled_line_fails(self):
         path = self.write(SIGNOFF.replace("gain,ss_cold,0.84,dB,configured", "gain,ss_cold,0.84,dB"))
         with self.assertRaisesRegex(ValuesError, r"values.csv:4: garbled line, 4 fields"):
