@@ -167,7 +167,7 @@ Every row of the specification at every corner where it is judged. The corners a
      - layout
      - signoff run signoff/luzsh_core.toml
 
-The IIP3 at ss_cold misses the stretch row by 0.38 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
+The IIP3 at ss_cold misses the stretch row by 0.38 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The three changes tried for it, and what each costs at the hot end, are in the note IIP3 at ss_cold. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
 
 The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for the five worst samples (note IIP2 cross-check). The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
 

@@ -61,7 +61,7 @@ The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, whic
 
 The extraction takes 0.48 to 0.67 dB of gain, mostly through the 82 fF of wiring on each quad source node, and leaves 0.43 dB at ss_hot (note Gain lost to the core's wiring). The extracted layout is no longer exactly symmetric, so the leakage without mismatch reads about -115 dBm rather than the floor of its measurement. The noise figure at tt meets the 13 dB stretch row by 0.08 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.016, worst Vds difference 31.8 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
 
-The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The IIP3 at ss_cold misses the stretch row by 0.38 dB, which gates nothing and is listed in `signoff/pending`. The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples (`make iip2-cross`, note IIP2 cross-check).
+The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The IIP3 at ss_cold misses the stretch row by 0.38 dB, which gates nothing and is listed in `signoff/pending`. Three bias and coil changes that meet it in the model each cost the tail's headroom or the gain at the hot end, so none was taken (note IIP3 at ss_cold). The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples (`make iip2-cross`, note IIP2 cross-check).
 
 The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -59.6 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 8 runs, which fails startup. At ss_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`. No circuit fault that moves a model figure is planted: three slips that remove the tail's common-mode rejection were sized with the model, and the closest leaves the worst sample at 37.3 dBm, above the +35 dBm row (note Model fault). That item stands in `signoff/pending`.
 
@@ -104,4 +104,4 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt an
 | `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits and the open items |
 | `design/` | The crossings configuration, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, behavioural model, error budget, IIP2 cross-check, model fault, layout, headroom, crossings, LO power and noise records, and design notes |
+| `doc/` | Datasheet and its plots, design review table, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records, and design notes |
