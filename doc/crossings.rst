@@ -107,3 +107,5 @@ Extracted                           +0.015      -0.003    +0.79
 The extraction takes 0.6 dB here as at the sign-off corners (note Core layout). At ff_hot the gain misses the 0 dB row by 0.003 dB, and at ss_hot_bcs it meets it by 0.015 dB. The ff_hot miss stands in ``signoff/pending`` with its figure.
 
 At ff_hot the switches leave saturation at the crest, by 89 mV, and the transconductor keeps only 9 mV at the trough. Fast devices at the low supply draw 3.56 mA, so the load takes about 0.47 V of the 1.08 V, while the VB_GM replica leaves the tail 71 mV, about 30 mV more than it needs. The mixer still converts because the switches are in triode for only part of the cycle, and the gain row is met there on the schematic, but this is the crossing where the stack does not work as designed, and with the core extracted it misses the gain row. Taking back the tail's spare 30 mV would need a VB_GM replica foot that does not grow with the fast corner's current, and that would starve the tail at ss_cold, where its Vds is already lowest.
+
+One of the changes tried for the IIP3 at ss_cold (note IIP3 at ss_cold) also moves this crossing. With R_S of the beta multiplier all rsil, the current falls about 5 % at 85 C and the gain at ff_hot rises to +0.26 dB, extracted. The same change takes the gain at ss_hot_bcs to -0.013 dB and the tail at ss_hot to 39.1 mV, under its 40 mV, so it moves the miss from one hot crossing to the other and was not taken.
