@@ -2,12 +2,11 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test lo-sweep crossings layout layout-png extract
+.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings datasheet-plots layout layout-png extract
 
-# Nothing is compiled yet: the circuits are SPICE and the measurements Python.
-all:
+all: model
 	$(SIGNOFF) validate $(CONFIG)
-	$(PYTHON) -m compileall -q luzsh_measure
+	$(PYTHON) -m compileall -q luzsh_measure luzsh_model
 
 check: all
 	$(PYTHON) -m unittest discover -s tests -v
@@ -16,13 +15,34 @@ conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
 # Both configurations run whole, and a FAIL or ERROR from either fails.
+SIGNOFF_JOBS ?= 6
+
 signoff: all extract
 	status=0; \
-	$(SIGNOFF) run signoff/luzsh_core.toml || status=1; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
+	$(SIGNOFF) run signoff/luzsh_core.toml -j $(SIGNOFF_JOBS) || status=1; \
+	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 test: check signoff
+
+# behavioural model
+VERILATOR ?= verilator
+MODEL_DIR := build/model
+MODEL := $(MODEL_DIR)/luzsh_mixer_model
+MODEL_SOURCES := model/luzsh_args_pkg.sv model/luzsh_mixer_pkg.sv model/luzsh_mixer_model.sv
+
+model: $(MODEL)
+
+# gcc 12 miscompiles under -march=native on some hosts, so the build stops if the
+# generated makefile or the environment would pass it.
+$(MODEL): $(MODEL_SOURCES)
+	rm -rf $(MODEL_DIR)
+	mkdir -p $(MODEL_DIR)
+	$(VERILATOR) --cc --exe --main -Wall --quiet-stats --top-module luzsh_mixer_model \
+		--Mdir $(MODEL_DIR) -o luzsh_mixer_model $(MODEL_SOURCES)
+	@if $(MAKE) -s -n -C $(MODEL_DIR) -f Vluzsh_mixer_model.mk | grep -q -e -march=native; then \
+		echo "the model's compile flags hold -march=native"; exit 1; fi
+	$(MAKE) -s -j 2 -C $(MODEL_DIR) -f Vluzsh_mixer_model.mk
 
 # Sweeps and crossings run outside CI. Each signoff sim call below uses at
 # most SIM_JOBS cores, and the calls run one after the other.
@@ -65,6 +85,44 @@ crossings: all
 	@echo
 	@$(SWEEP_TABLE) crossings --corners $(CROSSING_CORNERS) --ramps 1e-6,1e-3 \
 		$(CROSSING_OUT)/conv.log $(CROSSING_OUT)/idle.log $(CROSSING_OUT)/startup.log $(CROSSING_OUT)/headroom.log
+
+# The model's 30 mismatch samples at tt, which the budget and the cross-check
+# read. make budget iip2-cross runs them once for both.
+MODEL_SAMPLES := build/model_samples
+
+model-samples: all extract
+	mkdir -p $(MODEL_SAMPLES)
+	$(SIGNOFF) sim $(CONFIG) model --corner tt --samples 30 -j $(SIM_JOBS) --out $(MODEL_SAMPLES) \
+		2>&1 | tee $(MODEL_SAMPLES).log
+
+# Error budget of IIP2 and offset: each imbalance term alone at 3 sigma, all
+# together, and the worst sample's terms
+budget: model-samples
+	$(PYTHON) -m luzsh_model.budget $(MODEL_SAMPLES) -j $(SIM_JOBS) | tee build/budget.txt
+
+# Two-tone IIP2 of the whole mixer on transistors for the model's five worst
+# samples at tt, both RF polarities in one deck. The cross bench simulates only
+# the samples listed in $(CROSS_OUT)/seeds.txt and runs an operating point for
+# the others, which print cross_run = 0.
+CROSS_OUT := build/iip2_cross
+
+iip2-cross: model-samples
+	mkdir -p $(CROSS_OUT)
+	$(PYTHON) -m luzsh_model.cross_table pick $(MODEL_SAMPLES) > $(CROSS_OUT)/seeds.txt
+	$(SIGNOFF) sim $(CONFIG) cross --corner tt --samples 30 -j $(SIM_JOBS) --out $(CROSS_OUT)/transistors \
+		2>&1 | tee $(CROSS_OUT)/transistors.log
+	$(PYTHON) -m luzsh_model.cross_table table $(MODEL_SAMPLES) $(CROSS_OUT)/transistors \
+		| tee $(CROSS_OUT)/table.txt
+
+# datasheet plots, drawn from what make signoff and make lo-sweep left behind
+SIGNOFF_VALUES ?= build/signoff/luzsh/spec/values.csv
+IDLE_RUN ?= build/signoff/luzsh
+LO_SWEEP_VALUES ?= $(LO_OUT)/conv/spec/values.csv
+
+datasheet-plots:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) design/datasheet_plots.py --signoff $(SIGNOFF_VALUES) --idle-run $(IDLE_RUN) \
+		--lo-sweep $(LO_SWEEP_VALUES) --out doc
 
 # The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
