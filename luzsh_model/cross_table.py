@@ -7,14 +7,23 @@ from pathlib import Path
 WORST = 5
 
 
-def figures(run, bench, name):
-    """A figure of every mismatch sample at tt of a signoff sim out folder, by sample number."""
+class TableError(Exception):
+    pass
+
+
+def figures(run, bench, name, every=False):
+    """A figure of the mismatch samples at tt of a signoff sim out folder, by sample number.
+
+    With every set, a sample that printed no such figure is an error rather than left out.
+    """
     found = {}
     for log in Path(run).glob(f"spec/{bench}/tt_sample_*/command.log"):
         number = int(log.parent.name.rsplit("_", 1)[1])
         figure = re.search(rf"^{name} = ([-+0-9.eE]+)$", log.read_text(), re.MULTILINE)
         if figure:
             found[number] = float(figure.group(1))
+        elif every:
+            raise TableError(f"{log}: no {name} figure")
     return found
 
 
@@ -22,7 +31,11 @@ def main(argv):
     if len(argv) < 3 or argv[1] not in ("pick", "table"):
         print("usage: python3 -m luzsh_model.cross_table pick MODEL_RUN | table MODEL_RUN CROSS_RUN", file=sys.stderr)
         return 2
-    model = figures(argv[2], "model", "iip2_dbm")
+    try:
+        model = figures(argv[2], "model", "iip2_dbm", every=True)
+    except TableError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     if len(model) < WORST:
         print(f"error: {argv[2]} holds {len(model)} model samples", file=sys.stderr)
         return 1

@@ -42,14 +42,19 @@ package luzsh_mixer_pkg;
     return 2.0 * i_spec * softplus(overdrive / v_s) * logistic(overdrive / v_s) / v_s;
   endfunction
 
-  // the quad's current, or with slope set its conductance, at a source node
-  function automatic real quad_sum(real gate[4], real offset[4], real i_spec, real v_s, real node, bit slope);
+  function automatic real quad_current(real gate[4], real offset[4], real i_spec, real v_s, real node);
     real total;
 
     total = 0.0;
-    foreach (gate[k])
-      total += slope ? switch_conductance(i_spec, v_s, gate[k] - offset[k] - node)
-                     : switch_current(i_spec, v_s, gate[k] - offset[k] - node);
+    foreach (gate[k]) total += switch_current(i_spec, v_s, gate[k] - offset[k] - node);
+    return total;
+  endfunction
+
+  function automatic real quad_conductance(real gate[4], real offset[4], real i_spec, real v_s, real node);
+    real total;
+
+    total = 0.0;
+    foreach (gate[k]) total += switch_conductance(i_spec, v_s, gate[k] - offset[k] - node);
     return total;
   endfunction
 
@@ -63,14 +68,14 @@ package luzsh_mixer_pkg;
 
     width = v_s;
     low = guess - width;
-    while (quad_sum(gate, offset, i_spec, v_s, low, 0) < i_s) begin
+    while (quad_current(gate, offset, i_spec, v_s, low) < i_s) begin
       width *= 2.0;
       low = guess - width;
       if (width > 100.0) $fatal(1, "no source node carries %g A", i_s);
     end
     width = v_s;
     high = guess + width;
-    while (quad_sum(gate, offset, i_spec, v_s, high, 0) > i_s) begin
+    while (quad_current(gate, offset, i_spec, v_s, high) > i_s) begin
       width *= 2.0;
       high = guess + width;
       if (width > 100.0) $fatal(1, "no source node carries as little as %g A", i_s);
@@ -78,11 +83,11 @@ package luzsh_mixer_pkg;
 
     node = guess;
     for (int iteration = 0; iteration < 200; iteration++) begin
-      error = quad_sum(gate, offset, i_spec, v_s, node, 0) - i_s;
+      error = quad_current(gate, offset, i_spec, v_s, node) - i_s;
       if (error < 1.0e-12 * i_s && -error < 1.0e-12 * i_s) return node;
       if (error > 0.0) low = node;
       else high = node;
-      slope = quad_sum(gate, offset, i_spec, v_s, node, 1);
+      slope = quad_conductance(gate, offset, i_spec, v_s, node);
       step = slope > 0.0 ? node + error / slope : low - 1.0;
       node = (step > low && step < high) ? step : (low + high) / 2.0;
       if (high - low < 1.0e-15) return node;

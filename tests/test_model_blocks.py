@@ -276,7 +276,6 @@ class CrossTable(unittest.TestCase):
             write_lines(self.run, f"spec/model/tt_sample_{number}/command.log", log_text(figure))
         write_lines(self.run, "spec/model/ss_hot_sample_3/command.log", log_text(-99.0))
         write_lines(self.run, "spec/cross/tt_sample_4/command.log", log_text(-99.0))
-        write_lines(self.run, "spec/model/tt_sample_13/command.log", "gain_db = 12.1\n")
 
     def pick(self):
         output = io.StringIO()
@@ -303,6 +302,14 @@ class CrossTable(unittest.TestCase):
         with contextlib.redirect_stderr(io.StringIO()) as errors:
             self.assertEqual(self.pick(), (1, ""))
         self.assertIn("holds 4 model samples", errors.getvalue())
+
+    def test_model_sample_without_figure_refused(self):
+        self.write({number: 40.0 + number for number in range(1, 8)})
+        write_lines(self.run, "spec/model/tt_sample_13/command.log", "gain_db = 12.1\niip2_dbm = nan\n")
+        self.assertEqual(cross_table.figures(self.run, "model", "iip2_dbm")[2], 42.0)
+        with contextlib.redirect_stderr(io.StringIO()) as errors:
+            self.assertEqual(self.pick(), (1, ""))
+        self.assertIn("tt_sample_13/command.log: no iip2_dbm figure", errors.getvalue())
 
 
 class BudgetSamples(unittest.TestCase):
