@@ -21,6 +21,7 @@ cif ifp ifn 1p
 * vdss is the PSP model's own saturation voltage
 .tran 2p 150n 0 2p
 .save @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vdss] @n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[ids]
+.save @n.xdut.xcore.xtail.xmd.nsg13_lv_nmos[vds] @n.xdut.xcore.xtail.xmd.nsg13_lv_nmos[ids]
 .save @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[ids]
 .save @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vds] @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[vdss] @n.xdut.xcore.xgm.xmn1.nsg13_lv_nmos[ids]
 .save @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vds] @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[vdss] @n.xdut.xcore.xqp.xm0.nsg13_lv_nmos[ids]
@@ -38,6 +39,12 @@ let on = keep
 let tail_margin_mv = 1e3*vecmin(margin*on + (1 - on))
 let tail_vds_mv = 1e3*mean(@n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[vds]*keep)/mean(keep)
 print tail_margin_mv tail_vds_mv
+
+* mirror ratio and the diode's own Vds
+let tail_ratio = mean(@n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[ids]*keep)/mean(@n.xdut.xcore.xtail.xmd.nsg13_lv_nmos[ids]*keep)
+let tail_ma = 1e3*mean(@n.xdut.xcore.xtail.xmo.nsg13_lv_nmos[ids]*keep)/mean(keep)
+let diode_vds_mv = 1e3*mean(@n.xdut.xcore.xtail.xmd.nsg13_lv_nmos[vds]*keep)/mean(keep)
+print tail_ratio tail_ma diode_vds_mv
 
 let margin = @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vds] - @n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos[vdss]
 let on = keep
