@@ -1,6 +1,6 @@
 * luzsh_bias: constant-gm bias with start-up and transconductor replicas
 
-.subckt luzsh_bias VDD IREF VB_GM VB_LO VSS
+.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VSS
 * beta multiplier core, 39 uA a branch at tt
 * L 0.5u at 1 uA/um keeps both devices in weak inversion with little DIBL,
 * so the current follows n UT ln(K) / R_S and hardly the supply
@@ -45,6 +45,12 @@ XMRG GM_DRAIN VB_GM GM_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XRFG GM_FOOT VSS VSS rppd w=1u l=48u
 * 3 pF against RF through the 10 kohm gate resistors
 XCG VB_GM VSS cap_cmim w=44.7u l=44.7u
+
+* tail diode cascode
+* A transconductor replica at the pair's density (IREF over 25u against a
+* half's 14 IREF over 320u) with its gate on VB_GM, so it holds the tail
+* diode's drain (HOLD) one pair Vgs under VB_GM, where the tail's output sits.
+XMCH IREF VB_GM HOLD VSS sg13_lv_nmos w=25u l=0.13u ng=5
 
 * VB_LO replica
 * Same stack as VB_GM with a foot 12 mV lower, which the switches' margin at
