@@ -15,7 +15,7 @@ conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
 # Both configurations run whole, and a FAIL or ERROR from either fails.
-SIGNOFF_JOBS ?= 6
+SIGNOFF_JOBS ?= 8
 
 signoff: all extract
 	status=0; \
@@ -51,7 +51,7 @@ SWEEP_TABLE := $(PYTHON) design/sweep_table.py
 
 # LO power available per phase, -6 to +2 dBm in 2 dB steps, as open-circuit
 # amplitudes from 50 ohm (V = sqrt(8 x 50 ohm x P))
-LO_CORNERS := tt,ss_hot
+LO_CORNERS := tt,ss_hot,ff_hot
 LO_AMPLITUDES := 0.317,0.399,0.502,0.632,0.796
 LO_OUT := build/lo_sweep
 
@@ -68,7 +68,7 @@ lo-sweep: all
 		--window-corner ss_hot $(LO_OUT)/conv.log $(LO_OUT)/headroom.log
 
 CROSSINGS := design/luzsh_crossings.toml
-CROSSING_CORNERS := ss_hot_bcs,ff_hot,ss_cold_bcs
+CROSSING_CORNERS := ss_hot_bcs,ss_cold_bcs,ff_cold_lv
 CROSSING_OUT := build/crossings
 
 crossings: all
