@@ -45,9 +45,9 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * own source, and each drain-pair port of the core reaches the IF through a
 * current sense, so that one quad's split can be seen.
 .subckt luzsh_noise_top VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN VB_LO BIAS0 BIAS90 BIAS180 BIAS270 IRF
-XBIAS VDD IREF HOLD VB_GM VB_LO VSS luzsh_bias
+XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS luzsh_bias
 
-XCORE GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VSS luzsh_core
+XCORE GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VDD VB_BLEED VSS luzsh_core
 
 * drain-pair senses: quad P's pairs to IFP/IFN, quad N's crossed
 VPA QPA IFP 0

@@ -1,6 +1,6 @@
 * luzsh_bias: constant-gm bias with start-up and transconductor replicas
 
-.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VSS
+.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS
 * beta multiplier core, 39 uA a branch at tt
 * L 0.5u at 1 uA/um keeps both devices in weak inversion with little DIBL,
 * so the current follows n UT ln(K) / R_S and hardly the supply
@@ -61,6 +61,13 @@ XMRL LO_DRAIN VB_LO LO_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
 XRFL LO_FOOT VSS VSS rppd w=1u l=45.5u
 * 3 pF against the LO through the 10 kohm switch gate resistors
 XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
+
+* bleeder gate
+* one bleeder finger as a diode, fed IREF by a copy of the tail diode
+XMBS VB_BLEED IREF VSS VSS sg13_lv_nmos w=48u l=0.5u ng=6
+XMBD VB_BLEED VB_BLEED VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
+* 1 pF holds the gate against the source nodes' ripple through Cgd
+XCB VB_BLEED VDD cap_cmim w=25.8u l=25.8u
 
 * start-up
 * long weak pull-up, about 2 uA, the only current left once running

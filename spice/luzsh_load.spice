@@ -1,14 +1,15 @@
 * luzsh_load: rppd load pair with IF capacitors
 
 .subckt luzsh_load VDD IFP IFN VSS
-* 265 ohm: gain against the 1 kohm differential IF load, drop 0.37 V at 1.39 mA
-* 24.5 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
-XRP VDD IFP VSS rppd w=5u l=4.9u
-XRN VDD IFN VSS rppd w=5u l=4.9u
+* 297 ohm: gain against the 1 kohm differential IF load, drop 0.30 V at
+* the 1.0 mA that a half leaves after its bleeder
+* 27.5 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
+XRP VDD IFP VSS rppd w=5u l=5.5u
+XRN VDD IFN VSS rppd w=5u l=5.5u
 
 * end dummies, both ends on VSS
-XRDL VSS VSS VSS rppd w=5u l=4.9u
-XRDR VSS VSS VSS rppd w=5u l=4.9u
+XRDL VSS VSS VSS rppd w=5u l=5.5u
+XRDR VSS VSS VSS rppd w=5u l=5.5u
 
 * 2 pF each: with the load pair the IF pole is near 200 MHz, which
 * takes the doubled-LO ripple off the IF

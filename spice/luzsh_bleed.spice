@@ -1,0 +1,9 @@
+* luzsh_bleed: PMOS current bleeders into the quad source nodes
+
+.subckt luzsh_bleed VDD VB_BLEED DP DN
+* 4 x IREF each, 0.4 mA at tt or 28 % of a half's current, which the
+* switches and the load then no longer carry
+* four 6u fingers at minimum L keep each drain near 15 fF on its source node
+XMBP DP VB_BLEED VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+XMBN DN VB_BLEED VDD VDD sg13_lv_pmos w=24u l=0.13u ng=4
+.ends luzsh_bleed
