@@ -53,12 +53,13 @@ XCG VB_GM VSS cap_cmim w=44.7u l=44.7u
 XMCH IREF VB_GM HOLD VSS sg13_lv_nmos w=25u l=0.13u ng=5
 
 * VB_LO replica
-* Same stack as VB_GM with a foot 12 mV lower, which the switches' margin at
-* ss_hot takes. The two nets stay apart at LO and RF.
+* Same stack as VB_GM with a foot about 30 mV lower, which shares the room
+* at ff_hot evenly between the transconductor and the switches. The two
+* nets stay apart at LO and RF.
 XMPL VB_LO PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
 XRDL VB_LO LO_DRAIN VSS rppd w=1u l=40.2u
 XMRL LO_DRAIN VB_LO LO_FOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
-XRFL LO_FOOT VSS VSS rppd w=1u l=45.5u
+XRFL LO_FOOT VSS VSS rppd w=1u l=41.5u
 * 3 pF against the LO through the 10 kohm switch gate resistors
 XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
 
