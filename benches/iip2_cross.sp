@@ -3,6 +3,8 @@ Luzsh two-tone IIP2 of the whole mixer, both RF polarities
 * cells that signoff/luzsh_core.toml does not list
 .include ../spice/luzsh_bias.spice
 .include ../spice/luzsh_load.spice
+.include ../spice/luzsh_rf_in.spice
+.include ../spice/luzsh_lo_in.spice
 
 * supply
 vdd vdd 0 {vdd}

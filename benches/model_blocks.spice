@@ -3,6 +3,8 @@
 * seed draw the same mismatch and would cancel the imbalances that the model is for.
 .include ../spice/luzsh_bias.spice
 .include ../spice/luzsh_load.spice
+.include ../spice/luzsh_rf_in.spice
+.include ../spice/luzsh_lo_in.spice
 
 .param lo_amp=0.5 gate_crest=0.45 drain_v=0.85 load_i=1.2m
 
@@ -28,16 +30,14 @@ vrfp rfsp 0 dc 0 ac 0.5 sin(0 14.142m 5.656g 0 0 0)
 vrfn rfsn 0 dc 0 ac 0.5 180 sin(0 -14.142m 5.656g 0 0 0)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
-xcrp rfp gp cap_cmim w=36.5u l=36.5u
-xcrn rfn gn cap_cmim w=36.5u l=36.5u
 
-* gate bias, with the DC sweep's differential offset in series
+* RF coupling and gate bias, with the DC sweep's differential offset in series
 * The gates draw no current, so each gate sits at VB_GM plus its offset.
 vsweep sweep 0 dc 0
 egp offp vb_gm sweep 0 1
 egn offn vb_gm sweep 0 -1
-xrbp gp offp 0 rppd w=1u l=38u
-xrbn gn offn 0 rppd w=1u l=38u
+xrfp rfp gp offp 0 luzsh_rf_in
+xrfn rfn gn offn 0 luzsh_rf_in
 
 * LO from 50 ohm, each phase starting at its own rising zero crossing
 * A sine that starts at zero leaves the 1 pF coupling caps almost settled, so
@@ -50,30 +50,18 @@ rlo0 los0 lo0 50
 rlo90 los90 lo90 50
 rlo180 los180 lo180 50
 rlo270 los270 lo270 50
-xc0 lo0 g0 cap_cmim w=25.8u l=25.8u
-xc90 lo90 g90 cap_cmim w=25.8u l=25.8u
-xc180 lo180 g180 cap_cmim w=25.8u l=25.8u
-xc270 lo270 g270 cap_cmim w=25.8u l=25.8u
 
-* switch gate bias, with holds for the DC and AC runs
-xr0 g0 bias0 0 rppd w=1u l=38u
-xr90 g90 bias90 0 rppd w=1u l=38u
-xr180 g180 bias180 0 rppd w=1u l=38u
-xr270 g270 bias270 0 rppd w=1u l=38u
+* LO coupling and switch gate bias, with holds for the DC and AC runs
+xlo0 lo0 g0 bias0 0 luzsh_lo_in
+xlo90 lo90 g90 bias90 0 luzsh_lo_in
+xlo180 lo180 g180 bias180 0 luzsh_lo_in
+xlo270 lo270 g270 bias270 0 luzsh_lo_in
 vh0 bias0 vb_lo dc {gate_crest}
 vh90 bias90 vb_lo dc 0
 vh180 bias180 vb_lo dc {-gate_crest}
 vh270 bias270 vb_lo dc 0
 
-* estimated wire loads outside the core, as in luzsh_mixer
-xwg0 g0 0 cparasitic c=15f
-xwg90 g90 0 cparasitic c=15f
-xwg180 g180 0 cparasitic c=15f
-xwg270 g270 0 cparasitic c=15f
-xwgp gp 0 cparasitic c=10f
-xwgn gn 0 cparasitic c=10f
-
-* loads, fed by their operating current
+* loads, fed by their operating current, with luzsh_mixer's IF rail estimates
 xload vdd ifp ifn 0 luzsh_load
 xwifp ifp 0 cparasitic c=25f
 xwifn ifn 0 cparasitic c=25f

@@ -1,5 +1,4 @@
 Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
-.include ../spice/luzsh_mixer.spice
 
 * The figure is an estimate. ngspice has no periodic noise analysis, so the
 * quads are held in eight states over a quarter LO period and .noise is run in
@@ -38,12 +37,13 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * by 0.9 or 1.1 gave 38 or 57 mV, and the gates left at VB_LO (collapsed stack)
 * 205 mV and a split 0.5 off. A phase that fails prints no noise figure.
 
-* bench top, luzsh_mixer with two changes
+* bench top, built from the mixer's cells
 * .noise solves a DC point, where the LO coupling caps are open, so the switch
-* gates must be held from bench sources. Each LO gate-bias resistor therefore
-* ends on a port (BIAS0 to BIAS270) that the bench ties to VB_LO through its
-* own source, and each drain-pair port of the core reaches the IF through a
-* current sense, so that one quad's split can be seen.
+* gates must be held from bench sources. Each LO cell's VB therefore ends on a
+* port (BIAS0 to BIAS270) that the bench ties to VB_LO through its own source,
+* and each drain-pair port of the core reaches the IF through a current sense,
+* so that one quad's split can be seen. The 25 fF routing estimates on the IF
+* rails are left out, since they are nothing against the load's 2 pF.
 .subckt luzsh_noise_top VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN VB_LO BIAS0 BIAS90 BIAS180 BIAS270 IRF
 XBIAS VDD IREF HOLD VB_GM VB_LO VSS luzsh_bias
 
@@ -60,31 +60,13 @@ XLSN SN TAIL luzsh_coil
 
 XLOAD VDD IFP IFN VSS luzsh_load
 
-* RF coupling, 2 pF, and gate bias, 10 kohm
-XCRP RFP GP cap_cmim w=36.5u l=36.5u
-XCRN RFN GN cap_cmim w=36.5u l=36.5u
-XRBP GP VB_GM VSS rppd w=1u l=38u
-XRBN GN VB_GM VSS rppd w=1u l=38u
+XRFP RFP GP VB_GM VSS luzsh_rf_in
+XRFN RFN GN VB_GM VSS luzsh_rf_in
 
-* LO coupling, 1 pF, and switch gate bias, 10 kohm
-XC0 LO0 G0 cap_cmim w=25.8u l=25.8u
-XC90 LO90 G90 cap_cmim w=25.8u l=25.8u
-XC180 LO180 G180 cap_cmim w=25.8u l=25.8u
-XC270 LO270 G270 cap_cmim w=25.8u l=25.8u
-XR0 G0 BIAS0 VSS rppd w=1u l=38u
-XR90 G90 BIAS90 VSS rppd w=1u l=38u
-XR180 G180 BIAS180 VSS rppd w=1u l=38u
-XR270 G270 BIAS270 VSS rppd w=1u l=38u
-
-* estimated wire loads of the routing outside the drawn core
-XWIFP IFP VSS cparasitic c=25f
-XWIFN IFN VSS cparasitic c=25f
-XWG0 G0 VSS cparasitic c=15f
-XWG90 G90 VSS cparasitic c=15f
-XWG180 G180 VSS cparasitic c=15f
-XWG270 G270 VSS cparasitic c=15f
-XWGP GP VSS cparasitic c=10f
-XWGN GN VSS cparasitic c=10f
+XLO0 LO0 G0 BIAS0 VSS luzsh_lo_in
+XLO90 LO90 G90 BIAS90 VSS luzsh_lo_in
+XLO180 LO180 G180 BIAS180 VSS luzsh_lo_in
+XLO270 LO270 G270 BIAS270 VSS luzsh_lo_in
 
 * LO0 pairs, quad P less quad N, 1 V per A
 HRFP IRF MID VPA 1

@@ -29,7 +29,7 @@ The model writes the complex amplitude of the cosine of v_diff = v_IFP - v_IFN a
 Parameters from the block simulations
 -------------------------------------
 
-``benches/model_blocks.spice`` puts the extracted luzsh_core, the bias, the coils, the interface parts of luzsh_mixer and the loads in one deck, because two runs of one cell with the same seed draw the same mismatch and would cancel the imbalances. The core is driven through its ports, and its four drain-pair ports are held at the IF's operating voltage by sources that sense their currents. The deck runs:
+``benches/model_blocks.spice`` puts the extracted luzsh_core, the bias, the coils, the interface cells luzsh_rf_in and luzsh_lo_in, and the loads in one deck, because two runs of one cell with the same seed draw the same mismatch and would cancel the imbalances. The core is driven through its ports, and its four drain-pair ports are held at the IF's operating voltage by sources that sense their currents. The deck runs:
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ Attempts
    * - The VB_GM replica's source wired to VSS instead of its foot resistor (``tests/faults/vb_gm_foot_shorted.patch``, applied by hand to a copy)
      - VB_GM loses the tail's Vds, so the tail sits in triode. Tail current 1.48 mA, alpha2 2.83 /V, gain -1.36 dB at tt
      - 37.3 dBm (30 values from 37.3 to 67.3 dBm). The first switching law gave 33.9 dBm, which the later law did not confirm.
-   * - The coils' common node tied to VSS, which takes the tail out (tried on the block deck's copy of the coil wiring, since the model's deck repeats luzsh_mixer's interface parts)
+   * - The coils' common node tied to VSS, which takes the tail out (tried on the block deck's copy of the coil wiring, since the model's deck wires the coils itself)
      - The pair's gates sit at VB_GM, 0.22 V above their normal Vgs. The block deck's operating point is no longer a working mixer (a negative tail current in its DC solution), and the transconductor fit refuses it
      - No figure
 

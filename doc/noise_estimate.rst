@@ -12,7 +12,7 @@ with R_S the 100 ohm differential source at 290 K, Gc the conversion gain from t
 The bench top
 -------------
 
-.noise solves a DC point, where the LO coupling caps are open, so the switch gates can only be held from bench sources. The deck therefore has its own top, luzsh_noise_top, which is luzsh_mixer with two changes. Each LO gate-bias resistor ends on a port of its own, which the bench ties to VB_LO through a source (zero while the LO runs, A cos(φ + k · 90 deg) in a held phase). Each drain-pair port of luzsh_core (QPA QPB QNA QNB) reaches IFP or IFN through a zero-volt sense, so that the split of each quad can be seen. The gate network is otherwise the mixer's own: 1 pF to an LO pin, which the LO source's 50 ohm terminates at DC, and 10 kohm to the bias.
+.noise solves a DC point, where the LO coupling caps are open, so the switch gates can only be held from bench sources. The deck therefore has its own top, luzsh_noise_top, which is built from the mixer's cells with two changes. The VB node of each luzsh_lo_in is a port of its own, which the bench ties to VB_LO through a source (zero while the LO runs, A cos(φ + k · 90 deg) in a held phase). Each drain-pair port of luzsh_core (QPA QPB QNA QNB) reaches IFP or IFN through a zero-volt sense, so that the split of each quad can be seen. The gate networks are the mixer's own cells, 1 pF to an LO pin, which the LO source's 50 ohm terminates at DC, and 10 kohm to the bias. The top leaves out the 25 fF routing estimates on the IF rails, which are nothing against the load's 2 pF.
 
 One instance of this top serves the running transient and all the held phases, so both see exactly the same circuit. The RF sources carry the AC input of the noise runs, and the LO sources sit at zero in the DC and noise runs.
 

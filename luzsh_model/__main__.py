@@ -132,7 +132,8 @@ def cross(folder):
                         f".include {environment('SIGNOFF_HEADER')}\n"
                         f".include {environment('SIGNOFF_NETLIST')}\n"
                         + "".join(f".include {ROOT / 'spice' / name}\n"
-                                  for name in ("luzsh_mixer.spice", "luzsh_bias.spice", "luzsh_load.spice"))
+                                  for name in ("luzsh_mixer.spice", "luzsh_bias.spice", "luzsh_load.spice",
+                                               "luzsh_rf_in.spice", "luzsh_lo_in.spice"))
                         + "vdd vdd 0 {vdd}\n"
                         "xdut vdd 0 0 0 0 0 0 0 ifp ifn luzsh_mixer\n"
                         ".op\n.end\n")

@@ -18,8 +18,8 @@ SWITCH = SWITCHES[0]
 PAIR = "n.xdut.xcore.xgm.xmp1.nsg13_lv_nmos"
 TAIL = "n.xdut.xcore.xtail.xmo.nsg13_lv_nmos"
 LOAD = "n.xdut.xload.xrp.nr1"
-GATE_BIAS = "n.xdut.xrbp.nr1"
-LO_GATE_BIAS = "n.xdut.xr0.nr1"
+GATE_BIAS = "n.xdut.xrfp.xr.nr1"
+LO_GATE_BIAS = "n.xdut.xlo0.xr.nr1"
 COIL = "r.xdut.xlsp.r1"
 
 # 4 k T0 R_S of the 100 ohm differential source at 290 K

@@ -34,7 +34,9 @@ Each transconductor half feeds the common source of a quad of four switches. Whi
 | luzsh_core | GP GN SP SN TAIL IREF G0 G90 G180 G270 QPA QPB QNA QNB VSS | luzsh_gm, luzsh_tail and both luzsh_quad, the drawn core; DP and DN are labelled inside |
 | luzsh_load | VDD IFP IFN VSS | Two 265 ohm rppd loads with end dummies, 2 pF from each IF node |
 | luzsh_bias | VDD IREF VB_GM VB_LO VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, replicas for VB_GM and VB_LO |
-| luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, coupling caps, gate-bias resistors and estimated wire loads of the routing outside the core |
+| luzsh_rf_in | RF G VB VSS | 2 pF RF coupling cap, 10 kohm rppd from the gate to VB, 10 fF gate wire estimate |
+| luzsh_lo_in | LO G VB VSS | 1 pF LO coupling cap, 10 kohm rppd from the gate to VB, 15 fF gate wire estimate |
+| luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, bias, load, two luzsh_rf_in (VB_GM), four luzsh_lo_in (VB_LO) and 25 fF wire estimates on the IF rails, the routing between the blocks |
 
 The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.1 to -1.45 dBm per phase (`make lo-sweep`, schematic, note LO power sweep).
 
