@@ -61,10 +61,10 @@ vh90 bias90 vb_lo dc 0
 vh180 bias180 vb_lo dc {-gate_crest}
 vh270 bias270 vb_lo dc 0
 
-* loads, fed by their operating current, with luzsh_mixer's IF rail estimates
+* loads, fed by their operating current
+* The 25 fF routing estimates on the IF rails are left out, since they are
+* nothing against the load's 2 pF.
 xload vdd ifp ifn 0 luzsh_load
-xwifp ifp 0 cparasitic c=25f
-xwifn ifn 0 cparasitic c=25f
 iifp ifp 0 dc {load_i} ac 1
 iifn ifn 0 dc {load_i} ac 1
 
