@@ -1,15 +1,50 @@
 Model fault
 ===========
 
-The specification asks for a planted circuit fault that moves a figure of the model, and the plan aims it at iip2_worst: a slip that removes the tail's common-mode rejection, such as the tail drawn at minimum length. Each candidate was sized with the model before it could be committed. None of the three slips below takes the worst of the 30 samples at tt under +35 dBm, so no [[fault]] entry was added and the item stands in ``signoff/pending``. The design was not changed to help any of them.
+The planted fault that must move a figure of the behavioural model is load_narrow (``tests/faults/load_narrow.patch``). It draws the IFP load resistor of luzsh_load 4 um wide instead of 5 um at the same 4.9 um length. That load then reads about 25 % above the IFN load, and the faults check expects the row iip2_worst (model.iip2_dbm, worst of 30 mismatch samples at tt, at least +35 dBm) to fail.
 
-Why the tail is hard to lose
+How the load slip reaches the IIP2
+----------------------------------
+
+The tail leaves a common-mode even-order current in both halves (alpha2 about 0.27 /V). With equal loads it cancels at the IF, and in the clean design only the quads' duty imbalance and the 0.3 % load mismatch pass a little of it, so the worst sample sits at 53.6 dBm (note Error budget). A load difference delta_r turns that current into a differential IM2 voltage in proportion to R delta_r, as the model's own test for delta_r alone shows (note Behavioural model). The budget puts the load's 3 sigma (0.75 %) at 64.0 dBm, so the slip must be about 20 % before the worst sample crosses +35 dBm.
+
+The model's block deck instantiates luzsh_load and prints the two loads it finds at the operating point (R_P and R_N in each sample's ``operating.txt``), so the slip reaches the model through the same cell as the mixer. It moves the figure and leaves the fit alone. Every sample printed an IIP2, and no block fit was refused.
+
+Figures
+-------
+
+The faulted figures come from ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy of the project with the patch applied. The clean figures are those of the milestone three sign-off run (note Error budget).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Clean design
+     - load_narrow
+   * - IIP2, no mismatch
+     - 121.0 dBm
+     - 38.7 dBm
+   * - IIP2, worst of 30 samples
+     - 53.6 dBm (sample 10)
+     - 34.7 dBm (sample 5)
+   * - IIP2, range of 30 samples
+     -
+     - 34.7 to 40.3 dBm (sigma 1.02 dB)
+   * - R_P and R_N, no mismatch
+     -
+     - 335.1 and 268.2 ohm (delta_r 0.227)
+   * - IF offset from the model, 30 samples
+     -
+     - -54.9 to -45.2 mV (-49.8 mV with no mismatch)
+
+Only sample 5 falls under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. The seeds are fixed, so the run repeats, but a later change that lifts the worst sample by a few tenths of a dB will let the fault through. If that happens, the next step of the same slip is the IFP load at 3 um wide, which we have not run.
+
+At the held operating point the two IF nodes sit 98 mV apart (0.719 V against 0.817 V in sample 1). The model's offset is smaller because the 1 kohm IF load and the quads' output conductance sit across the pair. We did not run the transistor offset row (idle.offset_mv, within 15 mV) with the slip. The fault names only iip2_worst, which the faults check reruns with its 30 samples at tt.
+
+Earlier attempts on the tail
 ----------------------------
 
-The error budget (note Error budget) shows what the IIP2 rests on. The worst sample's IM2 is almost all the common-mode even-order current that the tail leaves, passed to the IF by the duty imbalance of the two quads, which the switch offsets set. The tail's rejection is its output resistance against the pair's 1/g_m. It holds alpha2 to 0.276 /V, where a pair without a tail has about 14 /V, and the worst sample sits at 53.6 dBm. A slip must therefore cost more than 19 dB of rejection, which a shorter tail does not do and a tail that no longer conducts does not survive.
-
-Attempts
---------
+Before the load, the plan aimed the fault at the tail's common-mode rejection, for example the tail drawn at minimum length. Each slip was sized with the model, and none took the worst sample under +35 dBm. The tail's rejection is its output resistance against the pair's 1/g_m. It holds alpha2 to 0.276 /V, where a pair without a tail has about 14 /V, so a slip had to cost more than 19 dB of rejection. A shorter tail does not do that, and a tail that no longer conducts does not leave a working mixer.
 
 .. list-table::
    :header-rows: 1
@@ -27,4 +62,4 @@ Attempts
      - The pair's gates sit at VB_GM, 0.22 V above their normal Vgs. The block deck's operating point is no longer a working mixer (a negative tail current in its DC solution), and the transconductor fit refuses it
      - No figure
 
-The runs were ``signoff sim signoff/luzsh.toml model --corner tt --samples 30`` in a scratch copy of the project with each slip applied. The second slip comes closest, but its worst sample stays 2.3 dB above the row, so the faults check would not catch it and it was not planted. Its patch is kept so that the attempt can be repeated.
+These runs were ``signoff sim signoff/luzsh.toml model --corner tt --samples 30`` in a scratch copy of the project with each slip applied. The patch of the second slip is kept so that the attempt can be repeated.
