@@ -13,7 +13,7 @@ The model's block deck instantiates luzsh_load and prints the two loads it finds
 Figures
 -------
 
-The faulted figures come from ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy of the project with the patch applied. The clean figures are those of the milestone three sign-off run (note Error budget).
+The faulted figures come from ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy of the project with the patch applied. The clean figures come from the clean run of the faults check below, which repeats the milestone three figures.
 
 .. list-table::
    :header-rows: 1
@@ -28,18 +28,30 @@ The faulted figures come from ``signoff sim signoff/luzsh.toml model --corner tt
      - 53.6 dBm (sample 10)
      - 34.7 dBm (sample 5)
    * - IIP2, range of 30 samples
-     -
+     - 53.6 to 107.3 dBm
      - 34.7 to 40.3 dBm (sigma 1.02 dB)
    * - R_P and R_N, no mismatch
-     -
+     - 268.2 and 268.2 ohm
      - 335.1 and 268.2 ohm (delta_r 0.227)
-   * - IF offset from the model, 30 samples
+   * - IF offset from the model, no mismatch
+     - 0.00 mV
+     - -49.8 mV
+   * - IF offset from the model, range of 30 samples
      -
-     - -54.9 to -45.2 mV (-49.8 mV with no mismatch)
+     - -54.9 to -45.2 mV
 
 Only sample 5 falls under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. The seeds are fixed, so the run repeats, but a later change that lifts the worst sample by a few tenths of a dB will let the fault through. If that happens, the next step of the same slip is the IFP load at 3 um wide, which we have not run.
 
 At the held operating point the two IF nodes sit 98 mV apart (0.719 V against 0.817 V in sample 1). The model's offset is smaller because the 1 kohm IF load and the quads' output conductance sit across the pair. We did not run the transistor offset row (idle.offset_mv, within 15 mV) with the slip. The fault names only iip2_worst, which the faults check reruns with its 30 samples at tt.
+
+Faults check
+------------
+
+The faults check plants the patch in a copy of the project, reruns iip2_worst there, and runs every row of the specification on the clean project for comparison. With load_narrow as the only [[fault]] in a scratch copy, ``signoff run signoff/luzsh.toml --only faults -j 3`` gave::
+
+    load_narrow: caught by spec:iip2_worst: 34.6998 dBm (at least 35) at tt sample 5; 30 values from 34.7 to 40.262, 1 outside
+
+The faulted part took 11 minutes and the clean run of every row about 33 minutes, 44 minutes in all on three cores. signoff has no way to run one [[fault]] alone, so ``--only faults`` on the project itself plants all three circuit faults and shares the cores among them.
 
 Earlier attempts on the tail
 ----------------------------
