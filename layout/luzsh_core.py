@@ -18,7 +18,7 @@ GM_W, GM_L, GM_FINGERS = 160.0, 0.13, 32
 SWITCH_W, SWITCH_L, SWITCH_FINGERS = 50.0, 0.13, 10
 OUT_W, OUT_L, OUT_FINGERS = 1344.0, 0.5, 168
 DIODE_W, DIODE_L, DIODE_FINGERS = 48.0, 0.5, 6
-HOLD_RES_W, HOLD_RES_L = 1.0, 4.0
+BLEED_W, BLEED_L, BLEED_FINGERS = 24.0, 0.13, 4
 
 # the output device is split over TAIL_ROWS rows, half of each row on either side of
 # the middle unit; the middle unit is the diode in the centre row and a shorted dummy
@@ -29,7 +29,7 @@ END_DUMMIES = 1
 
 # floorplan, um
 GM_UNIT_GAP = 1.0
-SWITCH_GAP = 2.0
+SWITCH_GAP = 1.0
 SWITCH_TRACK = 0.9
 SWITCH_TRACK_OFFSET = 1.7
 GM_TRACK = 2.0
@@ -40,6 +40,8 @@ TAIL_TRACK_OFFSETS = (-9.0, -3.0, 3.0, 9.0)
 IREF_TRACK = 1.0
 IREF_TRACK_OFFSET = 6.0
 HOLD_TRACK = 1.0
+BLEED_GAP = 0.6
+BLEED_TRACK = 0.9
 BAR = 0.8
 BUS = 1.2
 BUS_GAP = 0.6
@@ -56,8 +58,12 @@ VIA1 = (19, 0)
 METAL2 = (10, 0)
 VIA2 = (29, 0)
 METAL3 = (30, 0)
-PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2)}
-TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25)}
+VIA3 = (49, 0)
+METAL4 = (50, 0)
+NWELL = (31, 0)
+PSD = (14, 0)
+PIN = {METAL1: (8, 2), METAL2: (10, 2), METAL3: (30, 2), METAL4: (50, 2)}
+TEXT = {METAL1: (8, 25), METAL2: (10, 25), METAL3: (30, 25), METAL4: (50, 25)}
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -124,16 +130,16 @@ def um(value):
 
 
 class Device:
-    """One nmos PCell; stripes are numbered from the left, even ones are sources."""
+    """One nmos or pmos PCell; stripes are numbered from the left, even ones are sources."""
 
-    def __init__(self, x, y, finger_width, length, fingers):
+    def __init__(self, x, y, finger_width, length, fingers, kind="nmos"):
         self.x, self.y = x, y
         self.length, self.fingers = length, fingers
         self.height = finger_width
         self.pitch = length + 0.38
         self.right = x + fingers * self.pitch + 0.3
         self.top = y + finger_width
-        place("nmos", {"w": um(finger_width * fingers), "l": um(length), "ng": fingers}, x, y)
+        place(kind, {"w": um(finger_width * fingers), "l": um(length), "ng": fingers}, x, y)
 
     def stripe(self, k):
         return self.x + 0.15 + k * self.pitch
@@ -229,9 +235,9 @@ def tap_strip(y):
     return (y + 0.09, y + 0.69)
 
 
-def shorted_dummy(x, y, finger_width, length, gate_side, tap_metal):
-    """A one-finger dummy on its own diffusion, gate and both stripes on VSS."""
-    device = Device(x, y, finger_width, length, END_DUMMIES)
+def shorted_dummy(x, y, finger_width, length, gate_side, tap_metal, kind="nmos"):
+    """A one-finger dummy on its own diffusion, gate and both stripes on the tap's net."""
+    device = Device(x, y, finger_width, length, END_DUMMIES, kind)
     bar = gate_bar(device, 0, END_DUMMIES - 1, gate_side)
     low = min(bar[0], tap_metal[0], device.y)
     high = max(bar[1], tap_metal[1], device.top)
@@ -244,7 +250,8 @@ def shorted_dummy(x, y, finger_width, length, gate_side, tap_metal):
 
 def check_sizes():
     for name, width, fingers in (("gm", GM_W, GM_FINGERS), ("switch", SWITCH_W, SWITCH_FINGERS),
-                                 ("output", OUT_W, OUT_FINGERS), ("diode", DIODE_W, DIODE_FINGERS)):
+                                 ("output", OUT_W, OUT_FINGERS), ("diode", DIODE_W, DIODE_FINGERS),
+                                 ("bleeder", BLEED_W, BLEED_FINGERS)):
         finger = width / fingers
         if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
             raise SystemExit(f"{name}: finger width {finger} um draws a broken PCell")
@@ -254,11 +261,12 @@ def check_sizes():
         raise SystemExit("the diode needs an even finger count and a centre row")
     if abs(OUT_W / OUT_FINGERS - DIODE_W / DIODE_FINGERS) > 1e-9:
         raise SystemExit("output and diode fingers must be the same width to share a row")
+    if BLEED_FINGERS % 4:
+        raise SystemExit("each bleeder's half on either side of the axis needs an even finger count")
 
 
 def check_schematic():
-    """Stops when a size here differs from the schematic's. LVS would not catch
-    a resistor, whose body it does not compare."""
+    """Stops when a size here differs from the schematic's, finger count included."""
     folder = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "spice")
     expected = {
         ("luzsh_gm", name): (GM_W, GM_L, GM_FINGERS) for name in ("XMP1", "XMP2", "XMN1", "XMN2")}
@@ -266,7 +274,7 @@ def check_schematic():
         ("luzsh_quad", name): (SWITCH_W, SWITCH_L, SWITCH_FINGERS) for name in ("XM0", "XM90", "XM180", "XM270")})
     expected[("luzsh_tail", "XMD")] = (DIODE_W, DIODE_L, DIODE_FINGERS)
     expected[("luzsh_tail", "XMO")] = (OUT_W, OUT_L, OUT_FINGERS)
-    expected[("luzsh_tail", "XRH")] = (HOLD_RES_W, HOLD_RES_L, None)
+    expected.update({("luzsh_bleed", name): (BLEED_W, BLEED_L, BLEED_FINGERS) for name in ("XMBP", "XMBN")})
     found = set()
     for cell in {cell for cell, _ in expected}:
         with open(os.path.join(folder, f"{cell}.spice")) as netlist:
@@ -361,21 +369,10 @@ for row in range(TAIL_ROWS):
 
 tail_top_tap_y = TAIL_ROWS * tail_row_pitch
 
-# hold resistor, body across the axis
-res_y = tail_top_tap_y + TAP + 0.8
-place("rppd", {"w": um(HOLD_RES_W), "l": um(HOLD_RES_L)}, HOLD_RES_L / 2, res_y, db.Trans.R90)
-res_end = HOLD_RES_L / 2 + 0.13
-res_terminals = {"hold": (res_end, res_end + 0.3), "iref": (-res_end - 0.3, -res_end)}
-
-iref_bus = (res_y + HOLD_RES_W + 0.6, res_y + HOLD_RES_W + 1.4)
+# the diode's drain leaves the tail on the axis as HOLD, which ends under the IREF bus
+hold_top = tail_top_tap_y + TAP + 0.6
+iref_bus = (hold_top + 0.6, hold_top + 1.4)
 tail_bus = (iref_bus[1] + 0.6, iref_bus[1] + 3.6)
-
-for name, (x0, x1) in res_terminals.items():
-    cuts(VIA1, x0, res_y + 0.02, x1, res_y + HOLD_RES_W - 0.02, margin=0.055)
-hold_x = res_terminals["hold"]
-rect(METAL2, -HOLD_TRACK / 2, res_y, hold_x[1] + 0.1, res_y + HOLD_RES_W)
-iref_x = res_terminals["iref"]
-rect(METAL2, iref_x[0] - 0.1, res_y, iref_x[1] + 0.1, iref_bus[1])
 
 # output straps through all tail rows to TAIL, gate straps to IREF
 first = tail_devices[0]
@@ -400,9 +397,8 @@ iref_span = draw_bus("IREF", iref_bus)
 tail_span = draw_bus("TAIL", tail_bus)
 
 diode_row = tail_devices[centre_row]
-strap(-HOLD_TRACK / 2, HOLD_TRACK / 2, diode_row["drain_bar"][0], res_y + HOLD_RES_W)
+strap(-HOLD_TRACK / 2, HOLD_TRACK / 2, diode_row["drain_bar"][0], hold_top)
 land(-HOLD_TRACK / 2, HOLD_TRACK / 2, *diode_row["drain_bar"])
-land(-HOLD_TRACK / 2, HOLD_TRACK / 2, res_y, res_y + HOLD_RES_W)
 
 # transconductor buses, from the tail upwards: SP and GP reach out to the P units,
 # SN and GN stay inside the P units' straps, so that no strap crosses the other half's bus
@@ -550,6 +546,72 @@ for row, y, side, tap in (("upper", upper_y, "bottom", upper_tap), ("lower", low
               2 * switch_pitch + SWITCH_GAP / 2):
         shorted_dummy(x, y, switch_finger, SWITCH_L, side, tap)
 
+# bleeders beside the lower switch row, just over the source-node buses; each side
+# holds half of both, DN's half nearer the axis, between two shorted dummies, with
+# its ntap on the outside
+bleed_finger = BLEED_W / BLEED_FINGERS
+bleed_y = lower_tap[1] + 0.74
+bleed_top = bleed_y + bleed_finger
+bleed_drain_pad = (bleed_y + 0.2, bleed_y + 0.2 + BAR)
+bleed_source_bar = (bleed_drain_pad[1] + 0.6, bleed_drain_pad[1] + 0.6 + BAR)
+vdd_bus = bleed_source_bar
+vb_bus = (vdd_bus[1] + 0.6, vdd_bus[1] + 1.2)
+switch_row_end = 2 * switch_pitch + SWITCH_GAP / 2 + device_width(SWITCH_L, END_DUMMIES)
+bleed_reach = {}
+
+for sign in (-1, 1):
+    spans = []
+    offset = switch_row_end + 0.62
+    for width in (device_width(BLEED_L, END_DUMMIES), device_width(BLEED_L, BLEED_FINGERS),
+                  device_width(BLEED_L, END_DUMMIES), TAP):
+        spans.append((offset, offset + width) if sign > 0 else (-offset - width, -offset))
+        offset += width + BLEED_GAP
+    rect(NWELL, sign * (switch_row_end + 0.31), bleed_y - 0.31, sign * (offset - BLEED_GAP + 0.31), bleed_top + 0.31)
+    rect(PSD, min(spans[0][0], spans[2][0]) - 0.18, bleed_y - 0.3, max(spans[0][1], spans[2][1]) + 0.18, bleed_top + 0.3)
+
+    bleeder = Device(spans[1][0], bleed_y, bleed_finger, BLEED_L, BLEED_FINGERS, "pmos")
+    strap_bar(bleeder, bleeder.sources, *bleed_source_bar)
+    for x0, _ in (spans[0], spans[2]):
+        dummy = shorted_dummy(x0, bleed_y, bleed_finger, BLEED_L, "top", (bleed_y, bleed_top), "pmos")
+        strap_bar(dummy, range(END_DUMMIES + 1), *bleed_source_bar)
+
+    # ntap and sources on the Metal2 bar, stacked up to the VDD bus over the ntap
+    tap_x0, tap_x1 = spans[3]
+    place("ntap1", {"w": um(TAP), "l": um(bleed_finger - 0.5)}, tap_x0, bleed_y + 0.5)
+    rect(METAL2, min(spans[0][0], tap_x0), bleed_source_bar[0], max(spans[0][1], tap_x1), bleed_source_bar[1])
+    cuts(VIA1, tap_x0 + 0.14, bleed_source_bar[0], tap_x1 - 0.14, bleed_source_bar[1])
+    cuts(VIA2, tap_x0, vdd_bus[0], tap_x1, vdd_bus[1])
+    rect(METAL3, tap_x0, vdd_bus[0], tap_x1, vdd_bus[1])
+    cuts(VIA3, tap_x0, vdd_bus[0], tap_x1, vdd_bus[1])
+    bleed_reach["VDD"] = max(abs(tap_x0), abs(tap_x1))
+
+    # one short strap from each drain stripe down to its bus, set off away from the
+    # other bleeder's strap
+    drains = sorted(bleeder.drains, key=lambda k: abs(bleeder.stripe(k)))
+    half = len(drains) // 2
+    for k, name in zip(drains, ["DN"] * half + ["DP"] * half):
+        strap_bar(bleeder, [k], *bleed_drain_pad)
+        x = bleeder.stripe(k)
+        away = -sign if name == "DN" else sign
+        x0, x1 = sorted((x - away * 0.3, x + away * (BLEED_TRACK - 0.3)))
+        bus = gm_buses[name]
+        rect(METAL2, x0, bleed_drain_pad[0], x1, bleed_drain_pad[1])
+        strap(x0, x1, bus[0], bleed_drain_pad[1])
+        land(x0, x1, *bleed_drain_pad)
+        land_bus(name, bus, x0, x1)
+
+    # gate, down to the VB_BLEED bus
+    bar = gate_bar(bleeder, 0, BLEED_FINGERS - 1, "top")
+    x0, x1 = bleeder.centre - BLEED_TRACK / 2, bleeder.centre + BLEED_TRACK / 2
+    gate_tap(x0, x1, bar)
+    strap(x0, x1, vb_bus[0], bar[1])
+    cuts(VIA3, x0, vb_bus[0], x1, vb_bus[1])
+    bleed_reach["VB_BLEED"] = abs(bleeder.centre) + BLEED_TRACK / 2
+
+for name, bus in (("VDD", vdd_bus), ("VB_BLEED", vb_bus)):
+    rect(METAL4, -bleed_reach[name], bus[0], bleed_reach[name], bus[1])
+    label(METAL4, name, 0.0, sum(bus) / 2)
+
 # DN runs on towards the P straps, as far as they let it, to match DP
 bus_reach["DN"] = max(bus_reach["DN"], drain_bus_limit - 0.3)
 spans = {name: draw_bus(name, bus) for name, bus in list(gm_buses.items()) + list(gate_buses.items())}
@@ -562,6 +624,7 @@ for x in (ring_left + 0.14, ring_right - 0.64):
 
 # labels
 label(METAL1, "VSS", 0.0, (bottom_tap[0] + bottom_tap[1]) / 2)
+label(METAL3, "HOLD", 0.0, hold_top - 0.3)
 label(METAL2, "TAIL", -tail_span + 0.5, sum(tail_bus) / 2)
 label(METAL2, "IREF", -iref_span + 0.5, sum(iref_bus) / 2)
 for name in ("SP", "GP", "SN", "GN"):
