@@ -32,6 +32,9 @@ GM_UNIT_GAP = 1.0
 SWITCH_GAP = 1.0
 SWITCH_TRACK = 0.9
 SWITCH_TRACK_OFFSET = 1.7
+# the outer phases' LO buses keep further from their shields than the inner ones,
+# which makes up for their longer branches
+OUTER_PHASE_GAP = 0.7
 GM_TRACK = 2.0
 GM_END_INSET = 1.3
 GM_GATE_TRACK = 1.0
@@ -45,6 +48,8 @@ BLEED_TRACK = 0.9
 BAR = 0.8
 BUS = 1.2
 BUS_GAP = 0.6
+# GP keeps further from SP and SN than GN does from SN, for the same reason
+GP_GAP = 1.0
 DRAIN_BUS_GAP = 2.5
 RING_HALF_WIDTH = 37.3
 TAP = 0.78
@@ -403,8 +408,8 @@ land(-HOLD_TRACK / 2, HOLD_TRACK / 2, *diode_row["drain_bar"])
 # transconductor buses, from the tail upwards: SP and GP reach out to the P units,
 # SN and GN stay inside the P units' straps, so that no strap crosses the other half's bus
 sp_bus = (tail_bus[1] + BUS_GAP, tail_bus[1] + BUS_GAP + BUS)
-gp_bus = (sp_bus[1] + BUS_GAP, sp_bus[1] + BUS_GAP + 0.6)
-sn_bus = (gp_bus[1] + BUS_GAP, gp_bus[1] + BUS_GAP + BUS)
+gp_bus = (sp_bus[1] + GP_GAP, sp_bus[1] + GP_GAP + 0.6)
+sn_bus = (gp_bus[1] + GP_GAP, gp_bus[1] + GP_GAP + BUS)
 gn_bus = (sn_bus[1] + BUS_GAP, sn_bus[1] + BUS_GAP + 0.6)
 gm_y = gn_bus[1] + 0.96
 gm_top_tap = tap_strip(gm_y + gm_finger + 0.5)
@@ -466,19 +471,23 @@ SWITCHES = {
 lower_tap = tap_strip(dp_bus[1] + 0.6)
 lower_y = lower_tap[1] + 0.61
 lower_gate = (lower_y + switch_finger + 0.20, lower_y + switch_finger + 0.56)
+bleed_finger = BLEED_W / BLEED_FINGERS
+bleed_y = lower_tap[1] + 0.74
+bleed_top = bleed_y + bleed_finger
 
-# gate channel, from the lower row up: G270 inner, G180, G0, G90 inner, with VSS
-# shields between phases
-channel = lower_gate[1] + 0.4
+# gate channel, from the lower row up: G270 inner, G180, G0, G90 inner, each between
+# two VSS shields; it starts over the bleeders' gate bars, which are taller than the switches'
+channel = max(lower_gate[1], bleed_top + 0.56) + 0.4
 gate_buses = {}
 shields = []
-for name in ("G270", "shield", "G180", "shield", "G0", "shield", "G90"):
+order = ("shield", "G270", "shield", "G180", "shield", "G0", "shield", "G90", "shield")
+for name, above in zip(order, order[1:] + ("",)):
     height = 0.4 if name == "shield" else 0.6
     if name == "shield":
         shields.append((channel, channel + height))
     else:
         gate_buses[name] = (channel, channel + height)
-    channel += height + 0.4
+    channel += height + (OUTER_PHASE_GAP if {name, above} & {"G0", "G180"} else 0.4)
 upper_y = channel + 0.56
 upper_tap = tap_strip(upper_y + switch_finger + 0.52)
 
@@ -549,9 +558,6 @@ for row, y, side, tap in (("upper", upper_y, "bottom", upper_tap), ("lower", low
 # bleeders beside the lower switch row, just over the source-node buses; each side
 # holds half of both, DN's half nearer the axis, between two shorted dummies, with
 # its ntap on the outside
-bleed_finger = BLEED_W / BLEED_FINGERS
-bleed_y = lower_tap[1] + 0.74
-bleed_top = bleed_y + bleed_finger
 bleed_drain_pad = (bleed_y + 0.2, bleed_y + 0.2 + BAR)
 bleed_source_bar = (bleed_drain_pad[1] + 0.6, bleed_drain_pad[1] + 0.6 + BAR)
 vdd_bus = bleed_source_bar
@@ -614,6 +620,13 @@ for name, bus in (("VDD", vdd_bus), ("VB_BLEED", vb_bus)):
 
 # DN runs on towards the P straps, as far as they let it, to match DP
 bus_reach["DN"] = max(bus_reach["DN"], drain_bus_limit - 0.3)
+
+# GN and the inner phases' buses run on as far as the other nets' straps let them,
+# to carry as much metal as GP and the outer phases' buses
+bus_reach["GN"] = max(bus_reach["GN"], drain_bus_limit - 0.3)
+outer_gate_strap = 1.5 * switch_pitch - SWITCH_TRACK_OFFSET - SWITCH_TRACK / 2
+for name in ("G90", "G270"):
+    bus_reach[name] = outer_gate_strap - 0.9
 spans = {name: draw_bus(name, bus) for name, bus in list(gm_buses.items()) + list(gate_buses.items())}
 
 # side strips of the tap ring
