@@ -47,10 +47,11 @@ BLEED_GAP = 0.6
 BLEED_TRACK = 0.9
 BAR = 0.8
 BUS = 1.2
+DRAIN_BUS = 0.9
 BUS_GAP = 0.6
 # GP keeps further from SP and SN than GN does from SN, for the same reason
 GP_GAP = 1.0
-DRAIN_BUS_GAP = 2.5
+DRAIN_BUS_GAP = 1.5
 RING_HALF_WIDTH = 37.3
 TAP = 0.78
 
@@ -413,8 +414,8 @@ sn_bus = (gp_bus[1] + GP_GAP, gp_bus[1] + GP_GAP + BUS)
 gn_bus = (sn_bus[1] + BUS_GAP, sn_bus[1] + BUS_GAP + 0.6)
 gm_y = gn_bus[1] + 0.96
 gm_top_tap = tap_strip(gm_y + gm_finger + 0.5)
-dn_bus = (gm_top_tap[1] + BUS_GAP, gm_top_tap[1] + BUS_GAP + BUS)
-dp_bus = (dn_bus[1] + DRAIN_BUS_GAP, dn_bus[1] + DRAIN_BUS_GAP + BUS)
+dn_bus = (gm_top_tap[1] + BUS_GAP, gm_top_tap[1] + BUS_GAP + DRAIN_BUS)
+dp_bus = (dn_bus[1] + DRAIN_BUS_GAP, dn_bus[1] + DRAIN_BUS_GAP + DRAIN_BUS)
 gm_buses = {"SP": sp_bus, "GP": gp_bus, "SN": sn_bus, "GN": gn_bus, "DN": dn_bus, "DP": dp_bus}
 unit_pitch = gm_width + GM_UNIT_GAP
 
@@ -591,15 +592,16 @@ for sign in (-1, 1):
     cuts(VIA3, tap_x0, vdd_bus[0], tap_x1, vdd_bus[1])
     bleed_reach["VDD"] = max(abs(tap_x0), abs(tap_x1))
 
-    # one short strap from each drain stripe down to its bus, set off away from the
-    # other bleeder's strap
+    # one short strap from each drain stripe down to its bus; pad and strap lean away
+    # from the other bleeder's, since the coupling between DP and DN counts twice
     drains = sorted(bleeder.drains, key=lambda k: abs(bleeder.stripe(k)))
     half = len(drains) // 2
     for k, name in zip(drains, ["DN"] * half + ["DP"] * half):
-        strap_bar(bleeder, [k], *bleed_drain_pad)
         x = bleeder.stripe(k)
+        rect(METAL1, x - 0.105, bleed_drain_pad[0], x + 0.105, bleed_drain_pad[1])
+        cuts(VIA1, x - 0.105, bleed_drain_pad[0], x + 0.105, bleed_drain_pad[1], margin=0.05, side_margin=0.01)
         away = -sign if name == "DN" else sign
-        x0, x1 = sorted((x - away * 0.3, x + away * (BLEED_TRACK - 0.3)))
+        x0, x1 = sorted((x - away * 0.15, x + away * (BLEED_TRACK - 0.15)))
         bus = gm_buses[name]
         rect(METAL2, x0, bleed_drain_pad[0], x1, bleed_drain_pad[1])
         strap(x0, x1, bus[0], bleed_drain_pad[1])

@@ -9,7 +9,7 @@ PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 LAYER_PROPERTIES = f"{PDK_ROOT}/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 # drawn layers worth seeing; the kit's markers and text layers only clutter the picture
-SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (14, 0), (128, 0)}
+SHOWN = {(1, 0), (5, 0), (6, 0), (8, 0), (19, 0), (10, 0), (29, 0), (30, 0), (50, 0), (14, 0), (31, 0), (128, 0)}
 
 gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/luzsh_core.gds"
 png = sys.argv[2] if len(sys.argv) > 2 else "doc/luzsh_core_layout.png"
