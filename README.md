@@ -57,7 +57,7 @@ The table gives every row of the specification at every corner where it is judge
 | IIP3 (stretch) | at least -5 dBm | -1.49 dBm | -2.88 dBm | -5.38 dBm | -0.06 dBm | model |
 | Model against transistors on gain | within 1 dB | 0.09 dB | 0.11 dB | 0.15 dB | 0.06 dB | model and extracted |
 
-The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6749 um² (77.22 x 87.40 um), 610 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
+The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6898 um² (77.22 x 89.33 um), 633 fF of wiring capacitance, and the row core_gain met at every corner (0.25 dB at ss_hot, the worst). The core, its floorplan and its checks are described in the note Core layout.
 
 The extraction takes 0.48 to 0.67 dB of gain, mostly through the 82 fF of wiring on each quad source node, and leaves 0.43 dB at ss_hot (note Gain lost to the core's wiring). The extracted layout is no longer exactly symmetric, so the leakage without mismatch reads about -115 dBm rather than the floor of its measurement. The noise figure at tt meets the 13 dB stretch row by 0.08 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.016, worst Vds difference 31.8 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
 
