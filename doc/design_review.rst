@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, and its milestone-two section again with the milestone-one circuits in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row whose fix could not be carried out says so, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
+The plan was reviewed before any circuit was drawn up, its milestone-two section again with the milestone-one circuits in hand, and its sections for milestones four to six with the milestone-three design in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row whose fix could not be carried out says so, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
      - A load drawn a segment short moves IIP2 only to about +38 dBm, still above the limit.
      - Serious
      - The fault that must move a model figure removes the tail's common-mode rejection (the tail at minimum length), sized with the model first.
-     - Sized with the model: three slips were tried and none takes the worst sample under +35 dBm (tail at minimum length 49.7 dBm, VB_GM replica's source to VSS 37.3 dBm, coils to VSS no working point), so no fault is planted and fault_tail_rejection stands in ``signoff/pending``. Recorded in the note Model fault.
+     - Three tail slips were sized with the model and none took the worst sample under +35 dBm (note Model fault). The planted fault is now the load slip of R28.
    * - R6
      - The quad source node (0.2 to 0.35 pF) diverts about 1 dB of RF current, which neither the gain budget nor a memoryless model holds.
      - Serious
@@ -107,3 +107,53 @@ The plan was reviewed before any circuit was drawn up, and its milestone-two sec
      - Minor
      - The layout fault leaves one drain stripe of the tail's output device unstrapped, which leaves two fingers on a net of their own.
      - The fault tail_drain_unstrapped in ``signoff/luzsh_core.toml``, expected to fail lvs.
+   * - R20
+     - A tail current within 5 % of tt at every corner cannot be had without trim. ss_hot needs 17 % more while ff_hot needs 13 % less, and R_S alone spreads the reference by -11 to +15 %.
+     - Serious
+     - The lever aims at the mirror ratio, not the current. The hold resistor under the tail diode is replaced by a transconductor replica in the bias that holds the diode's drain at the tail output's Vds. The reference keeps its temperature law, and its spread from R_S is stated as untrimmed.
+     - The headroom bench's tail_ratio at every corner and crossing: 27.8 to 29.0 against 28.2 at tt (note Gain levers), where the landed design gave 24.4 to 31.3.
+   * - R21
+     - Routing and load alone cannot reach the gain targets, and a bleeder's own drain capacitance can take most of what it buys.
+     - Serious
+     - Each lever was measured at tt, ss_hot, ff_hot and ss_hot_bcs before the next. The bleeder went in because it lifts the worst corner by more than 1 dB at the same tt gain. It carries 4 IREF (28 % of a half's current) at L 0.26 um, with about 25 fF of drain on each source node. Its drain conductance adds common-mode even-order current, which the longer L halves.
+     - The lever table in the note Gain levers, the rows gain and core_gain at five corners, and ``make crossings``.
+   * - R22
+     - ff at 1.08 V and -20 C was computed to put the switches 40 to 64 mV into triode. Two runs on the landed design did not bear this out (switches 32 to 36 mV above saturation, +1.43 dB extracted).
+     - Serious
+     - The point is kept as the crossing ff_cold_lv, so that its margin is recorded at each milestone.
+     - ``make crossings`` (note Crossings).
+   * - R23
+     - Without mismatch the model's IIP2 puts the IM2 about 130 dB under the fundamentals, below what a transient at reltol 1e-4 holds, so the transistors cannot check it there.
+     - Serious
+     - IIP2 is compared only on samples under about 65 dBm, IIP3 at every corner. Both are make targets of milestone five, which builds them. Not built in this milestone.
+     - Milestone five. Until then the IIP2 cross-check of the note IIP2 cross-check stands.
+   * - R24
+     - CI would pass its 30-minute aim by milestone six.
+     - Serious
+     - A time budget for each milestone, SIGNOFF_JOBS at 8, two-tone runs and sweeps as make targets.
+     - The CI time in the README.
+   * - R25
+     - The interpolator of milestone six loads each LO pin about eight times more than today.
+     - Minor
+     - The LO-power sweep is run again for the pair. Not built in this milestone.
+     - Milestone six.
+   * - R26
+     - The pair's image rejection is set mostly by the two channels' gain match, with a tail diode's Vt mismatch worth about 1.3 % of tail current.
+     - Minor
+     - The two channels' tails mirror from one diode in common centroid. Not built in this milestone.
+     - Milestone six.
+   * - R27
+     - Sharing the RF pins lowers the pair's gain from the source by 0.8 to 1.9 dB and raises its NF.
+     - Minor
+     - The pair's NF is recorded and the single channel keeps its own rows. Not built in this milestone.
+     - Milestone six.
+   * - R28
+     - Neither model-fault candidate worked: a switch on the wrong phase voids the model's fit, and a load slip needs about 20 %.
+     - Minor
+     - One load resistor drawn 4 um wide for 5 um, as a patch to a copy.
+     - The fault load_narrow, which must fail iip2_worst (note Model fault).
+   * - R29
+     - The plan quoted the supply current of a crossing as the tail current at ff_hot, and the crossing with typical passives carried the name ff_hot.
+     - Minor
+     - The figures were corrected in the plan. The crossing with typical passives was dropped, since the locked ff_hot with best-case passives is the harder case, so ff_hot now means the locked corner in every file.
+     - ``design/luzsh_crossings.toml`` and the note Crossings.
