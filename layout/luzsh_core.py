@@ -18,7 +18,7 @@ GM_W, GM_L, GM_FINGERS = 160.0, 0.13, 32
 SWITCH_W, SWITCH_L, SWITCH_FINGERS = 50.0, 0.13, 10
 OUT_W, OUT_L, OUT_FINGERS = 1344.0, 0.5, 168
 DIODE_W, DIODE_L, DIODE_FINGERS = 48.0, 0.5, 6
-BLEED_W, BLEED_L, BLEED_FINGERS = 24.0, 0.13, 4
+BLEED_W, BLEED_L, BLEED_FINGERS = 48.0, 0.26, 8
 
 # the output device is split over TAIL_ROWS rows, half of each row on either side of
 # the middle unit; the middle unit is the diode in the centre row and a shorted dummy
@@ -592,15 +592,18 @@ for sign in (-1, 1):
     cuts(VIA3, tap_x0, vdd_bus[0], tap_x1, vdd_bus[1])
     bleed_reach["VDD"] = max(abs(tap_x0), abs(tap_x1))
 
-    # one short strap from each drain stripe down to its bus; pad and strap lean away
-    # from the other bleeder's, since the coupling between DP and DN counts twice
+    # one short strap from each drain stripe down to its bus; the inner half leans
+    # towards the axis and the outer half away from it, so DP and DN straps stay
+    # apart. DN takes the innermost and outermost stripes, which keeps its straps
+    # clear of the P unit's DP strap that rises under the middle of the bleeder.
     drains = sorted(bleeder.drains, key=lambda k: abs(bleeder.stripe(k)))
     half = len(drains) // 2
-    for k, name in zip(drains, ["DN"] * half + ["DP"] * half):
+    names = ["DN"] + ["DP"] * half + ["DN"] * (half - 1)
+    for index, (k, name) in enumerate(zip(drains, names)):
         x = bleeder.stripe(k)
         rect(METAL1, x - 0.105, bleed_drain_pad[0], x + 0.105, bleed_drain_pad[1])
         cuts(VIA1, x - 0.105, bleed_drain_pad[0], x + 0.105, bleed_drain_pad[1], margin=0.05, side_margin=0.01)
-        away = -sign if name == "DN" else sign
+        away = -sign if index < half else sign
         x0, x1 = sorted((x - away * 0.15, x + away * (BLEED_TRACK - 0.15)))
         bus = gm_buses[name]
         rect(METAL2, x0, bleed_drain_pad[0], x1, bleed_drain_pad[1])
