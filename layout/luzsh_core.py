@@ -18,7 +18,7 @@ GM_W, GM_L, GM_FINGERS = 160.0, 0.13, 32
 SWITCH_W, SWITCH_L, SWITCH_FINGERS = 50.0, 0.13, 10
 OUT_W, OUT_L, OUT_FINGERS = 1344.0, 0.5, 168
 DIODE_W, DIODE_L, DIODE_FINGERS = 48.0, 0.5, 6
-BLEED_W, BLEED_L, BLEED_FINGERS = 48.0, 0.26, 8
+BLEED_W, BLEED_L, BLEED_FINGERS = 24.0, 0.13, 4
 
 # the output device is split over TAIL_ROWS rows, half of each row on either side of
 # the middle unit; the middle unit is the diode in the centre row and a shorted dummy

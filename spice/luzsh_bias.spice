@@ -64,9 +64,9 @@ XRFL LO_FOOT VSS VSS rppd w=1u l=41.5u
 XCL VB_LO VSS cap_cmim w=44.7u l=44.7u
 
 * bleeder gate
-* two bleeder fingers as a diode, fed IREF by a copy of the tail diode
+* one bleeder finger as a diode, fed IREF by a copy of the tail diode
 XMBS VB_BLEED IREF VSS VSS sg13_lv_nmos w=48u l=0.5u ng=6
-XMBD VB_BLEED VB_BLEED VDD VDD sg13_lv_pmos w=12u l=0.26u ng=2
+XMBD VB_BLEED VB_BLEED VDD VDD sg13_lv_pmos w=6u l=0.13u ng=1
 * 1 pF holds the gate against the source nodes' ripple through Cgd
 XCB VB_BLEED VDD cap_cmim w=25.8u l=25.8u
 

@@ -1,15 +1,15 @@
 * luzsh_load: rppd load pair with IF capacitors
 
 .subckt luzsh_load VDD IFP IFN VSS
-* 297 ohm: gain against the 1 kohm differential IF load, drop 0.30 V at
+* 324 ohm: gain against the 1 kohm differential IF load, drop 0.32 V at
 * the 1.0 mA that a half leaves after its bleeder
-* 27.5 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
-XRP VDD IFP VSS rppd w=5u l=5.5u
-XRN VDD IFN VSS rppd w=5u l=5.5u
+* 30 um2 each keeps the pair's mismatch near 0.3 % (coefficient 15 nm)
+XRP VDD IFP VSS rppd w=5u l=6u
+XRN VDD IFN VSS rppd w=5u l=6u
 
 * end dummies, both ends on VSS
-XRDL VSS VSS VSS rppd w=5u l=5.5u
-XRDR VSS VSS VSS rppd w=5u l=5.5u
+XRDL VSS VSS VSS rppd w=5u l=6u
+XRDR VSS VSS VSS rppd w=5u l=6u
 
 * 2 pF each: with the load pair the IF pole is near 200 MHz, which
 * takes the doubled-LO ripple off the IF
