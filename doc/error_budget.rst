@@ -8,6 +8,8 @@ How the terms are defined and taken from the block simulations is in the note Be
 Results
 -------
 
+From ``make budget`` on the model's 30 samples of the sign-off run ``signoff run signoff/luzsh.toml`` (core extracted, bleeders in, load at 324 ohm):
+
 .. list-table::
    :header-rows: 1
 
@@ -18,67 +20,37 @@ Results
      - Offset share
      - IM2 share, worst sample
    * - Switch offsets (offset_q_k, 8)
-     - 61.1 dBm
-     - 81.4 %
-     - 4.15 mV
-     - 69.3 %
-     - 94.7 %
-   * - Even order (delta_alpha2)
-     - 61.9 dBm
-     - 10.0 %
-     - 0.00 mV
-     - 0.0 %
-     - 4.3 %
+     - 56.4 dBm
+     - 89.0 %
+     - 2.78 mV
+     - 77.3 %
+     - 95.8 %
    * - Load (delta_r)
-     - 64.0 dBm
-     - 8.6 %
-     - 2.76 mV
-     - 30.7 %
-     - 1.0 %
-   * - Bias current (delta_i)
-     - 84.4 dBm
-     - 0.0 %
-     - 0.09 mV
-     - 0.0 %
-     - 0.0 %
-   * - Transconductance (delta_gm)
-     - 84.3 dBm
-     - 0.0 %
-     - 0.00 mV
-     - 0.0 %
-     - 0.0 %
-   * - Input amplitude and phase (delta_a_bb, delta_phi)
-     - 82.9 dBm
-     - 0.0 %
-     - 0.00 mV
-     - 0.0 %
-     - 0.0 %
-   * - Source node (delta_hs, delta_hs_phase)
-     - 84.0 dBm
+     - 59.3 dBm
+     - 11.0 %
+     - 1.51 mV
+     - 22.7 %
+     - 4.2 %
+   * - Even order (delta_alpha2)
+     - 76.4 dBm
      - 0.0 %
      - 0.00 mV
      - 0.0 %
      - 0.0 %
    * - LO amplitude (delta_a_lo_k, 4)
-     - 84.1 dBm
+     - 77.8 dBm
      - 0.0 %
      - 0.00 mV
      - 0.0 %
      - 0.0 %
-   * - LO phase (delta_phase_lo_k, 4)
-     - 84.4 dBm
+   * - Source node (delta_hs, delta_hs_phase)
+     - 78.5 dBm
      - 0.0 %
      - 0.00 mV
      - 0.0 %
      - 0.0 %
-   * - Switching law (v_s, i_spec, t_d, g_out of each quad)
-     - 84.3 dBm
-     - 0.0 %
-     - 0.00 mV
-     - 0.0 %
-     - 0.0 %
-   * - Odd order and load capacitance (delta_alpha3, delta_c)
-     - 84.4 dBm
+   * - Transconductance, bias current, input amplitude and phase, LO phase, switching law, odd order, load capacitance
+     - 78.6 dBm each
      - 0.0 %
      - 0.00 mV
      - 0.0 %
@@ -91,26 +63,26 @@ Results
      - Figure
      - Row of the specification
    * - IIP2 with every term at its mean
-     - 84.4 dBm
+     - 78.6 dBm
      -
    * - IIP2, the terms at 3 sigma added in quadrature
-     - 52.6 dBm
+     - 50.7 dBm
      - at least +35 dBm
    * - IIP2, every term at 3 sigma together, each with the sign that adds to the largest
-     - 42.2 dBm
+     - 41.2 dBm
      - at least +35 dBm
-   * - IIP2 of the worst of the 30 samples (sample 10)
-     - 53.6 dBm
+   * - IIP2 of the worst of the 30 samples (sample 25)
+     - 54.4 dBm
      - at least +35 dBm (row iip2_worst)
    * - Offset, the terms at 3 sigma added in quadrature
-     - 4.99 mV
+     - 3.17 mV
      - within 15 mV
    * - Offset, every term at 3 sigma together with signs that add
-     - 14.71 mV
+     - 9.01 mV
      - within 15 mV
 
-The switch offsets dominate both figures. They give each quad a duty imbalance, and the two quads' imbalances differ, so the common-mode even-order current that the tail leaves (alpha2 = 0.276 /V against about 14 /V for a device without a tail) reaches the IF. The load mismatch passes the same current, and the pair's own mismatch adds a differential alpha2 (sigma 0.39 /V) that the quads' duty imbalance passes. The imbalances of the LO drive are common to both quads, because each LO net drives one switch of each quad, so their share is nil. The layout's gate capacitance gives the 0/180 pair 0.5 % less LO amplitude than the 90/270 pair (delta_a_lo_0 = -0.24 %), and that is the same in every sample. With every term at its mean the IIP2 is 84.4 dBm, so the mean terms, this one included, do not limit it.
+The switch offsets dominate both figures. They give each quad a duty imbalance, and the two quads' imbalances differ, so the common-mode even-order current that the tail leaves reaches the IF. The load mismatch passes the same current. That current is larger than it was in milestone three (alpha2 = 0.455 /V against 0.276 /V), because the bleeders' drain conductance turns the source node's swing into common-mode current above the tail (note Gain levers). The load is also 22 % larger. Both raise the load's and the switches' terms by about 3 dB against milestone three, and the quadrature sum went from 52.6 to 50.7 dBm. The pair's own alpha2 mismatch (sigma 0.40 /V) now passes almost nothing. The imbalances of the LO drive are common to both quads, because each LO net drives one switch of each quad, and the redrawn core gives the four LO nets the same capacitance within 1 %, so the LO terms give nothing either.
 
-Adding the terms in quadrature gives 52.6 dBm, close to the worst sample (53.6 dBm), as expected for 30 samples of independent terms. The linear sum with aligned signs (42.2 dBm) is a bound that no sample reaches. For the offset, the model's 30 samples give a sigma of 1.76 mV (3 sigma 5.3 mV), and the transistors' idle bench gives -6.46 to +6.94 mV as mean and 3 sigma on the same samples. The model holds about 80 % of the transistors' spread. The rest is mismatch that the model has no term for, which was not traced further.
+Adding the terms in quadrature gives 50.7 dBm, a little under the worst sample (54.4 dBm), as expected for 30 samples of independent terms. The linear sum with aligned signs (41.2 dBm) is a bound that no sample reaches. For the offset, the model's 30 samples give a sigma of 0.96 mV (3 sigma 2.9 mV), and the transistors' idle bench gives -5.44 to +6.01 mV as mean and 3 sigma on the same samples. The model holds about half of the transistors' spread, against about 80 % in milestone three. The rest is mismatch that the model has no term for, most likely the bleeders' current mismatch, which the model does not carry. That was not traced further.
 
-The worst sample's dominant term is the switch offsets (94.7 % of its IM2). A larger switch would cut them as the square root of its area, and it would add to the source node's capacitance, which costs gain (note Model gain). With 18 dB of margin on the worst sample the switches stay at 50 um.
+The worst sample's dominant term is the switch offsets (95.8 % of its IM2). A larger switch would cut them as the square root of its area, and it would add to the source node's capacitance, which costs gain (note Model gain). With 19 dB of margin on the worst sample the switches stay at 50 um.

@@ -1,10 +1,10 @@
 # Luzsh
 
-Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail and both quads form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
+Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail, both quads and the current bleeders form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
 
 ```
            VDD ──┬─────────────────┬──
-               R_L 265 ohm      R_L 265 ohm        luzsh_load, 2 pF from each IF node
+               R_L 324 ohm      R_L 324 ohm        luzsh_load, 2 pF from each IF node
            IFP ──┤                 ├── IFN ──── 1 kohm || 1 pF (baseband filter)
                  │                 │
          ┌───────┼─────────────────┼────────┐  luzsh_core (drawn)
@@ -13,27 +13,29 @@ Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on I
          │       ├──┤  quad P   ├──┤         │  LO0/LO180 pair to QPA, LO90/LO270 pair to QPB
          │       ├──┤  quad N   ├──┤         │  LO0/LO180 pair to QNA, LO90/LO270 pair to QNB
          │       │  └──┬─────┬──┘  │         │  gates G0..G270: 1 pF from each LO pin, 10 kohm to VB_LO
-         │             DP    DN              │
+         │   bleed P ─ DP    DN ─ bleed N    │  PMOS bleeders from VDD, 4 IREF each (VB_BLEED)
   RFP ─┤2p├─ GP ─── gm P     gm N ─── GN ─┤2p├─ RFN   gates 10 kohm to VB_GM
          │             SP    SN              │
          │             │ TAIL │              │
          │        luzsh_tail (1:28) ← IREF ──┼── luzsh_bias (weak-inversion beta multiplier, start-up)
+         │        diode drain HOLD ──────────┼── held at the tail's Vds by a replica in luzsh_bias
          └───────────────────────────────────┘
                  SP ─ 1 nH ─ TAIL ─ 1 nH ─ SN     lumped coils, Q 8.7, outside the core
 ```
 
-Each transconductor half feeds the common source of a quad of four switches. Whichever of the four LO gates is highest takes most of that half's current, so the 0/180 pair and the 90/270 pair take turns twice in every LO period and commutate the RF current at 5.6 GHz. The 5.6 GHz ripple that this leaves on the quads' source nodes is common to both halves and cancels differentially. The core brings each quad's two drain pairs out as ports of their own, and luzsh_mixer joins them to IFP and IFN, crossed on quad N, so that a bench can see one quad's split.
+Each transconductor half feeds the common source of a quad of four switches. Whichever of the four LO gates is highest takes most of that half's current, so the 0/180 pair and the 90/270 pair take turns twice in every LO period and commutate the RF current at 5.6 GHz. The 5.6 GHz ripple that this leaves on the quads' source nodes is common to both halves and cancels differentially. The core brings each quad's two drain pairs out as ports of their own, and luzsh_mixer joins them to IFP and IFN, crossed on quad N, so that a bench can see one quad's split. A PMOS bleeder on each source node takes 28 % of the half current, so the load and the switches carry less and keep their room at fast, hot, low-supply corners, and the load can be larger.
 
 ## Blocks
 
 | Cell | Ports | Contents |
 |---|---|---|
 | luzsh_gm | GP GN DP DN SP SN VSS | Transconductor pair, 2 x 160 um per half at L 0.13 um, near weak inversion |
-| luzsh_tail | TAIL IREF VSS | NMOS mirror tail, L 0.5 um, 168 fingers to 6, diode drain 1 kohm under its gate |
+| luzsh_tail | TAIL IREF HOLD VSS | NMOS mirror tail, L 0.5 um, 168 fingers to 6, the diode's drain on HOLD |
 | luzsh_quad | S LO0 LO90 LO180 LO270 DA DB VSS | Four 50 um switches, DA from LO0/LO180, DB from LO90/LO270 |
-| luzsh_core | GP GN SP SN TAIL IREF G0 G90 G180 G270 QPA QPB QNA QNB VSS | luzsh_gm, luzsh_tail and both luzsh_quad, the drawn core; DP and DN are labelled inside |
-| luzsh_load | VDD IFP IFN VSS | Two 265 ohm rppd loads with end dummies, 2 pF from each IF node |
-| luzsh_bias | VDD IREF VB_GM VB_LO VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, replicas for VB_GM and VB_LO |
+| luzsh_bleed | VDD VB_BLEED DP DN | Two PMOS bleeders, 24 um at L 0.13 um, 4 IREF each |
+| luzsh_core | GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VDD VB_BLEED VSS | luzsh_gm, luzsh_tail, both luzsh_quad and luzsh_bleed, the drawn core; DP and DN are labelled inside |
+| luzsh_load | VDD IFP IFN VSS | Two 324 ohm rppd loads with end dummies, 2 pF from each IF node |
+| luzsh_bias | VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, the cascode replica that holds the tail diode's drain, replicas for VB_GM and VB_LO, the bleeders' gate |
 | luzsh_rf_in | RF G VB VSS | 2 pF RF coupling cap, 10 kohm rppd from the gate to VB, 10 fF gate wire estimate |
 | luzsh_lo_in | LO G VB VSS | 1 pF LO coupling cap, 10 kohm rppd from the gate to VB, 15 fF gate wire estimate |
 | luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, bias, load, two luzsh_rf_in (VB_GM), four luzsh_lo_in (VB_LO) and 25 fF wire estimates on the IF rails, the routing between the blocks |
