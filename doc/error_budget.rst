@@ -83,6 +83,6 @@ From ``make budget`` on the model's 30 samples of the sign-off run ``signoff run
 
 The switch offsets dominate both figures. They give each quad a duty imbalance, and the two quads' imbalances differ, so the common-mode even-order current that the tail leaves reaches the IF. The load mismatch passes the same current. That current is larger than it was in milestone three (alpha2 = 0.455 /V against 0.276 /V), because the bleeders' drain conductance turns the source node's swing into common-mode current above the tail (note Gain levers). The load is also 22 % larger. Both raise the load's and the switches' terms by about 3 dB against milestone three, and the quadrature sum went from 52.6 to 50.7 dBm. The pair's own alpha2 mismatch (sigma 0.40 /V) now passes almost nothing. The imbalances of the LO drive are common to both quads, because each LO net drives one switch of each quad, and the redrawn core gives the four LO nets the same capacitance within 1 %, so the LO terms give nothing either.
 
-Adding the terms in quadrature gives 50.7 dBm, a little under the worst sample (54.4 dBm), as expected for 30 samples of independent terms. The linear sum with aligned signs (41.2 dBm) is a bound that no sample reaches. For the offset, the model's 30 samples give a sigma of 0.96 mV (3 sigma 2.9 mV), and the transistors' idle bench gives -5.44 to +6.01 mV as mean and 3 sigma on the same samples. The model holds about half of the transistors' spread, against about 80 % in milestone three. The rest is mismatch that the model has no term for, most likely the bleeders' current mismatch, which the model does not carry. That was not traced further.
+Adding the terms in quadrature gives 50.7 dBm, a little under the worst sample (54.4 dBm), as expected for 30 samples of independent terms. The linear sum with aligned signs (41.2 dBm) is a bound that no sample reaches. For the offset, the model's 30 samples give a sigma of 0.96 mV (3 sigma 2.9 mV), and the transistors' idle bench gives -5.44 to +6.01 mV as mean and 3 sigma on the same samples. The model holds about half of the transistors' spread, against about 80 % in milestone three. The rest is mismatch that the model has no term for. The bleeders' current mismatch is one such term, but this was not traced further.
 
 The worst sample's dominant term is the switch offsets (95.8 % of its IM2). A larger switch would cut them as the square root of its area, and it would add to the source node's capacitance, which costs gain (note Model gain). With 19 dB of margin on the worst sample the switches stay at 50 um.

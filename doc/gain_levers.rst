@@ -63,10 +63,10 @@ Gain, dB
      - not run
      - extracted
    * - 4. Load at 324 ohm (as built)
-     - FINAL_S_TT
-     - FINAL_S_SSHOT
-     - FINAL_S_FFHOT
-     - FINAL_S_BCS
+     - 2.37
+     - 1.51
+     - 1.69
+     - 1.44
      - schematic
    * -
      - 1.56
@@ -106,9 +106,9 @@ Least margins, mV (tail, transconductor, switch)
      - 84, 35, 31
      - not run
    * - 4. Load at 324 ohm (as built)
-     - FINAL_M_SSHOT
-     - FINAL_M_FFHOT
-     - FINAL_M_BCS
+     - 47, 85, 116
+     - 84, 33, 3
+     - 49, 63, 91
 
 What each lever bought
 ----------------------
