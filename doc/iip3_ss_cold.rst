@@ -69,4 +69,27 @@ Attempt 2 makes R_S of the beta multiplier all rsil (600 um, where it was 5.4 um
 
 Attempt 3 lengthens the coils to 1.2 nH at the same Q (series loss 4.85 ohm). More series feedback linearises the pair, but the gain falls at every corner, and at ss_hot only 0.12 dB of margin is left on the binding gain row. The coils are also specified at about 1 nH.
 
-Each attempt meets the stretch row in the model, and each takes that margin from the tail's headroom or the gain at the hot end of the range, which the binding rows and the crossings need. The stretch row gates nothing, so the design is left as built, and the row stays in ``signoff/pending`` with its best figure, -5.38 dBm. A later bias change that has to move the current's temperature slope anyway (the note Crossings lists the ff_hot miss) should be weighed against this row, because attempt 2 shows that the two pull the same lever in the same direction at the cold end.
+Each attempt meets the stretch row in the model, and each takes that margin from the tail's headroom or the gain at the hot end of the range, which the binding rows and the crossings need. The stretch row gates nothing, so the design is left as built, and the row stays in ``signoff/pending`` with its best figure, -5.38 dBm. Attempt 2 shows that a bias change that moves the current's temperature slope pulls this row and the hot end of the range in opposite directions.
+
+Milestone four
+--------------
+
+The gain work of milestone four (note Gain levers) was run through the model at ss_cold as each change went in, on the schematic (``signoff sim signoff/luzsh.toml model --schematic --samples 0 --corner ss_cold``) and then in the sign-off run with the core extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Design
+     - IIP3 at ss_cold, model
+     - Source
+   * - Tail mirror ratio held at 28 (the ratio at ss_cold rose from 24.4)
+     - -4.24 dBm
+     - schematic
+   * - The same with the bleeders (L 0.26 um) and the load at 297 ohm
+     - -5.26 dBm
+     - schematic
+   * - As built: bleeders at L 0.13 um, load at 324 ohm
+     - -5.54 dBm
+     - extracted, ``signoff run signoff/luzsh.toml``
+
+The mirror ratio alone met the row, since the pair at ss_cold got 14 % more current. The bleeders then took about 1 dB back at every corner (tt went from -1.43 to -2.30 dBm on the schematic). They leave the switches 28 % less current, so the RF current is a larger fraction of what each switch carries, and their drain conductance adds a third-order part of its own (the pair's fitted alpha3 at tt went from -42 to -46 /V^2). The bleeders are what hold the binding gain row at ff_hot, so they stay, and the stretch row stays unmet with its best figure of the design as built, -5.54 dBm. Attempt 1 (more reference current) would again lift it, but the tail at ss_hot keeps 47 mV against its 40 mV bound, so the same 10 % would again take it under.
