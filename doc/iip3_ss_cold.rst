@@ -92,4 +92,4 @@ The gain work of milestone four (note Gain levers) was run through the model at 
      - -5.54 dBm
      - extracted, ``signoff run signoff/luzsh.toml``
 
-The mirror ratio alone met the row, since the pair at ss_cold got 14 % more current. The bleeders then took about 1 dB back at every corner (tt went from -1.43 to -2.30 dBm on the schematic). They leave the switches 28 % less current, so the RF current is a larger fraction of what each switch carries, and their drain conductance adds a third-order part of its own (the pair's fitted alpha3 at tt went from -42 to -46 /V^2). The bleeders are what hold the binding gain row at ff_hot, so they stay, and the stretch row stays unmet with its best figure of the design as built, -5.54 dBm. Attempt 1 (more reference current) would again lift it, but the tail at ss_hot keeps 47 mV against its 40 mV bound, so the same 10 % would again take it under.
+The mirror ratio alone met the row, since the pair at ss_cold got 14 % more current. The bleeders then took about 1 dB back at every corner (tt went from -1.43 to -2.30 dBm on the schematic). They leave the switches 28 % less current, so the RF current is a larger fraction of what each switch carries, and their drain conductance adds a third-order part of its own (the pair's fitted alpha3 at tt went from -42 to -46 /V^2). The bleeders are what hold the binding gain row at ff_hot, so they stay, and the stretch row stays unmet with its best figure of the design as built, -5.54 dBm. Attempt 1 (more reference current) was not run again. The tail at ss_hot keeps 47 mV, as it did when attempt 1 took it to 38.5 mV, so the same 10 % can be expected to take it under its 40 mV again.
