@@ -10,7 +10,7 @@ from collections import namedtuple
 from pathlib import Path
 
 HEADER = ["row", "where", "value", "unit", "netlist"]
-CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
 CORNER_AXIS = {"xticks": range(len(CORNERS)), "xticklabels": CORNERS, "xlim": (-0.5, len(CORNERS) - 0.5)}
 
 # as signoff writes it: "ss_hot lo_amp=0.317", "tt sample 3" or "tt, 3sigma of 30 samples"
@@ -129,7 +129,7 @@ def read_signoff(path, idle_run=None):
 def read_lo_sweep(path):
     """{corner: [(LO dBm available per phase, gain dB)]} and the netlist it was simulated on."""
     figures = read_values(path, ["gain"])
-    sweep = {corner: pick(path, figures, "gain", corner, False) for corner in ["tt", "ss_hot"]}
+    sweep = {corner: pick(path, figures, "gain", corner, False) for corner in ["tt", "ss_hot", "ff_hot"]}
     points = {}
     for corner, chosen in sweep.items():
         try:

@@ -3,7 +3,7 @@ Luzsh datasheet
 
 Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. One channel is delivered; the I and Q pair shares one LO distribution in later work.
 
-The IP is all transistors on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors, with no logic. Its transconductor, tail and both quads form the drawn core luzsh_core (77.22 x 87.40 um), which every figure below marked extracted simulates from its extraction. The bias, loads, degeneration coils and interface parts are schematics with estimated wire loads of the routing outside the core. The coils are a lumped model (1.0 nH, Q 8.7 at 5.6 GHz), because the kit has no inductor model, and they are meant to be drawn outside the core.
+The IP is all transistors on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors, with no logic. Its transconductor, tail, both quads and the current bleeders form the drawn core luzsh_core (77.22 x 89.33 um), which every figure below marked extracted simulates from its extraction. The bias, loads, degeneration coils and interface cells are schematics with estimated wire loads of the routing between the blocks. The coils are a lumped model (1.0 nH, Q 8.7 at 5.6 GHz), because the kit has no inductor model, and they are meant to be drawn outside the core.
 
 Pins
 ----
@@ -16,7 +16,7 @@ Pins
      - Description
    * - VDD, VSS
      - supply
-     - 1.08 to 1.32 V. The IP draws 2.99 mA at tt with the LO on.
+     - 1.08 to 1.32 V. The IP draws 3.11 mA at tt with the LO on.
    * - RFP, RFN
      - input
      - Differential RF, AC coupled inside through 2 pF each, no DC path. Input impedance about 104 - j138 ohm differential at 5.61 GHz (tt, from the AC run of the model's block deck with LO0 held at its crest).
@@ -25,7 +25,7 @@ Pins
      - The four LO phases at 2.8 GHz, sine-like, each AC coupled inside through 1 pF to two switch gates. The switches need sine-like phases: four square waves of 50 % duty convert nothing.
    * - IFP, IFN
      - output
-     - Differential IF at about VDD - 0.37 V (0.83 V at tt). Each node holds 2 pF to VSS inside.
+     - Differential IF at about VDD - 0.28 V (0.92 V at tt, from the operating point of the model's block deck). Each node holds 2 pF to VSS inside.
 
 Operating conditions
 --------------------
@@ -42,14 +42,14 @@ Operating conditions
    * - RF source
      - 100 ohm differential. Input powers below are available powers from it, V²/(8 x 100 ohm) for an open-circuit amplitude V.
    * - LO drive
-     - -2 dBm available per phase from 50 ohm (0.50 V open-circuit, about 0.44 V at the gates). The window in which every device of the stack stays saturated at ss_hot is about -3.1 to -1.45 dBm (note LO power sweep, schematic), and the LO source must hold its amplitude inside it.
+     - -2 dBm available per phase from 50 ohm (0.50 V open-circuit, about 0.44 V at the gates). The window in which every device of the stack stays saturated at ss_hot is about -3.9 to -0.4 dBm, and the gain row holds at every swept corner from about -3.9 to 0 dBm (note LO power sweep, gain extracted, margins schematic). At ff_hot the switches keep only 3 mV at -2 dBm and leave saturation above it. The LO source must hold -3.5 to -1 dBm.
    * - IF load
      - 1 kohm in parallel with 1 pF, differential (the baseband filter's input)
 
 Performance
 -----------
 
-Every row of the specification at every corner where it is judged. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst-case passives), ss_cold (1.08 V, -20 C, worst-case passives) and ff_cold (1.32 V, -20 C, best-case passives). Mismatch figures are 30 fixed-seed samples. The source column says whether a figure comes from the model, the schematic or the extracted core, and the run column names the run that made it. ``signoff run`` is ``signoff run signoff/luzsh.toml``, which ``make test`` and CI run.
+Every row of the specification at every corner where it is judged. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, worst-case passives), ss_cold (1.08 V, -20 C, worst-case passives), ff_cold (1.32 V, -20 C, best-case passives) and ff_hot (1.08 V, 85 C, best-case passives). A run of ``signoff run`` means ``signoff run signoff/luzsh.toml`` of the commit that carries this page.
 
 .. list-table::
    :header-rows: 1
@@ -60,35 +60,40 @@ Every row of the specification at every corner where it is judged. The corners a
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
      - Source
      - Run
    * - Conversion gain, 5.61 GHz to 10 MHz, from the RF pins
      - at least 0 dB
-     - 1.41 dB
-     - 0.43 dB
-     - 0.84 dB
-     - 2.01 dB
+     - 1.56 dB
+     - 0.62 dB
+     - 1.29 dB
+     - 2.26 dB
+     - 0.96 dB
      - extracted
      - signoff run (rows gain, function_typ)
    * - Conversion gain, as above
      -
-     - 1.97 dB
-     - 1.09 dB
+     - 2.37 dB
      - 1.51 dB
-     - 2.49 dB
+     - 2.17 dB
+     - 3.01 dB
+     - 1.69 dB
      - schematic
-     - signoff sim signoff/luzsh_core.toml conv --schematic
+     - signoff sim signoff/luzsh.toml conv --schematic
    * - DSB noise figure at 1 MHz IF, estimate
      - at most 16 dB (stretch 13 dB at tt)
-     - 12.92 dB
-     - 13.96 dB
-     - 11.44 dB
-     - 12.33 dB
+     - 11.84 dB
+     - 13.19 dB
+     - 10.91 dB
+     - 10.75 dB
+     - 13.37 dB
      - extracted
      - signoff run (row noise_figure)
    * - IF offset, mean and 3 sigma, LO on, untrimmed
      - within ±15 mV
-     - -6.46 to +6.94 mV
+     - -5.44 to +6.01 mV
+     -
      -
      -
      -
@@ -96,23 +101,26 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row offset)
    * - 5.6 GHz leakage into the RF source, no mismatch
      - at most -50 dBm
-     - -114.6 dBm
-     - -115.5 dBm
-     - -115.2 dBm
-     - -114.1 dBm
+     - -147.0 dBm
+     - -147.9 dBm
+     - -149.3 dBm
+     - -145.5 dBm
+     - -143.3 dBm
      - extracted
      - signoff run (row leakage)
    * - 5.6 GHz leakage, worst of 30 samples
      - at most -50 dBm
-     - -62.3 dBm
-     - -64.2 dBm
      - -63.0 dBm
-     - -60.9 dBm
+     - -64.7 dBm
+     - -63.9 dBm
+     - -61.7 dBm
+     - -64.5 dBm
      - extracted
      - signoff run (row leakage_mismatch)
    * - Supply current, LO on
      - at most 6 mA
-     - 2.99 mA
+     - 3.11 mA
+     -
      -
      -
      -
@@ -122,13 +130,15 @@ Every row of the specification at every corner where it is judged. The corners a
      - at most 5 us
      - 0 us
      - 0 us
+     - 0.012 us
      - 0 us
      - 0 us
      - schematic bias
      - signoff run (row startup)
    * - IIP2, worst of 30 samples (1 MHz tone spacing)
      - at least +35 dBm
-     - 53.6 dBm
+     - 54.4 dBm
+     -
      -
      -
      -
@@ -136,40 +146,53 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row iip2_worst)
    * - IIP2, no mismatch
      -
-     - 121.0 dBm
-     - 116.6 dBm
-     - 111.7 dBm
-     - 127.7 dBm
+     - 110.0 dBm
+     - 108.7 dBm
+     - 105.1 dBm
+     - 111.4 dBm
+     - 116.1 dBm
      - model
      - signoff run (row iip2_worst)
    * - IIP3
      - stretch, at least -5 dBm
-     - -1.49 dBm
-     - -2.88 dBm
-     - -5.38 dBm
-     - -0.06 dBm
+     - -2.63 dBm
+     - -3.66 dBm
+     - -5.54 dBm
+     - -1.63 dBm
+     - -0.42 dBm
      - model
      - signoff run (row iip3)
    * - Model against transistors on conversion gain
      - within 1 dB
-     - 0.09 dB
-     - 0.11 dB
+     - 0.16 dB
      - 0.15 dB
-     - 0.06 dB
+     - 0.17 dB
+     - 0.16 dB
+     - 0.20 dB
      - model and extracted
      - signoff run (row model_agreement)
+   * - Stack margins Vds - Vdsat, tail, transconductor, switch
+     -
+     - 83, 95, 215 mV
+     - 47, 85, 116 mV
+     - 50, 140, 214 mV
+     - 117, 101, 313 mV
+     - 84, 33, 3 mV
+     - schematic
+     - signoff sim signoff/luzsh.toml headroom --schematic
    * - Core area
      -
-     - 6749 um²
+     - 6898 um²
+     -
      -
      -
      -
      - layout
      - signoff run signoff/luzsh_core.toml
 
-The IIP3 at ss_cold misses the stretch row by 0.38 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The three changes tried for it, and what each costs at the hot end, are in the note IIP3 at ss_cold. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
+The IIP3 at ss_cold misses the stretch row by 0.54 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The changes tried for it are in the note IIP3 at ss_cold. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
 
-The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for the five worst samples (note IIP2 cross-check). The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
+The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for the five worst samples of milestone three (note IIP2 cross-check), which was not repeated on this design. The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
 
 Noise figure
 ------------
@@ -181,7 +204,7 @@ Plots
 
 .. image:: datasheet_gain.png
 
-Conversion gain at each corner (left) and against the LO power available per phase at tt and ss_hot (right), both with the core extracted. The right panel comes from the conv runs of ``make lo-sweep``. Its -2 dBm points (1.42 dB at tt, 0.44 dB at ss_hot) sit at 0.502 V rather than the benches' 0.50 V, so they read about 0.01 dB above the left panel. The headroom window in the operating conditions comes from the schematic runs of the same target.
+Conversion gain at each corner (left) and against the LO power available per phase at tt, ss_hot and ff_hot (right), both with the core extracted. The right panel comes from the conv runs of ``make lo-sweep``. Its -2 dBm points (1.57 dB at tt, 0.63 dB at ss_hot, 0.96 dB at ff_hot) sit at 0.502 V rather than the benches' 0.50 V, so they read up to 0.01 dB above the left panel. The headroom window in the operating conditions comes from the schematic runs of the same target.
 
 .. image:: datasheet_mismatch.png
 
@@ -195,9 +218,9 @@ IIP2 of the model over the 30 mismatch samples at tt.
 
 The drawn core, luzsh_core. The IF rails run along the top, the tail along the bottom, and the floorplan is mirror-symmetric about the vertical axis (note Core layout).
 
-The plots are drawn by ``make datasheet-plots`` (``design/datasheet_plots.py``) from the values.csv files and run folders that the benches leave. The PNGs in this folder were drawn from ``signoff sim signoff/luzsh.toml`` runs of this design: idle with 30 samples and conv, each at the four corners, model with 30 samples at tt (as ``make model-samples``), and the conv runs of ``make lo-sweep``. Their figures equal those of the sign-off run in the table above. The script reads whether a run simulated the core extracted from the header of that run's cells.spice, because signoff marks any run with a schematic cell in it as schematic.
+The plots are drawn by ``make datasheet-plots`` (``design/datasheet_plots.py``) from the values.csv files and run folders that the benches leave. The PNGs in this folder were drawn from the sign-off run ``signoff run signoff/luzsh.toml`` of this design (its build/signoff/luzsh folder) and from the conv runs of ``make lo-sweep``, so their figures are those of the table above. The script reads whether a run simulated the core extracted from the header of that run's cells.spice, because signoff marks any run with a schematic cell in it as schematic.
 
 Limits of use
 -------------
 
-At the crossing of fast devices, 85 C and 1.08 V, which the sign-off corners do not include, the gain with the core extracted is -0.003 dB against the 0 dB row (note Crossings). The switches leave saturation at the crest there. The LO amplitude must stay inside the window above, and the later on-chip LO generator must hold it there. The IIP2 figures are the model's. The cross-check on transistors gives how far they can be trusted. The even-order products were taken at 1 MHz spacing, where the tail's DC rejection holds. At wider spacing the tail's capacitance lowers that rejection, which the model does not hold.
+At ff_hot the stack has the least room. The switches keep 3 mV above saturation at the crest with -2 dBm of LO, and the gain (0.96 dB extracted) holds because they leave saturation for only part of each cycle. The LO amplitude must stay inside the window above, and the later on-chip LO generator must hold it there. The IIP2 figures are the model's. The cross-check on transistors gives how far they can be trusted. The even-order products were taken at 1 MHz spacing, where the tail's DC rejection holds. At wider spacing the tail's capacitance lowers that rejection, which the model does not hold.

@@ -12,6 +12,7 @@ gain,tt,1.4086,dB,configured
 gain,ss_hot,0.43,dB,configured
 gain,ss_cold,0.84,dB,configured
 gain,ff_cold,2.01,dB,configured
+gain,ff_hot,0.96,dB,configured
 offset,tt sample 2,-1.5,mV,configured
 offset,tt sample 1,1.93,mV,configured
 offset,"tt, 3sigma of 2 samples",-10.0,mV,configured
@@ -21,6 +22,7 @@ leakage_mismatch,tt sample 2,-66.5,dBm,configured
 leakage_mismatch,ss_hot sample 1,-61.2,dBm,configured
 leakage_mismatch,ss_cold sample 1,-71.2,dBm,configured
 leakage_mismatch,ff_cold sample 1,-68.0,dBm,configured
+leakage_mismatch,ff_hot sample 1,-64.5,dBm,configured
 iip2_worst,tt sample 1,101.0,dBm,configured
 iip2_worst,tt sample 10,53.3802,dBm,configured
 noise_figure,tt,12.921,dB,configured
@@ -31,6 +33,7 @@ function_typ,tt lo_amp=0.5,1.98,dB,schematic
 gain,tt lo_amp=0.632,2.40234,dB,schematic
 gain,tt lo_amp=0.5,1.98462,dB,schematic
 gain,ss_hot lo_amp=0.5,1.09667,dB,schematic
+gain,ff_hot lo_amp=0.5,0.95573,dB,schematic
 """
 
 
@@ -51,7 +54,7 @@ class Reading(unittest.TestCase):
     def test_signoff_values(self):
         found = read_signoff(self.write(SIGNOFF))
         self.assertEqual({corner: values(chosen) for corner, chosen in found["gain"].items()},
-                         {"tt": [1.4086], "ss_hot": [0.43], "ss_cold": [0.84], "ff_cold": [2.01]})
+                         {"tt": [1.4086], "ss_hot": [0.43], "ss_cold": [0.84], "ff_cold": [2.01], "ff_hot": [0.96]})
         self.assertEqual(values(found["leakage"]["tt"]), [-64.0, -66.5])
         self.assertEqual(values(found["leakage"]["ss_cold"]), [-71.2])
         # the statistic lines are left out, and the samples come in order

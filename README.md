@@ -40,36 +40,38 @@ Each transconductor half feeds the common source of a quad of four switches. Whi
 | luzsh_lo_in | LO G VB VSS | 1 pF LO coupling cap, 10 kohm rppd from the gate to VB, 15 fF gate wire estimate |
 | luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, bias, load, two luzsh_rf_in (VB_GM), four luzsh_lo_in (VB_LO) and 25 fF wire estimates on the IF rails, the routing between the blocks |
 
-The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.1 to -1.45 dBm per phase (`make lo-sweep`, schematic, note LO power sweep).
+The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.9 to -0.4 dBm per phase, and the gain row holds at every swept corner from about -3.9 to 0 dBm (`make lo-sweep` and a finer sweep at ss_hot and ff_hot, gain extracted, margins schematic, note LO power sweep).
 
 ## Results
 
-The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, coils and interface parts as schematics with estimated wire loads of the routing outside the core. The schematic gains come from `signoff sim signoff/luzsh_core.toml conv --schematic` on the same cells (note Core layout). The model rows come from the behavioural model in the same sign-off run, fed by block simulations of the extracted core at the same corner and sample (note Behavioural model). Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias and load stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project). The datasheet (note Luzsh datasheet) gives the same figures with the pins, operating conditions and plots.
+The table gives every row of the specification at every corner where it is judged. The extracted figures come from the sign-off run `signoff run signoff/luzsh.toml` of the commit that carries this table, with luzsh_core simulated from its extraction (capacitance only, parallel fingers merged) and the bias, load, interface cells and coils as schematics with estimated wire loads of the routing between the blocks. The schematic gains come from `signoff sim signoff/luzsh.toml conv --schematic` on the same cells. The model rows come from the behavioural model in the same sign-off run, fed by block simulations of the extracted core at the same corner and sample (note Behavioural model). Note that signoff's own table marks the rows of `signoff/luzsh.toml` as met "on the schematic", because the bias, load and interface cells stay schematics in that configuration; the core inside them is its extraction, as the header of each run's cells.spice says (luzsh_core, extracted by the project). The datasheet (note Luzsh datasheet) gives the same figures with the pins, operating conditions and plots.
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Source |
-|---|---|---|---|---|---|---|
-| Conversion gain, 5.61 GHz to 10 MHz, from the RF pins | at least 0 dB | 1.41 dB | 0.43 dB | 0.84 dB | 2.01 dB | extracted |
-| Conversion gain, as above | | 1.97 dB | 1.09 dB | 1.51 dB | 2.49 dB | schematic |
-| DSB noise figure at 1 MHz IF (estimate, eight held phases) | at most 16 dB, stretch 13 dB at tt | 12.92 dB | 13.96 dB | 11.44 dB | 12.33 dB | extracted |
-| IF offset, mean and 3 sigma of 30 samples | within 15 mV | -6.46 to +6.94 mV | | | | extracted |
-| 5.6 GHz leakage into the RF source, no mismatch | at most -50 dBm | -114.6 dBm | -115.5 dBm | -115.2 dBm | -114.1 dBm | extracted |
-| 5.6 GHz leakage, worst of 30 samples | at most -50 dBm | -62.3 dBm | -64.2 dBm | -63.0 dBm | -60.9 dBm | extracted |
-| Supply current, LO on | at most 6 mA | 2.99 mA | | | | extracted |
-| Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0 us | 0 us | schematic bias |
-| IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 53.6 dBm | | | | model |
-| IIP2, no mismatch | | 121.0 dBm | 116.6 dBm | 111.7 dBm | 127.7 dBm | model |
-| IIP3 (stretch) | at least -5 dBm | -1.49 dBm | -2.88 dBm | -5.38 dBm | -0.06 dBm | model |
-| Model against transistors on gain | within 1 dB | 0.09 dB | 0.11 dB | 0.15 dB | 0.06 dB | model and extracted |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain, 5.61 GHz to 10 MHz, from the RF pins | at least 0 dB | 1.56 dB | 0.62 dB | 1.29 dB | 2.26 dB | 0.96 dB | extracted |
+| Conversion gain, as above | | 2.37 dB | 1.51 dB | 2.17 dB | 3.01 dB | 1.69 dB | schematic |
+| DSB noise figure at 1 MHz IF (estimate, eight held phases) | at most 16 dB, stretch 13 dB at tt | 11.84 dB | 13.19 dB | 10.91 dB | 10.75 dB | 13.37 dB | extracted |
+| IF offset, mean and 3 sigma of 30 samples | within 15 mV | -5.44 to +6.01 mV | | | | | extracted |
+| 5.6 GHz leakage into the RF source, no mismatch | at most -50 dBm | -147.0 dBm | -147.9 dBm | -149.3 dBm | -145.5 dBm | -143.3 dBm | extracted |
+| 5.6 GHz leakage, worst of 30 samples | at most -50 dBm | -63.0 dBm | -64.7 dBm | -63.9 dBm | -61.7 dBm | -64.5 dBm | extracted |
+| Supply current, LO on | at most 6 mA | 3.11 mA | | | | | extracted |
+| Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0.012 us | 0 us | 0 us | schematic bias |
+| IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 54.4 dBm | | | | | model |
+| IIP2, no mismatch | | 110.0 dBm | 108.7 dBm | 105.1 dBm | 111.4 dBm | 116.1 dBm | model |
+| IIP3 (stretch) | at least -5 dBm | -2.63 dBm | -3.66 dBm | -5.54 dBm | -1.63 dBm | -0.42 dBm | model |
+| Model against transistors on gain | within 1 dB | 0.16 dB | 0.15 dB | 0.17 dB | 0.16 dB | 0.20 dB | model and extracted |
 
-The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6898 um² (77.22 x 89.33 um), 633 fF of wiring capacitance, and the row core_gain met at every corner (0.25 dB at ss_hot, the worst). The core, its floorplan and its checks are described in the note Core layout.
+The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6898 um² (77.22 x 89.33 um), 633 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
 
-The extraction takes 0.48 to 0.67 dB of gain, mostly through the 82 fF of wiring on each quad source node, and leaves 0.43 dB at ss_hot (note Gain lost to the core's wiring). The extracted layout is no longer exactly symmetric, so the leakage without mismatch reads about -115 dBm rather than the floor of its measurement. The noise figure at tt meets the 13 dB stretch row by 0.08 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.016, worst Vds difference 31.8 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
+ff_hot (ff, 1.08 V, 85 C, best-case passives) is the corner that milestone four added, and the landed milestone-three design converted there at -0.87 dB. Three changes close it (note Gain levers, note Gain lost at ff_hot). The tail diode's drain is held at the tail output's Vds by a replica cascode in the bias, so the mirror ratio stays at 27.8 to 29.0 at every corner and crossing. PMOS bleeders in the core take 4 IREF (28 % of a half's current) from each quad source node, so the load and the switches carry less, and the load rose from 265 to 324 ohm. The VB_LO foot moved about 20 mV from the transconductor to the switches. At ff_hot the headroom bench (schematic, -2 dBm) leaves the tail 84 mV, the transconductor 33 mV at the trough and the switches 3 mV at the crest. At ss_hot it leaves 47, 85 and 116 mV, and at ss_hot_bcs 49, 63 and 91 mV.
 
-The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The IIP3 at ss_cold misses the stretch row by 0.38 dB, which gates nothing and is listed in `signoff/pending`. Three bias and coil changes that meet it in the model each cost the tail's headroom or the gain at the hot end, so none was taken (note IIP3 at ss_cold). The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples (`make iip2-cross`, note IIP2 cross-check).
+The extraction takes 0.7 to 0.9 dB of gain, more than the 0.5 to 0.7 dB of milestone three, because the bleeders lower the switches' conductance and the 89 fF on each quad source node then costs more (note Core layout). The redrawn core gives the four LO gate nets the same capacitance within 1 % and GP and GN within 1.4 fF, so the leakage without mismatch reads about -145 dBm. The noise figure fell at every corner, because the switches carry less current and the gain from the source rose, and it meets the 13 dB stretch row at tt by 1.2 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.018, worst Vds difference 31.1 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
 
-The planted faults were caught in the same runs. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -59.6 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 8 runs, which fails startup. At ss_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`. No circuit fault that moves a model figure is planted: three slips that remove the tail's common-mode rejection were sized with the model, and the closest leaves the worst sample at 37.3 dBm, above the +35 dBm row (note Model fault). That item stands in `signoff/pending`.
+The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The bleeders' drain conductance adds to that current (alpha2 0.455 /V against 0.276 /V), so the quadrature sum of the budget fell from 52.6 to 50.7 dBm, while the worst of this run's 30 samples reads 54.4 dBm. The IIP3 at ss_cold misses the stretch row by 0.54 dB, which gates nothing and is listed in `signoff/pending`. The mirror ratio alone met it, and the bleeders took about 1 dB back (note IIP3 at ss_cold). The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples in milestone three (`make iip2-cross`, note IIP2 cross-check), which was not run again on this design.
 
-At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met on the schematic. With the core extracted the gain is +0.015 dB at ss_hot_bcs, +0.79 dB at ss_cold_bcs and -0.003 dB at ff_hot, where fast devices at 1.08 V draw enough current that the switches leave saturation at the crest. That miss stands in `signoff/pending`.
+The planted faults were caught in the same run. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -62.7 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 10 runs, which fails startup. At ss_hot and ff_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. load_narrow (the IFP load drawn 4 um wide for 5 um, 25 % high) takes every one of the 30 model samples at tt under the IIP2 row, the worst to 32.2 dBm, and fails iip2_worst (note Model fault). tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
+
+At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met with the core extracted, and the gain is 0.66 dB at ss_hot_bcs, 1.44 dB at ss_cold_bcs and 1.90 dB at ff_cold_lv.
 
 Powers are referred to the bench's 100 ohm differential source. The gain is taken from the IP's RF pins to the differential IF. The open items, with their reasons, are listed in `signoff/pending`.
 
