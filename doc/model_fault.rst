@@ -1,57 +1,59 @@
 Model fault
 ===========
 
-The planted fault that must move a figure of the behavioural model is load_narrow (``tests/faults/load_narrow.patch``). It draws the IFP load resistor of luzsh_load 4 um wide instead of 5 um at the same 4.9 um length. That load then reads about 25 % above the IFN load, and the faults check expects the row iip2_worst (model.iip2_dbm, worst of 30 mismatch samples at tt, at least +35 dBm) to fail.
+The planted fault that must move a figure of the behavioural model is load_narrow (``tests/faults/load_narrow.patch``). It draws the IFP load resistor of luzsh_load 4 um wide instead of 5 um at the same 6 um length. That load then reads about 25 % above the IFN load, and the faults check expects the row iip2_worst (model.iip2_dbm, worst of 30 mismatch samples at tt, at least +35 dBm) to fail.
 
 How the load slip reaches the IIP2
 ----------------------------------
 
-The tail leaves a common-mode even-order current in both halves (alpha2 about 0.27 /V). With equal loads it cancels at the IF, and in the clean design only the quads' duty imbalance and the 0.3 % load mismatch pass a little of it, so the worst sample sits at 53.6 dBm (note Error budget). A load difference delta_r turns that current into a differential IM2 voltage in proportion to R delta_r, as the model's own test for delta_r alone shows (note Behavioural model). The budget puts the load's 3 sigma (0.75 %) at 64.0 dBm, so the slip must be about 20 % before the worst sample crosses +35 dBm.
+The tail leaves a common-mode even-order current in both halves (alpha2 0.455 /V in this design, of which the bleeders' drain conductance adds about a third). With equal loads it cancels at the IF, and in the clean design only the quads' duty imbalance and the 0.3 % load mismatch pass a little of it, so the worst sample sits at 54.4 dBm (note Error budget). A load difference delta_r turns that current into a differential IM2 voltage in proportion to R delta_r, as the model's own test for delta_r alone shows (note Behavioural model). The budget puts the load's 3 sigma at 59.3 dBm, so a slip of about 20 % takes the worst sample past +35 dBm.
 
 The model's block deck instantiates luzsh_load and prints the two loads it finds at the operating point (R_P and R_N in each sample's ``operating.txt``), so the slip reaches the model through the same cell as the mixer. It moves the figure and leaves the fit alone. Every sample printed an IIP2, and no block fit was refused.
 
 Figures
 -------
 
-The faulted figures come from ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy of the project with the patch applied. The clean figures come from the clean run of the faults check below, which repeats the milestone three figures.
+The slip was first sized on the milestone-three design (load 265 ohm at 4.9 um long, no bleeders) with ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy with the patch applied. The design as built was then caught by the faults check of the sign-off run ``signoff run signoff/luzsh.toml``.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure at tt
-     - Clean design
-     - load_narrow
+     - Milestone three, clean
+     - Milestone three, load_narrow
+     - As built, clean
+     - As built, load_narrow
    * - IIP2, no mismatch
      - 121.0 dBm
      - 38.7 dBm
+     - 110.0 dBm
+     - not printed by the faults check
    * - IIP2, worst of 30 samples
      - 53.6 dBm (sample 10)
      - 34.7 dBm (sample 5)
+     - 54.4 dBm (sample 25)
+     - 32.2 dBm (sample 20)
    * - IIP2, range of 30 samples
      - 53.6 to 107.3 dBm
-     - 34.7 to 40.3 dBm (sigma 1.02 dB)
+     - 34.7 to 40.3 dBm
+     - 54.4 to 95.6 dBm
+     - 32.2 to 34.4 dBm, every sample under the row
    * - R_P and R_N, no mismatch
      - 268.2 and 268.2 ohm
      - 335.1 and 268.2 ohm (delta_r 0.227)
-   * - IF offset from the model, no mismatch
-     - 0.00 mV
-     - -49.8 mV
-   * - IF offset from the model, range of 30 samples
-     -
-     - -54.9 to -45.2 mV
+     - 325.3 and 325.3 ohm
+     - not printed by the faults check
 
-Only sample 5 falls under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. The seeds are fixed, so the run repeats, but a later change that lifts the worst sample by a few tenths of a dB will let the fault through. If that happens, the next step of the same slip is the IFP load at 3 um wide, which we have not run.
+On the milestone-three design only one sample fell under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. On the design as built every one of the 30 samples falls under it, by 0.6 to 2.8 dB, because the bleeders raised the common-mode current and the load is 22 % larger. The faults check gave::
 
-At the held operating point the two IF nodes sit 98 mV apart (0.719 V against 0.817 V in sample 1). The model's offset is smaller because the 1 kohm IF load and the quads' output conductance sit across the pair. We did not run the transistor offset row (idle.offset_mv, within 15 mV) with the slip. The fault names only iip2_worst, which the faults check reruns with its 30 samples at tt.
+    load_narrow: caught by spec:iip2_worst: 32.2444 dBm (at least 35) at tt sample 20; 30 values from 32.244 to 34.399, 30 outside
+
+On the milestone-three design the two IF nodes sat 98 mV apart at the held operating point (0.719 V against 0.817 V in sample 1), and the model's offset was -49.8 mV. We did not run the transistor offset row (idle.offset_mv, within 15 mV) with the slip. The fault names only iip2_worst, which the faults check reruns with its 30 samples at tt.
 
 Faults check
 ------------
 
-The faults check plants the patch in a copy of the project, reruns iip2_worst there, and runs every row of the specification on the clean project for comparison. With load_narrow as the only [[fault]] in a scratch copy, ``signoff run signoff/luzsh.toml --only faults -j 3`` gave::
-
-    load_narrow: caught by spec:iip2_worst: 34.6998 dBm (at least 35) at tt sample 5; 30 values from 34.7 to 40.262, 1 outside
-
-The faulted part took 11 minutes and the clean run of every row about 33 minutes, 44 minutes in all on three cores. signoff has no way to run one [[fault]] alone, so ``--only faults`` on the project itself plants all three circuit faults and shares the cores among them.
+The faults check plants each patch in a copy of the project and reruns the rows that the fault names, here the 30 model samples of iip2_worst at tt. In the sign-off run the three circuit faults took 1038 s together on six cores. signoff has no way to run one [[fault]] alone, so ``--only faults`` plants all three and shares the cores among them.
 
 Earlier attempts on the tail
 ----------------------------
