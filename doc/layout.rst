@@ -156,7 +156,7 @@ Each net's capacitance below is the sum of every capacitor in the merged netlist
 
 The four LO gate nets agree within 1 %, and the largest coupling between two of them is 0.09 fF (G0 to G90), against about 1 pF of coupling capacitor on each. GP carries 1.5 fF more than GN, about 0.5 % of either gate's capacitance. Of the 88.9 fF on DP, 36.6 fF couple to SP inside the transconductor units, 23.0 fF to QPA and QPB inside the switches, and 4.0 fF to VDD, most of it inside the bleeder. The largest routing terms are 9.6 fF to VSS and 5.7 fF between DP and DN. DN splits the same way. The Metal4 buses pass over the lower switch row, which gives G180 and G270 0.1 fF to VB_BLEED and VDD that G0 and G90 do not have.
 
-The row core_gain, conv.gain_db with the core extracted inside the mixer and its fingers merged (the run above), against the same bench on the core's schematic (``signoff sim -j 3 signoff/luzsh_core.toml conv --schematic``, same commit):
+The row core_gain, conv.gain_db with the core extracted inside the mixer and its fingers merged, against the same bench on the core's schematic. Both are from the design as built, with the load at 324 ohm (``signoff run signoff/luzsh.toml``, whose gain row simulates the same netlist as core_gain, and ``signoff sim signoff/luzsh.toml conv --schematic``):
 
 .. list-table::
    :header-rows: 1
@@ -168,22 +168,24 @@ The row core_gain, conv.gain_db with the core extracted inside the mixer and its
      - ff_cold
      - ff_hot
    * - Schematic
-     - 1.97
-     - 1.13
-     - 1.77
-     - 2.59
-     - 1.32
+     - 2.37
+     - 1.51
+     - 2.17
+     - 3.01
+     - 1.69
    * - Extracted (row core_gain, at least 0)
-     - 1.16
-     - 0.25
-     - 0.90
-     - 1.84
-     - 0.59
+     - 1.56
+     - 0.62
+     - 1.29
+     - 2.26
+     - 0.96
    * - Taken by extraction
      - 0.81
+     - 0.89
      - 0.88
-     - 0.87
      - 0.75
      - 0.73
 
-The locked row is met at every corner. The extraction takes more than the 0.5 dB that the Luzsh architecture (section Gain closure) allows it at every corner, and ss_hot ends under its +0.5 dB target for the extracted core. Most of DP's and DN's capacitance lies inside the devices, so the routing that is left can give back only a few tenths of a dB.
+The locked row is met at every corner, and every corner meets the +0.5 dB target for the extracted core. The extraction takes more than the 0.5 dB that the Luzsh architecture (section Gain closure) allows it, because the bleeders lower the switches' conductance and the source nodes' capacitance then diverts more of the RF current. Most of DP's and DN's capacitance lies inside the devices, so the routing that is left can give back only a few tenths of a dB.
+
+With the bleeders at L 0.26 um and eight fingers a side, the first drawing put a DN strap of the bleeder over the P unit's DP drain strap and shorted DP to DN, which LVS caught. DN now takes the innermost and outermost drain stripes of each bleeder, which keeps its straps clear of that strap at any finger count. That bleeder went back to minimum length (note Gain levers).
