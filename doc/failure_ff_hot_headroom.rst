@@ -14,7 +14,7 @@ Fix
 Three changes, each measured at tt, ss_hot, ff_hot and ss_hot_bcs before the next (note Gain levers):
 
 - The hold resistor is gone. A transconductor replica in the bias, with its gate on VB_GM, holds the diode's drain one pair Vgs under VB_GM, which is where the tail's output sits. The ratio is now 27.8 to 29.0 at every corner and crossing.
-- PMOS bleeders (luzsh_bleed, inside the core) take 4 IREF, 28 % of a half's current, out of each quad source node, so the load and the switches carry less. The load went from 265 to 297 ohm to keep the gain at tt.
+- PMOS bleeders (luzsh_bleed, inside the core) take 4 IREF, 28 % of a half's current, out of each quad source node, so the load and the switches carry less. The load went from 265 to 324 ohm.
 - The VB_LO foot is 4 squares shorter, which moves about 20 mV from the transconductor to the switches at ff_hot.
 
-On the schematic the gain at ff_hot is now 1.38 dB, with the switches 31 mV and the transconductor 35 mV above saturation, and the gain at tt is 1.97 dB as before.
+The gain at ff_hot is now 0.96 dB with the core extracted and 1.69 dB on the schematic, and no corner or crossing is under 0.62 dB extracted (``signoff run signoff/luzsh.toml``, ``make crossings``). At ff_hot the switches keep 3 mV and the transconductor 33 mV at -2 dBm of LO, so ff_hot is still where the stack is tightest.
