@@ -50,7 +50,7 @@ The splits agree closely, to 0.01 or better with a delay of about 2 ps. The Vds 
 Results
 -------
 
-All figures are from ``signoff run signoff/luzsh.toml``, with the core extracted and its fingers merged.
+All figures are from ``signoff run signoff/luzsh.toml`` of the milestone-four design (bleeders, load at 324 ohm), with the core extracted and its fingers merged.
 
 .. list-table::
    :header-rows: 1
@@ -60,43 +60,53 @@ All figures are from ``signoff run signoff/luzsh.toml``, with the core extracted
      - ss_hot
      - ss_cold
      - ff_cold
+     - ff_hot
    * - nf_dsb_db (at most 16 dB, stretch 13 dB at tt)
-     - 12.92
-     - 13.96
-     - 11.44
-     - 12.33
+     - 11.84
+     - 13.19
+     - 10.91
+     - 10.75
+     - 13.37
    * - f_rf
-     - 2.29
-     - 3.07
-     - 2.61
-     - 1.84
+     - 3.11
+     - 3.97
+     - 3.13
+     - 2.58
+     - 3.21
    * - f_if_term
-     - 17.3
-     - 21.8
-     - 11.3
-     - 15.2
+     - 12.2
+     - 16.9
+     - 9.2
+     - 9.3
+     - 18.5
    * - gc
-     - 0.825
-     - 0.743
-     - 0.767
-     - 0.884
+     - 0.831
+     - 0.757
+     - 0.805
+     - 0.891
+     - 0.780
    * - split_error_worst (at most 0.1)
-     - 0.012 at 33.75 deg
-     - 0.011 at 45 deg
-     - 0.016 at 11.25 deg
-     - 0.014 at 67.5 deg
+     - 0.014 at 11.25 deg
+     - 0.014 at 11.25 deg
+     - 0.018 at 11.25 deg
+     - 0.014 at 11.25 deg
+     - 0.011 at 67.5 deg
    * - vds_error_worst_mv (at most 35 mV)
-     - 26.8 at 11.25 deg
-     - 27.4 at 11.25 deg
-     - 31.8 at 11.25 deg
-     - 25.7 at 11.25 deg
+     - 28.0 at 11.25 deg
+     - 28.1 at 11.25 deg
+     - 31.1 at 11.25 deg
+     - 28.1 at 11.25 deg
+     - 23.9 at 11.25 deg
    * - delay_ps
      - 1.74
      - 1.74
      - 1.98
-     - 1.98
+     - 1.74
+     - 1.74
 
-The window was set from the schematic of an earlier bias, where the worst differences were 23.7 mV (tt), 24.5 mV (ss_hot), 28.7 mV (ss_cold) and 22.6 mV (ff_cold) (``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_hot,ss_cold,ff_cold``). With the settled bias and the core extracted, ss_cold keeps only 3.2 mV of the 35 mV, and the window is not widened, because a held amplitude 10 % low already reads 38 mV at tt.
+Against milestone three (12.92, 13.96, 11.44 and 12.33 dB at the four old corners) the figure fell by 0.5 to 1.6 dB. The bleeders take 28 % of the current out of the switches, which lowers their noise at the IF (f_if_term 12.2 against 17.3 at tt), while their own noise adds to f_rf at 5.61 GHz (3.11 against 2.29). The bleeders sit ahead of the switches, so the estimator counts them with the front end at 5.61 GHz and not at 1 MHz, where the commutation moves their baseband noise to twice the LO.
+
+The window was set from the schematic of an earlier bias, where the worst differences were 23.7 mV (tt), 24.5 mV (ss_hot), 28.7 mV (ss_cold) and 22.6 mV (ff_cold) (``signoff sim -j 2 signoff/luzsh.toml noise --corner tt,ss_hot,ss_cold,ff_cold``). With the milestone-four design and the core extracted, ss_cold keeps 3.9 mV of the 35 mV, and the window is not widened, because a held amplitude 10 % low already reads 38 mV at tt.
 
 The IF term dominates, and within it the crossing. In the same schematic run at tt the switches, load and IF load give 8.4e-18 V²/Hz at the crest and 109e-18 V²/Hz at 45 deg, where two switches share each half's current and act as a differential pair. Their average over the eight phases is 4.5 times the crest's, which is why the single crest state of milestone one read 7.2 dB. On that schematic, where the eight phases gave 12.55 dB, a scratch run at tt with sixteen phases (5.625 deg apart) gave 12.55 dB as well, so eight phases sample the crossing closely enough. One run takes about 40 s of CPU.
 
