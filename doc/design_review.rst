@@ -115,7 +115,7 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
    * - R21
      - Routing and load alone cannot reach the gain targets, and a bleeder's own drain capacitance can take most of what it buys.
      - Serious
-     - Each lever was measured at tt, ss_hot, ff_hot and ss_hot_bcs before the next. The bleeder went in because it lifts the worst corner by more than 1 dB at the same tt gain. It carries 4 IREF (28 % of a half's current) at L 0.26 um, with about 25 fF of drain on each source node. Its drain conductance adds common-mode even-order current, which the longer L halves.
+     - Each lever was measured at tt, ss_hot, ff_hot and ss_hot_bcs before the next. The bleeder went in because, with the load raised to 324 ohm, it lifts the worst extracted corner from -0.87 dB (ff_hot) to 0.62 dB (ss_hot) and tt from 1.41 to 1.56 dB. It carries 4 IREF (28 % of a half's current) at L 0.13 um and adds 6.6 fF of extracted overlap and wiring to each source node, besides its drain junction. Its drain conductance adds common-mode even-order current (alpha2 0.455 against 0.276 /V), which costs the worst IIP2 sample nothing in this run (54.4 against 53.6 dBm) but moves the budget's quadrature sum from 52.6 to 50.7 dBm, and it takes about 1 dB of IIP3.
      - The lever table in the note Gain levers, the rows gain and core_gain at five corners, and ``make crossings``.
    * - R22
      - ff at 1.08 V and -20 C was computed to put the switches 40 to 64 mV into triode. Two runs on the landed design did not bear this out (switches 32 to 36 mV above saturation, +1.43 dB extracted).
