@@ -5,6 +5,8 @@ The model's IIP3 is -1.49 dBm at tt, -2.88 dBm at ss_hot, -5.38 dBm at ss_cold a
 
 Three changes were tried, each in a scratch copy of the design with that one change, and each was taken through the model at ss_cold and through the benches where it was expected to cost something. None of them touches the drawn core.
 
+These attempts were made in milestone three, when the crossings still held ff at 85 C and 1.08 V with typical passives, called ff_hot_typ here. The locked corner ff_hot of milestone four is the same point with best-case passives, and that crossing was dropped (note Crossings).
+
 Runs
 ----
 
@@ -15,7 +17,7 @@ Each figure below comes from one of these commands, run in the scratch copy:
    signoff sim signoff/luzsh.toml model --corner ss_cold --samples 0
    signoff sim signoff/luzsh.toml conv --corner ss_hot
    signoff sim signoff/luzsh.toml headroom --schematic --corner ss_hot
-   signoff sim design/luzsh_crossings.toml conv --corner ff_hot        (or ss_hot_bcs)
+   signoff sim design/luzsh_crossings.toml conv --corner ff_hot_typ    (or ss_hot_bcs)
 
 The model and conv figures have the core extracted, and the headroom bench runs on the schematic as it always does (note Stack headroom at ss_hot). The column of the design as built repeats the sign-off run and the note Crossings, and its headroom figures come from the same headroom command run on it for this note.
 
@@ -52,7 +54,7 @@ The model and conv figures have the core extracted, and the headroom bench runs 
      - 31.5 mV
      - 87.4 mV
      - not run
-   * - Gain at the crossing ff_hot, extracted
+   * - Gain at the crossing ff_hot_typ, extracted
      - -0.003 dB
      - -0.65 dB
      - +0.26 dB
@@ -63,9 +65,9 @@ The model and conv figures have the core extracted, and the headroom bench runs 
      - -0.013 dB
      - not run
 
-Attempt 1 raises the reference current to the tail by a tenth (XMPO of luzsh_bias from 10 to 11 fingers of the mirror unit). Every corner gets 10 % more current, so IIP3 and gain rise everywhere. At ss_hot the tail's margin falls to 38.5 mV, under the 40 mV that design review R15 allows it, and at the crossing ff_hot the switches go further into triode at the crest, which takes the gain there from -0.003 to -0.65 dB.
+Attempt 1 raises the reference current to the tail by a tenth (XMPO of luzsh_bias from 10 to 11 fingers of the mirror unit). Every corner gets 10 % more current, so IIP3 and gain rise everywhere. At ss_hot the tail's margin falls to 38.5 mV, under the 40 mV that design review R15 allows it, and at the crossing ff_hot_typ the switches go further into triode at the crest, which takes the gain there from -0.003 to -0.65 dB.
 
-Attempt 2 makes R_S of the beta multiplier all rsil (600 um, where it was 5.4 um of rppd and 400 um of rsil). The current then falls with temperature, about 6 % more at -20 C and about 5 % less at 85 C than the design as built. That frees the switches at ss_hot and fixes the ff_hot crossing, but the gain at ss_hot halves its margin, the gain at ss_hot_bcs goes to -0.013 dB, and the tail at ss_hot keeps 39.1 mV, which is again under its 40 mV. The tail loses margin even with less current, because the VB_GM replica hangs off the same mirror and lowers the pair's gates with it, which takes the tail's Vds from 203 to 194 mV.
+Attempt 2 makes R_S of the beta multiplier all rsil (600 um, where it was 5.4 um of rppd and 400 um of rsil). The current then falls with temperature, about 6 % more at -20 C and about 5 % less at 85 C than the design as built. That frees the switches at ss_hot and fixes the ff_hot_typ crossing, but the gain at ss_hot halves its margin, the gain at ss_hot_bcs goes to -0.013 dB, and the tail at ss_hot keeps 39.1 mV, which is again under its 40 mV. The tail loses margin even with less current, because the VB_GM replica hangs off the same mirror and lowers the pair's gates with it, which takes the tail's Vds from 203 to 194 mV.
 
 Attempt 3 lengthens the coils to 1.2 nH at the same Q (series loss 4.85 ohm). More series feedback linearises the pair, but the gain falls at every corner, and at ss_hot only 0.12 dB of margin is left on the binding gain row. The coils are also specified at about 1 nH.
 
