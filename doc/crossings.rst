@@ -13,7 +13,7 @@ ff_cold_lv   ff       1.08 V  -20 C   best case
 
 ss_hot_bcs is the tightest case for the tail (design review, R15). Best-case rppd raises the bias current, and with it every Vdsat, while the supply stays at its low end. ss_cold_bcs is slow and cold with the resistors against the devices. ff_cold_lv is fast and cold at the low supply, which design review R22 computed to put the switches into triode. Runs on the landed milestone-three design did not bear that out, and the crossing is kept so that its margin is recorded.
 
-Until milestone three a fourth crossing, ff at 85 C and 1.08 V with typical passives, carried the name ff_hot. The same point with best-case passives is harder and is now the locked sign-off corner ff_hot, so that crossing was dropped and the name means the locked corner everywhere.
+Until milestone three a fourth crossing, ff at 85 C and 1.08 V with typical passives, carried the name ff_hot (ff_hot_typ in the older notes). The same point with best-case passives is harder and is now the locked sign-off corner ff_hot, so that crossing was dropped and the name means the locked corner everywhere.
 
 The crossings live in ``design/luzsh_crossings.toml``, outside ``signoff/`` so that CI does not run them. It includes ``signoff/luzsh.cells.toml``, the cells, spice options and benches that ``signoff/luzsh.toml`` includes too, and adds its own corners and no rows, since signoff needs none to run a bench.
 
@@ -58,4 +58,4 @@ What the crossings show
 
 Every row is met at every crossing with the core extracted, and the gain meets the design target of +0.5 dB at all three. ss_hot_bcs is the lowest at 0.66 dB. Against milestone three (+0.015 dB extracted there) the tail mirror's ratio no longer falls at the slow corners, and the bleeders give the switches 91 mV where they had 34 mV, which let the load rise to 324 ohm.
 
-The bleeders and the larger load were sized against the locked corner ff_hot, where the switches now keep only 3 mV at the crest and the transconductor 34 mV at the trough (headroom bench at -2 dBm, note LO power sweep), so ff_hot and not a crossing is now the edge of the stack.
+The bleeders and the larger load were sized against the locked corner ff_hot, where the switches now keep only 3 mV at the crest and the transconductor 33 mV at the trough (headroom bench at -2 dBm, note LO power sweep), so ff_hot and not a crossing is now the edge of the stack.

@@ -95,7 +95,9 @@ The tests, that is the unit tests of the measurement and netlist code, the model
 
     make test
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt and ss_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
+The whole CI run (`.ci/run` on a clean clone, eight cores, `SIGNOFF_JOBS` = 8) took CI_TIME. The sign-off run of `signoff/luzsh.toml` is most of it.
+
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
@@ -107,7 +109,7 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt an
 | `model/` | The behavioural model in SystemVerilog |
 | `luzsh_model/` | The command benches model, agree and cross, the fit of the model's terms from the block simulations, the Verilated model's runner, and the error budget |
 | `luzsh_measure/` | DFT, window means, the IIP2 and IIP3 extraction and the noise-figure estimator |
-| `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits and the open items |
+| `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
 | `design/` | The crossings configuration, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records, and design notes |
+| `doc/` | Datasheet and its plots, design review table, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records, and design notes |
