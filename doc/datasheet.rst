@@ -164,11 +164,11 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row iip3)
    * - Model against transistors on conversion gain
      - within 1 dB
-     - 0.16 dB
+     - 0.14 dB
+     - 0.13 dB
      - 0.15 dB
+     - 0.13 dB
      - 0.17 dB
-     - 0.16 dB
-     - 0.20 dB
      - model and extracted
      - signoff run (row model_agreement)
    * - Stack margins Vds - Vdsat, tail, transconductor, switch

@@ -8,7 +8,7 @@ How the terms are defined and taken from the block simulations is in the note Be
 Results
 -------
 
-From ``make budget`` on the model's 30 samples of the sign-off run ``signoff run signoff/luzsh.toml`` (core extracted, bleeders in, load at 324 ohm):
+From ``make budget`` on the model's 30 samples of a sign-off run ``signoff run signoff/luzsh.toml`` (core extracted, bleeders in, load at 324 ohm). That run was made before the model deck's transient step went from 0.5 to 1 ps. The 30 samples with the 1 ps step (``signoff sim signoff/luzsh.toml model --corner tt --samples 30``) gave the same worst sample, 54.36 against 54.37 dBm, and a range of 54.4 to 95.7 dBm against 54.4 to 95.6 dBm, so the budget was not run again.
 
 .. list-table::
    :header-rows: 1
