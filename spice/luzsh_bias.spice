@@ -1,6 +1,6 @@
 * luzsh_bias: constant-gm bias with start-up and transconductor replicas
 
-.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS
+.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS channels=1
 * beta multiplier core, 39 uA a branch at tt
 * L 0.5u at 1 uA/um keeps both devices in weak inversion with little DIBL,
 * so the current follows n UT ln(K) / R_S and hardly the supply
@@ -30,9 +30,12 @@ XCN NBIAS VSS cap_cmim w=25.8u l=25.8u
 XRL NBIAS VSS VSS rppd w=0.5u l=75u b=11
 XRLP VDD PBIAS VSS rppd w=0.5u l=75u b=11
 
-* reference to the tail, 98 uA at tt
-* ten fingers of the mirror unit, 2.5 x the core branch
-XMPO IREF PBIAS VDD VDD sg13_lv_pmos w=40u l=0.5u ng=10
+* reference to the tail, 98 uA at tt for each channel
+* ten fingers of the mirror unit a channel, 2.5 x the core branch
+* The pair parallels its channels' tail diodes on one IREF and HOLD, so each
+* tail mirrors from the same gate and the diodes' Vt mismatch moves both
+* channels alike; the reference and its cascode scale with the channels.
+XMPO IREF PBIAS VDD VDD sg13_lv_pmos w={40u*channels} l=0.5u ng={10*channels}
 
 * VB_GM replica
 * one transconductor finger at its density over a drop equal to the tail's
@@ -50,7 +53,7 @@ XCG VB_GM VSS cap_cmim w=44.7u l=44.7u
 * A transconductor replica at the pair's density (IREF over 25u against a
 * half's 14 IREF over 320u) with its gate on VB_GM, so it holds the tail
 * diode's drain (HOLD) one pair Vgs under VB_GM, where the tail's output sits.
-XMCH IREF VB_GM HOLD VSS sg13_lv_nmos w=25u l=0.13u ng=5
+XMCH IREF VB_GM HOLD VSS sg13_lv_nmos w={25u*channels} l=0.13u ng={5*channels}
 
 * VB_LO replica
 * Same stack as VB_GM with a foot about 30 mV lower, which shares the room

@@ -1,0 +1,85 @@
+"""Figures of the quadrature pair's benches: each channel's gain, the I/Q gain and
+phase error and the image rejection from one tone, and the pair's idle figures."""
+
+import cmath
+import math
+import os
+import sys
+from pathlib import Path
+
+from .report import print_figures
+from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
+
+RF_HZ = 5.61e9
+IF_HZ = 10e6
+LEAK_HZ = 5.6e9
+LO_HZ = 2.8e9
+SOURCE_OHM = 100.0
+WINDOW = (50e-9, 150e-9)
+IDLE_WINDOW = (50e-9, 60e-9)
+
+
+def quadrature(if_i, if_q, rf):
+    """Figures of the pair from the complex IF amplitudes of both channels and the RF at the pins.
+
+    With RF above twice the LO the Q channel's IF leads the I channel's by 90 degrees, so the
+    phase error is arg(Q) - arg(I) - 90 degrees, positive when Q leads by more than that.
+    """
+    if abs(rf) == 0:
+        raise MeasureError("no RF at the pins")
+    if abs(if_i) == 0 or abs(if_q) == 0:
+        raise MeasureError("a channel has no IF")
+    gain_i = 20 * math.log10(abs(if_i) / abs(rf))
+    gain_q = 20 * math.log10(abs(if_q) / abs(rf))
+    phase_error = math.degrees(cmath.phase(if_q / if_i)) - 90
+    phase_error = (phase_error + 180) % 360 - 180
+
+    # image rejection of an ideal Hilbert combination of the two channels
+    ratio = abs(if_q) / abs(if_i)
+    cosine = math.cos(math.radians(phase_error))
+    wanted = 1 + 2 * ratio * cosine + ratio ** 2
+    image = 1 - 2 * ratio * cosine + ratio ** 2
+    if image <= 0:
+        raise MeasureError("the channels match exactly; the image rejection has no finite value")
+    return {"gain_i_db": gain_i, "gain_q_db": gain_q, "gain_db": min(gain_i, gain_q),
+            "iq_gain_error_db": gain_q - gain_i, "iq_phase_error_deg": phase_error,
+            "irr_db": 10 * math.log10(wanted / image)}
+
+
+def iq_conv(folder):
+    data = read_wrdata(folder / "iq_conv.dat")
+    time = column(data, "time")
+    if_i = tone(time, column(data, "vifi"), IF_HZ, *WINDOW)
+    if_q = tone(time, column(data, "vifq"), IF_HZ, *WINDOW)
+    rf = tone(time, column(data, "vrf"), RF_HZ, *WINDOW)
+    figures = quadrature(if_i, if_q, rf)
+
+    # LO amplitude on one I and one Q gate net, for the LO power sweep
+    figures["gate_i_mv"] = 1e3 * abs(tone(time, column(data, "vgi"), LO_HZ, *WINDOW))
+    figures["gate_q_mv"] = 1e3 * abs(tone(time, column(data, "vgq"), LO_HZ, *WINDOW))
+    return figures
+
+
+def iq_idle(folder):
+    data = read_wrdata(folder / "iq_idle.dat")
+    time = column(data, "time")
+    leak = tone(time, column(data, "vrf"), LEAK_HZ, *IDLE_WINDOW)
+    supply = mean(time, column(data, "isupply"), *IDLE_WINDOW)
+    if supply <= 0:
+        raise MeasureError(f"the supply delivers {supply:g} A")
+    return {"offset_i_mv": 1e3 * mean(time, column(data, "vifi"), *IDLE_WINDOW),
+            "offset_q_mv": 1e3 * mean(time, column(data, "vifq"), *IDLE_WINDOW),
+            "leak_dbm": dbm(abs(leak) ** 2 / (2 * SOURCE_OHM)),
+            "idd_ma": 1e3 * supply}
+
+
+def main(argv):
+    benches = {"iq_conv": iq_conv, "iq_idle": iq_idle}
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m luzsh_measure.iq {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    return print_figures(benches[argv[1]], Path(os.environ.get("SIGNOFF_DIR", ".")))
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
