@@ -6,6 +6,7 @@ CONFIG := signoff/luzsh.toml
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
+	$(SIGNOFF) validate $(IQ_CONFIG)
 	$(PYTHON) -m compileall -q luzsh_measure luzsh_model
 
 check: all
@@ -14,13 +15,15 @@ check: all
 conv: all
 	$(SIGNOFF) sim $(CONFIG) conv --corner tt
 
-# Both configurations run whole, and a FAIL or ERROR from either fails.
+# Every configuration runs whole, and a FAIL or ERROR from any fails.
 SIGNOFF_JOBS ?= 8
+IQ_CONFIG := signoff/luzsh_iq.toml
 
 signoff: all extract
 	status=0; \
 	$(SIGNOFF) run signoff/luzsh_core.toml -j $(SIGNOFF_JOBS) || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	$(SIGNOFF) run $(IQ_CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 test: check signoff

@@ -29,7 +29,8 @@ rifq ifqp ifqn 1k
 cifq ifqp ifqn 1p
 
 * RF and LO repeat every 100 ns, so 50 to 150 ns is one whole IF period
-.tran 2p 150n 0 2p
+* 4 ps moves the gain by under 0.01 dB against 2 ps at tt, ss_hot and ff_hot
+.tran 4p 150n 0 4p
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.gi0) v(xdut.gq45)
 
 .control

@@ -22,8 +22,10 @@ IDLE_WINDOW = (50e-9, 60e-9)
 def quadrature(if_i, if_q, rf):
     """Figures of the pair from the complex IF amplitudes of both channels and the RF at the pins.
 
-    With RF above twice the LO the Q channel's IF leads the I channel's by 90 degrees, so the
-    phase error is arg(Q) - arg(I) - 90 degrees, positive when Q leads by more than that.
+    With RF above twice the LO the Q channel's IF leads the I channel's by 90 degrees. The phase
+    error is arg(Q/I) less the nearer of +90 and -90 degrees, so it is positive when Q leads by
+    more than 90 degrees, and swapping the channels turns its sign. The image rejection is that
+    of the combination built for Q leading, so a pair whose Q lags reads a negative rejection.
     """
     if abs(rf) == 0:
         raise MeasureError("no RF at the pins")
@@ -31,16 +33,16 @@ def quadrature(if_i, if_q, rf):
         raise MeasureError("a channel has no IF")
     gain_i = 20 * math.log10(abs(if_i) / abs(rf))
     gain_q = 20 * math.log10(abs(if_q) / abs(rf))
-    phase_error = math.degrees(cmath.phase(if_q / if_i)) - 90
-    phase_error = (phase_error + 180) % 360 - 180
+    lead = math.degrees(cmath.phase(if_q / if_i))
+    phase_error = lead - 90 if lead >= 0 else lead + 90
 
     # image rejection of an ideal Hilbert combination of the two channels
     ratio = abs(if_q) / abs(if_i)
-    cosine = math.cos(math.radians(phase_error))
+    cosine = math.cos(math.radians(lead - 90))
     wanted = 1 + 2 * ratio * cosine + ratio ** 2
     image = 1 - 2 * ratio * cosine + ratio ** 2
-    if image <= 0:
-        raise MeasureError("the channels match exactly; the image rejection has no finite value")
+    if image <= 1e-15 or wanted <= 1e-15:
+        raise MeasureError("the channels are matched exactly; the image rejection has no finite value")
     return {"gain_i_db": gain_i, "gain_q_db": gain_q, "gain_db": min(gain_i, gain_q),
             "iq_gain_error_db": gain_q - gain_i, "iq_phase_error_deg": phase_error,
             "irr_db": 10 * math.log10(wanted / image)}
