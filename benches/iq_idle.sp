@@ -29,7 +29,8 @@ rifq ifqp ifqn 1k
 cifq ifqp ifqn 1p
 
 * 50 to 60 ns holds 56 periods of 5.6 GHz
-.tran 2p 60n 0 2p
+* 4 ps moves each sample's leakage by under 0.02 dB against 2 ps
+.tran 4p 60n 0 4p
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) i(vdd)
 
 .control

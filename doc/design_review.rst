@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn up, its milestone-two section again with the milestone-one circuits in hand, and its sections for milestones four to six with the milestone-three design in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row whose fix could not be carried out says so, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
+The plan was reviewed before any circuit was drawn up, its milestone-two section again with the milestone-one circuits in hand, its sections for milestones four to six with the milestone-three design in hand, and its sections for the pair and the LO generator with the milestone-four design in hand. Every finding below changed it. Each row gives the failing case, how serious it is, what was done, and the test or run that now covers it. A row whose fix could not be carried out says so, and its part stands in ``signoff/pending``. The figures in the failing cases are the review's hand estimates of the plan, not simulations.
 
 .. list-table::
    :header-rows: 1
@@ -125,28 +125,28 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
    * - R23
      - Without mismatch the model's IIP2 puts the IM2 about 130 dB under the fundamentals, below what a transient at reltol 1e-4 holds, so the transistors cannot check it there.
      - Serious
-     - IIP2 is compared only on samples under about 65 dBm, IIP3 at every corner. Both are make targets of milestone five, which builds them. Not built in this milestone.
-     - Milestone five. Until then the IIP2 cross-check of the note IIP2 cross-check stands.
+     - IIP2 is compared only on samples under about 65 dBm, IIP3 at every corner. Both are make targets of milestone seven, which builds them. Not built in this milestone.
+     - Milestone seven. Until then the IIP2 cross-check at tt of the note IIP2 cross-check stands.
    * - R24
      - CI would pass its 30-minute aim by milestone six.
      - Serious
-     - A time budget for each milestone, SIGNOFF_JOBS at 8, two-tone runs and sweeps as make targets.
+     - A time budget for each milestone, SIGNOFF_JOBS at 8, two-tone runs and sweeps as make targets. The pair is judged only on what it changes (gain, image rejection, leakage at the shared RF pins), and offset, NF and IIP2 over mismatch stay on ``signoff/luzsh.toml``, which simulates the same cells.
      - The CI time in the README.
    * - R25
-     - The interpolator of milestone six loads each LO pin about eight times more than today.
+     - The interpolator loads each LO pin about eight times more than the single channel's coupling, so the pair needs about 5 dB more LO.
      - Minor
-     - The LO-power sweep is run again for the pair. Not built in this milestone.
-     - Milestone six.
+     - The LO-power sweep is run again for the pair at tt, ss_hot and ff_hot, and the pair's benches drive the LO at the power that it sets.
+     - ``make iq-lo-sweep`` (note LO power sweep of the pair).
    * - R26
      - The pair's image rejection is set mostly by the two channels' gain match, with a tail diode's Vt mismatch worth about 1.3 % of tail current.
      - Minor
-     - The two channels' tails mirror from one diode in common centroid. Not built in this milestone.
-     - Milestone six.
+     - Both cores' tail diodes sit on one IREF and one HOLD net, so the two tails mirror from one gate and a diode's mismatch moves both channels alike. The bias's reference output and its cascode scale with the number of channels.
+     - The rows iq_image_rejection (every corner) and iq_image_rejection_mismatch (10 samples at tt) in ``signoff/luzsh_iq.toml``.
    * - R27
      - Sharing the RF pins lowers the pair's gain from the source by 0.8 to 1.9 dB and raises its NF.
      - Minor
-     - The pair's NF is recorded and the single channel keeps its own rows. Not built in this milestone.
-     - Milestone six.
+     - The pair's NF is recorded and the single channel keeps its own rows.
+     - The pair's noise record (note Noise of the pair), not judged.
    * - R28
      - Neither model-fault candidate worked: a switch on the wrong phase voids the model's fit, and a load slip needs about 20 %.
      - Minor
@@ -157,3 +157,48 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - Minor
      - The figures were corrected in the plan. The crossing with typical passives was dropped, since the locked ff_hot with best-case passives is the harder case, so ff_hot now means the locked corner in every file.
      - ``design/luzsh_crossings.toml`` and the note Crossings.
+   * - R30
+     - No output stage at 1.08 V can drive the interpolator's pins: the gates get 0.64 of a pin, and a tuned output swinging 0.7 V is 0.22 to 0.34 V into triode at ss_hot and ff_hot.
+     - Serious
+     - The pair is built in two levels. luzsh_pair has the eight gate nets and VB_LO as ports, so that the LO generator can drive each gate net through its own luzsh_lo_in, and luzsh_iq adds the interpolator for a radio with four LO phases.
+     - luzsh_pair as used by ``signoff/luzsh_iq.toml``. The generator's own rows and headroom record come with milestone six.
+   * - R31
+     - A 0.5 mA limiting stage cannot switch a 5 mA output pair at 2.8 GHz, and the generator's budget had no room for one that can.
+     - Serious
+     - Each tank carries only its gate nets through 1 pF and a MIM top-up, each limiting chain is tapered into the output gates, and the budget is 16 mA with the bias.
+     - Milestone six (the generator's current row and rx_phase's amplitude at every corner). Not built in this milestone.
+   * - R32
+     - The quiet row passes on a dead bias and is nearly blind to a differential instability.
+     - Serious
+     - rx_quiet prints no figure unless the generator's tail current has settled, kicks LOP and LON differentially after the ramp, and judges from 20 tank time constants later.
+     - Milestone six (rx_quiet at every corner). Not built in this milestone.
+   * - R33
+     - CI would still pass its aim by 5 to 9 minutes at milestone six.
+     - Serious
+     - 10 samples for the pair's own rows over mismatch, the pair's fault aimed at iq_gain (five runs with no samples), each new deck's time step tried at twice its value first, and the receiver's IRR over mismatch a make target.
+     - The CI time and its breakdown in the README.
+   * - R34
+     - An amplitude difference between adjacent LO pins was taken to turn the I/Q phase. It does not, because LO0 and LO180 come from one source and so do LO90 and LO270, so the two channels' doubled LOs stay in quadrature.
+     - Minor
+     - The image rejection is held by the interpolator's capacitor match and the two channels' gain match (R26), and it is judged from one tone at every corner and over mismatch.
+     - The rows iq_image_rejection and iq_image_rejection_mismatch.
+   * - R35
+     - A differential second harmonic on the LO outputs has no 5.6 GHz part and does not leak to the RF port at first order.
+     - Minor
+     - The second-harmonic row of the generator was dropped. The leakage with the generator is still measured.
+     - Milestone six (rx_idle). Not built in this milestone.
+   * - R36
+     - The interpolator fault (LO270 for LO90 on the 45-degree net) makes that net copy the 315-degree net, about -8 dB and 18 degrees on the Q channel by hand.
+     - Minor
+     - The fault is planted as a patch to a copy and aimed at iq_gain, so the faults check reruns five runs with no samples.
+     - The fault lo_split_wrong_pin in ``signoff/luzsh_iq.toml``, which must fail iq_gain.
+   * - R37
+     - The generator's on-chip amplitude follows IREF, about 17 % low at ss_hot, and set at tt it would land 0.5 dB from the edge of the LO window there.
+     - Minor
+     - The amplitude is set at the centre of the single channel's LO window at ss_hot and checked at ff_hot and ff_cold.
+     - Milestone six (the generator's headroom and amplitude records). Not built in this milestone.
+   * - R38
+     - A tuned output's drain peaks at VDD + A, 1.8 to 2.0 V at ff_cold, which puts 1.6 to 1.8 V across one sg13_lv device.
+     - Minor
+     - The output pairs are cascoded with the cascode's gate following VDD.
+     - Milestone six (the output stage's headroom bench at ff_cold). Not built in this milestone.
