@@ -145,3 +145,13 @@ MERGED := build/extracted/luzsh_core_merged.spice
 extract: layout
 	$(SIGNOFF) extract signoff/luzsh_core.toml luzsh_core -D core_netlist=
 	$(PYTHON) layout/merge_fingers.py $(EXTRACTED) $(MERGED)
+
+# The pair's I channel noise figure at the five corners, a design record
+# outside CI (note Noise figure of the quadrature pair)
+IQ_NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+IQ_NOISE_OUT := build/iq_noise
+
+.PHONY: iq-noise
+iq-noise: all extract
+	$(SIGNOFF) validate signoff/luzsh_iq.toml
+	$(SIGNOFF) sim signoff/luzsh_iq.toml iq_noise --corner $(IQ_NOISE_CORNERS) -j $(SIM_JOBS) --out $(IQ_NOISE_OUT)

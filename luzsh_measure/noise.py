@@ -1,9 +1,13 @@
-"""DSB noise figure of the noise bench over its held LO phases, from the files that its deck writes in $SIGNOFF_DIR."""
+"""DSB noise figure of the noise bench over its held LO phases, from the files that its deck writes in $SIGNOFF_DIR.
+
+With the argument iq it reads the pair's bench, iq_noise, for the figure of its I channel.
+"""
 
 import cmath
 import math
 import os
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 from .waveform import MeasureError, column, read_wrdata, tone, window
@@ -40,6 +44,36 @@ LOAD_BLOCK = "xload"
 GATE_NETS = ("xdut.g0", "xdut.g90", "xdut.g180", "xdut.g270")
 QUADS = (("p", "i_pa", "i_pb", "vds_p"), ("n", "i_na", "i_nb", "vds_n"))
 HELD_VALUES = ("phase_deg", "i_pa", "i_pb", "i_na", "i_nb", "vds_p", "vds_n")
+
+
+@dataclass(frozen=True)
+class Channel:
+    """Where one channel's parts are in its bench: netlist names, and columns of running.dat and the held files."""
+    gate_nets: tuple
+    gates: tuple
+    quads: tuple
+    load_block: str
+    if_loads: tuple
+    # bench resistors outside the top, counted with the front end
+    bench_front: tuple
+    # LO phase of the channel's first gate in a held state, less the held phase
+    offset_deg: float = 0.0
+    name: str = ""
+
+
+SINGLE = Channel(GATE_NETS, ("g0", "g90", "g180", "g270"), QUADS, LOAD_BLOCK, IF_LOAD_RESISTORS, LO_SOURCE_RESISTORS)
+
+# the pair's bench, iq_noise: the I channel is measured and the Q channel, held 45 deg on, only compared
+PAIR_I = Channel(("gi0", "gi90", "gi180", "gi270"), SINGLE.gates, QUADS, "xloadi", ("rifi",),
+                 LO_SOURCE_RESISTORS + ("rifq",), name="I")
+PAIR_Q = Channel(("gq45", "gq135", "gq225", "gq315"), ("q45", "q135", "q225", "q315"),
+                 (("p", "i_qpa", "i_qpb", "vds_qp"), ("n", "i_qna", "i_qnb", "vds_qn")), "xloadq", ("rifq",),
+                 LO_SOURCE_RESISTORS + ("rifi",), offset_deg=45.0, name="Q")
+# The pair's deck sets each gate net by a current through its gate resistor, so it reports how far
+# each net ended from its hold.
+HOLD_MISSES = tuple(f"miss_{gate}_mv" for gate in ("i0", "i90", "i180", "i270", "q45", "q135", "q225", "q315"))
+HOLD_LIMIT_MV = 0.1
+PAIR_HELD_VALUES = HELD_VALUES + ("i_qpa", "i_qpb", "i_qna", "i_qnb", "vds_qp", "vds_qn") + HOLD_MISSES
 
 
 class NoiseError(MeasureError):
@@ -170,7 +204,7 @@ def instance_path(device):
     return tuple(parts[1:-1]) if len(parts) > 1 else tuple(parts)
 
 
-def split_devices(devices, switch_names):
+def split_devices(devices, switch_names, channel=SINGLE):
     """The source's, the front end's and the IF side's noise, in V^2/Hz.
 
     The IF side is the switches, the load and the IF load. The front end is every other device of the
@@ -181,23 +215,23 @@ def split_devices(devices, switch_names):
         path = instance_path(device)
         if path[0] in SOURCE_RESISTORS:
             source += power
-        elif device in switch_names or path[0] in IF_LOAD_RESISTORS or path[:2] == (TOP, LOAD_BLOCK):
+        elif device in switch_names or path[0] in channel.if_loads or path[:2] == (TOP, channel.load_block):
             intermediate += power
-        elif path[0] == TOP or path[0] in LO_SOURCE_RESISTORS:
+        elif path[0] == TOP or path[0] in channel.bench_front:
             front += power
         else:
             raise NoiseError(f"{device} is neither a part of the top nor of the bench")
     return source, front, intermediate
 
 
-def noise_factor(rf_devices, if_phases, switch_names, gain):
+def noise_factor(rf_devices, if_phases, switch_names, gain, channel=SINGLE):
     """(F, F_RF, IF term) of the DSB noise factor.
 
     F_RF counts every device at the RF, read at the held crest's drain pairs; the ratio holds in both
     sidebands alike. The IF side's noise at the IF is averaged over the held phases and referred to the
     source's noise through both sidebands.
     """
-    source, front, intermediate = split_devices(rf_devices, switch_names)
+    source, front, intermediate = split_devices(rf_devices, switch_names, channel)
     if source <= 0:
         raise NoiseError("the source resistors make no noise at the RF")
     rf_factor = (source + front + intermediate) / source
@@ -208,7 +242,7 @@ def noise_factor(rf_devices, if_phases, switch_names, gain):
         missing = switch_names - set(devices)
         if missing:
             raise NoiseError(f"phase {number}: the IF noise run lists no {sorted(missing)[0]}")
-        _, _, intermediate = split_devices(devices, switch_names)
+        _, _, intermediate = split_devices(devices, switch_names, channel)
         if intermediate <= 0:
             raise NoiseError(f"phase {number}: the switches and loads make no noise at the IF")
         average += intermediate / len(if_phases)
@@ -230,10 +264,10 @@ def conversion_gain(columns):
     return gain
 
 
-def lo_phase(columns):
+def lo_phase(columns, names=SINGLE.gates):
     """Phase theta in radians of gate 0, fitted to all four gates as A cos(wt + theta - k 90 deg)."""
     time = column(columns, "time")
-    gates = [tone(time, column(columns, name), LO_HZ, START, STOP) for name in ("g0", "g90", "g180", "g270")]
+    gates = [tone(time, column(columns, name), LO_HZ, START, STOP) for name in names]
     fitted = sum(gate * cmath.exp(0.5j * math.pi * k) for k, gate in enumerate(gates)) / 4
     if abs(fitted) == 0:
         raise NoiseError("the LO gates do not move")
@@ -252,12 +286,12 @@ def split(current_a, current_b):
     return current_a / whole
 
 
-def fold(columns, theta):
+def fold(columns, theta, quads=QUADS):
     """Mean split and Vds of each quad against the LO phase psi = -(wt + theta), over half an LO period."""
     time = column(columns, "time")
     indices, _ = window(time, START, STOP)
     signals = [(quad, column(columns, current_a), column(columns, current_b), vds, column(columns, vds))
-               for quad, current_a, current_b, vds in QUADS]
+               for quad, current_a, current_b, vds in quads]
     sums = {name: [0.0] * FOLD_BINS for quad, _, _, vds, _ in signals for name in ("split_" + quad, vds)}
     counts = [0] * FOLD_BINS
     for index in indices:
@@ -308,22 +342,22 @@ def read_values(path, names):
     return values
 
 
-def read_held(folder):
+def read_held(folder, names=HELD_VALUES):
     states = []
     for number in range(PHASES):
-        values = read_values(folder / f"held_{number}.txt", HELD_VALUES)
+        values = read_values(folder / f"held_{number}.txt", names)
         if abs(values["phase_deg"] - number * PHASE_STEP_DEG) > 1e-6:
             raise NoiseError(f"held_{number}.txt is at {values['phase_deg']:g} deg, not {number * PHASE_STEP_DEG:g}")
         states.append(values)
     return states
 
 
-def errors(states, curves, delay_deg):
+def errors(states, curves, delay_deg, channel=SINGLE):
     """Split and Vds errors (held less running) of each phase and quad, for the transient delayed by delay_deg."""
     found = []
     for state in states:
-        psi = state["phase_deg"] - delay_deg
-        for quad, current_a, current_b, vds in QUADS:
+        psi = state["phase_deg"] + channel.offset_deg - delay_deg
+        for quad, current_a, current_b, vds in channel.quads:
             found.append({"phase_deg": state["phase_deg"], "quad": quad,
                           "split": split(state[current_a], state[current_b]) - at_phase(curves["split_" + quad], psi),
                           "vds_mv": 1e3 * (state[vds] - at_phase(curves[vds], psi))})
@@ -335,18 +369,18 @@ def worst(found, key):
     return max(found, key=lambda entry: abs(entry[key]))
 
 
-def fit_delay(states, curves):
+def fit_delay(states, curves, channel=SINGLE):
     """The delay, in degrees of the LO, that minimises the worst split error; the least delay of equals."""
     steps = round(DELAY_RANGE_DEG / DELAY_STEP_DEG)
     candidates = sorted((step * DELAY_STEP_DEG for step in range(-steps, steps + 1)), key=abs)
-    return min(candidates, key=lambda delay: abs(worst(errors(states, curves, delay), "split")["split"]))
+    return min(candidates, key=lambda delay: abs(worst(errors(states, curves, delay, channel), "split")["split"]))
 
 
-def comparison(states, columns):
+def comparison(states, columns, channel=SINGLE):
     """Figures of the held phases against the running transient, and the reasons for any failure."""
-    curves = fold(columns, lo_phase(columns))
-    delay = fit_delay(states, curves)
-    found = errors(states, curves, delay)
+    curves = fold(columns, lo_phase(columns, channel.gates), channel.quads)
+    delay = fit_delay(states, curves, channel)
+    found = errors(states, curves, delay, channel)
     split_worst, vds_worst = worst(found, "split"), worst(found, "vds_mv")
     figures = {"delay_ps": 1e12 * delay / 360 / LO_HZ,
                "split_error_worst": abs(split_worst["split"]), "split_error_phase_deg": split_worst["phase_deg"],
@@ -355,18 +389,20 @@ def comparison(states, columns):
                 for entry in found if abs(entry["split"]) > SPLIT_LIMIT]
     failures += [f"phase {entry['phase_deg']:g} deg, half {entry['quad'].upper()}: Vds off by {entry['vds_mv']:+.1f} mV"
                  for entry in found if abs(entry["vds_mv"]) > VDS_LIMIT_MV]
+    if channel.name:
+        failures = [f"channel {channel.name}, {failure}" for failure in failures]
     return figures, failures
 
 
 # the figure
 
-def noise_figures(folder, columns):
+def noise_figures(folder, columns, channel=SINGLE):
     elements = read_listing(folder / "netlist.txt")
-    switch_names = switches(elements)
+    switch_names = switches(elements, channel.gate_nets)
     rf_devices = read_noise(folder / "noise_rf.raw", RF_HZ)
     if_phases = [read_noise(folder / f"noise_if_{number}.raw", 1e6) for number in range(PHASES)]
     gain = conversion_gain(columns)
-    factor, rf_factor, if_term = noise_factor(rf_devices, if_phases, switch_names, gain)
+    factor, rf_factor, if_term = noise_factor(rf_devices, if_phases, switch_names, gain, channel)
     return {"gc": gain, "f_rf": rf_factor, "f_if_term": if_term, "nf_dsb_db": 10 * math.log10(factor)}
 
 
@@ -379,10 +415,36 @@ def measure(folder):
     return figures, failures
 
 
-def main():
+def measure_pair(folder):
+    """(figures, failures) of the pair's I channel, with the Q channel's held states compared as well.
+
+    The Q channel's figures carry the prefix q_, and a failed phase of either channel voids the noise figure.
+    """
+    columns = read_wrdata(folder / "running.dat")
+    states = read_held(folder, PAIR_HELD_VALUES)
+    miss = max(((abs(state[name]), state["phase_deg"], name) for state in states for name in HOLD_MISSES))
+    figures, failures = comparison(states, columns, PAIR_I)
+    figures.update(hold_error_worst_mv=miss[0], hold_error_phase_deg=miss[1])
+    if miss[0] > HOLD_LIMIT_MV:
+        failures.append(f"phase {miss[1]:g} deg: gate net {miss[2][5:-3]} is {miss[0]:.3g} mV from its hold")
+    other, other_failures = comparison(states, columns, PAIR_Q)
+    figures.update({"q_" + name: value for name, value in other.items()})
+    lag = math.degrees(lo_phase(columns, PAIR_I.gates) - lo_phase(columns, PAIR_Q.gates))
+    figures["q_gate_lag_deg"] = (lag + 180) % 360 - 180
+    failures += other_failures
+    if not failures:
+        figures.update(noise_figures(folder, columns, PAIR_I))
+    return figures, failures
+
+
+def main(argv=()):
+    benches = {(): measure, ("iq",): measure_pair}
+    if tuple(argv) not in benches:
+        print("usage: python3 -m luzsh_measure.noise [iq]", file=sys.stderr)
+        return 2
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures, failures = measure(folder)
+        figures, failures = benches[tuple(argv)](folder)
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -397,4 +459,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))
