@@ -86,6 +86,44 @@ crossings: all
 	@$(SWEEP_TABLE) crossings --corners $(CROSSING_CORNERS) --ramps 1e-6,1e-3 \
 		$(CROSSING_OUT)/conv.log $(CROSSING_OUT)/idle.log $(CROSSING_OUT)/startup.log $(CROSSING_OUT)/headroom.log
 
+# The pair's LO power available per phase, 0 to +5 dBm in 1 dB steps. Its
+# interpolator loads every LO pin with about 0.8 pF, so it needs more LO than
+# the single channel. The gate window comes from the single channel's gate
+# amplitude at the edges of its stack window at ss_hot (-3.9 and -0.4 dBm).
+# iq_conv carries a mismatch row, so --samples 0 keeps the sweep to the corners.
+IQ_LO_CORNERS := tt,ss_hot,ff_hot
+IQ_LO_AMPLITUDES := 0.632,0.710,0.796,0.893,1.002,1.125
+EDGE_CORNER := ss_hot
+EDGE_AMPLITUDES := 0.404,0.604
+IQ_LO_OUT := build/iq_lo_sweep
+
+.PHONY: iq-lo-sweep rf-impedance
+
+iq-lo-sweep: all extract
+	mkdir -p $(IQ_LO_OUT)
+	$(SIGNOFF) sim signoff/luzsh_iq.toml iq_conv --samples 0 --corner $(IQ_LO_CORNERS) --at lo_amp=$(IQ_LO_AMPLITUDES) \
+		-j $(SIM_JOBS) --out $(IQ_LO_OUT)/iq_conv 2>&1 | tee $(IQ_LO_OUT)/iq_conv.log
+	$(SIGNOFF) sim $(CONFIG) rf_input --corner $(EDGE_CORNER) --at lo_amp=$(EDGE_AMPLITUDES) \
+		-j $(SIM_JOBS) --out $(IQ_LO_OUT)/edges 2>&1 | tee $(IQ_LO_OUT)/edges.log
+	@echo
+	@$(SWEEP_TABLE) iq-lo-power --corners $(IQ_LO_CORNERS) --amplitudes $(IQ_LO_AMPLITUDES) \
+		--edge-corner $(EDGE_CORNER) --edge-amplitudes $(EDGE_AMPLITUDES) \
+		$(IQ_LO_OUT)/iq_conv.log $(IQ_LO_OUT)/edges.log
+
+# Differential input impedance at RFP/RFN with the LO on, at each product's
+# bench LO power
+RF_CORNERS := tt,ss_hot,ff_cold
+RF_OUT := build/rf_impedance
+
+rf-impedance: all extract
+	mkdir -p $(RF_OUT)
+	$(SIGNOFF) sim $(CONFIG) rf_input --corner $(RF_CORNERS) \
+		-j $(SIM_JOBS) --out $(RF_OUT)/rf_input 2>&1 | tee $(RF_OUT)/rf_input.log
+	$(SIGNOFF) sim signoff/luzsh_iq.toml iq_rf_input --corner $(RF_CORNERS) \
+		-j $(SIM_JOBS) --out $(RF_OUT)/iq_rf_input 2>&1 | tee $(RF_OUT)/iq_rf_input.log
+	@echo
+	@$(SWEEP_TABLE) rf-impedance --corners $(RF_CORNERS) $(RF_OUT)/rf_input.log $(RF_OUT)/iq_rf_input.log
+
 # The model's 30 mismatch samples at tt, which the budget and the cross-check
 # read. make budget iip2-cross runs them once for both.
 MODEL_SAMPLES := build/model_samples

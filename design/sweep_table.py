@@ -1,4 +1,4 @@
-"""Tables of the LO-power sweep and the crossings, read from what signoff sim printed."""
+"""Tables of the LO-power sweeps, the crossings and the RF input impedance, read from what signoff sim printed."""
 
 import argparse
 import math
@@ -100,6 +100,91 @@ def lo_power(arguments, table):
           f"{', '.join(powers) + ' dBm' if powers else 'no point swept'}")
 
 
+def crossing(points, low, high):
+    """Edges of the range where every slack is at least zero, with straight lines between the points.
+
+    points holds (dBm, [slack, ...]) in rising power. Returns (low edge, high edge) or None,
+    with an edge of None where the range reaches the end of the sweep.
+    """
+    grid = [low + index * 0.01 for index in range(round((high - low) / 0.01) + 1)]
+    inside = []
+    for power in grid:
+        for (left, left_slacks), (right, right_slacks) in zip(points, points[1:]):
+            if left <= power <= right:
+                share = (power - left) / (right - left)
+                slacks = [a + share * (b - a) for a, b in zip(left_slacks, right_slacks)]
+                inside.append(all(slack >= 0 for slack in slacks))
+                break
+    if not any(inside):
+        return None
+    first = inside.index(True)
+    last = len(inside) - 1 - inside[::-1].index(True)
+    return (grid[first] if first > 0 else None, grid[last] if last < len(grid) - 1 else None)
+
+
+def iq_lo_power(arguments, table):
+    # the single channel's gate amplitude at the edges of its stack window
+    edges = [table.least("rf_input", arguments.edge_corner, (("lo_amp", amplitude),), ["gate_mv"])
+             for amplitude in arguments.edge_amplitudes]
+    for amplitude, gate in zip(arguments.edge_amplitudes, edges):
+        print(f"single channel at {arguments.edge_corner}, {available_dbm(amplitude):+.1f} dBm ({amplitude:.3f} V): "
+              f"gate {text(gate, 0)} mV")
+    print()
+
+    header = ["Corner", "LO dBm", "LO V", "Gain I dB", "Gain Q dB", "IRR dB", "Phase deg", "Gate I mV", "Gate Q mV"]
+    rows = []
+    slacks = {amplitude: [] for amplitude in arguments.amplitudes}
+    for corner in arguments.corners:
+        for amplitude in arguments.amplitudes:
+            point = (("lo_amp", amplitude),)
+            figures = {name: table.least("iq_conv", corner, point, [name])
+                       for name in ["gain_i_db", "gain_q_db", "irr_db", "iq_phase_error_deg", "gate_i_mv", "gate_q_mv"]}
+            rows.append([corner, f"{round(available_dbm(amplitude), 1) + 0.0:+.1f}", f"{amplitude:.3f}",
+                         text(figures["gain_i_db"], 2), text(figures["gain_q_db"], 2), text(figures["irr_db"], 1),
+                         text(figures["iq_phase_error_deg"], 2), text(figures["gate_i_mv"], 0),
+                         text(figures["gate_q_mv"], 0)])
+            if None in figures.values() or None in edges:
+                continue
+
+            # weaker channel's gain at every corner, gates at the edge corner only
+            slacks[amplitude].append(min(figures["gain_i_db"], figures["gain_q_db"]))
+            if corner == arguments.edge_corner:
+                gates = [figures["gate_i_mv"], figures["gate_q_mv"]]
+                slacks[amplitude] += [min(gates) - min(edges), max(edges) - max(gates)]
+    print(simple_table(header, rows))
+
+    expected = len(arguments.corners) + 2
+    points = [(available_dbm(amplitude), slacks[amplitude]) for amplitude in sorted(arguments.amplitudes)
+              if len(slacks[amplitude]) == expected]
+    inside = [f"{power:+.1f}" for power, values in points if all(value >= 0 for value in values)]
+    print(f"\nwindow (weaker gain at {', '.join(arguments.corners)}, gates at {arguments.edge_corner}): "
+          f"{', '.join(inside) + ' dBm' if inside else 'no point swept'}")
+    if len(points) < 2:
+        return
+    edge = crossing(points, points[0][0], points[-1][0])
+    if edge is None:
+        print("no window between the points")
+        return
+    low, high = edge
+    print(f"edges, straight lines between the points: "
+          f"{'below the sweep' if low is None else f'{low:+.2f} dBm'} to "
+          f"{'above the sweep' if high is None else f'{high:+.2f} dBm'}")
+    if low is not None and high is not None:
+        centre = (low + high) / 2
+        print(f"centre {centre:+.2f} dBm, lo_amp {math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (centre / 10)):.3f} V")
+
+
+def rf_impedance(arguments, table):
+    header = ["Bench", "Corner", "R ohm", "X ohm", "R par ohm", "C par fF", "Gate mV"]
+    rows = []
+    for bench, gates in [("rf_input", ["gate_mv"]), ("iq_rf_input", ["gate_i_mv", "gate_q_mv"])]:
+        for corner in arguments.corners:
+            figures = [table.least(bench, corner, (), [name]) for name in ["z_re_ohm", "z_im_ohm", "r_par_ohm", "c_par_ff"]]
+            gate = table.least(bench, corner, (), gates)
+            rows.append([bench, corner] + [text(value, 1) for value in figures] + [text(gate, 0)])
+    print(simple_table(header, rows))
+
+
 def crossings(arguments, table):
     figures = [("Conversion gain, dB", "conv", (), ["gain_db"], 2),
                ("IF offset, mV", "idle", (), ["offset_mv"], 2),
@@ -141,16 +226,25 @@ def main(argv):
     crossing.add_argument("--ramps", type=numbers, required=True)
     crossing.add_argument("logs", nargs="+")
 
+    pair = tables.add_parser("iq-lo-power")
+    pair.add_argument("--corners", type=names, required=True)
+    pair.add_argument("--amplitudes", type=numbers, required=True)
+    pair.add_argument("--edge-corner", required=True)
+    pair.add_argument("--edge-amplitudes", type=numbers, required=True)
+    pair.add_argument("logs", nargs="+")
+
+    impedance = tables.add_parser("rf-impedance")
+    impedance.add_argument("--corners", type=names, required=True)
+    impedance.add_argument("logs", nargs="+")
+
     arguments = parser.parse_args(argv[1:])
     table = Table(read_runs(arguments.logs))
     if not table.runs:
         print("no run printed a figure", file=sys.stderr)
         return 1
 
-    if arguments.table == "lo-power":
-        lo_power(arguments, table)
-    else:
-        crossings(arguments, table)
+    modes = {"lo-power": lo_power, "crossings": crossings, "iq-lo-power": iq_lo_power, "rf-impedance": rf_impedance}
+    modes[arguments.table](arguments, table)
 
     # A run that printed nothing is a failed run, not a point outside the window.
     if table.missing:
