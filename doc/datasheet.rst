@@ -19,7 +19,7 @@ Pins
      - 1.08 to 1.32 V. The IP draws 3.11 mA at tt with the LO on.
    * - RFP, RFN
      - input
-     - Differential RF, AC coupled inside through 2 pF each, no DC path. Input impedance about 104 - j138 ohm differential at 5.61 GHz (tt, from the AC run of the model's block deck with LO0 held at its crest).
+     - Differential RF, AC coupled inside through 2 pF each, no DC path. The differential input impedance at 5.61 GHz with the LO running at -2 dBm per phase is 116 - j132 ohm at tt, 113 - j139 ohm at ss_hot and 119 - j127 ohm at ff_cold. The pair luzsh_iq, whose two channels share these pins, shows 55 - j66, 53 - j69 and 57 - j63 ohm with its LO at +2.8 dBm per phase (note Quadrature pair LO power sweep). Each is the ratio of the 5.61 GHz phasors of the pin voltage and the pin current over 50 to 150 ns of a transient with a -30 dBm tone, from the rf_input and iq_rf_input benches of ``make rf-impedance`` with the core extracted.
    * - LO0, LO90, LO180, LO270
      - input
      - The four LO phases at 2.8 GHz, sine-like, each AC coupled inside through 1 pF to two switch gates. The switches need sine-like phases: four square waves of 50 % duty convert nothing.
