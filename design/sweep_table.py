@@ -100,12 +100,13 @@ def lo_power(arguments, table):
           f"{', '.join(powers) + ' dBm' if powers else 'no point swept'}")
 
 
-def crossing(points, low, high):
+def window_edges(points):
     """Edges of the range where every slack is at least zero, with straight lines between the points.
 
     points holds (dBm, [slack, ...]) in rising power. Returns (low edge, high edge) or None,
     with an edge of None where the range reaches the end of the sweep.
     """
+    low, high = points[0][0], points[-1][0]
     grid = [low + index * 0.01 for index in range(round((high - low) / 0.01) + 1)]
     inside = []
     for power in grid:
@@ -131,7 +132,7 @@ def iq_lo_power(arguments, table):
               f"gate {text(gate, 0)} mV")
     print()
 
-    header = ["Corner", "LO dBm", "LO V", "Gain I dB", "Gain Q dB", "IRR dB", "Phase deg", "Gate I mV", "Gate Q mV"]
+    header = ["Corner", "LO dBm", "LO V", "Gain I dB", "Gain Q dB", "IRR dB", "I/Q phase deg", "Gate I mV", "Gate Q mV"]
     rows = []
     slacks = {amplitude: [] for amplitude in arguments.amplitudes}
     for corner in arguments.corners:
@@ -161,7 +162,7 @@ def iq_lo_power(arguments, table):
           f"{', '.join(inside) + ' dBm' if inside else 'no point swept'}")
     if len(points) < 2:
         return
-    edge = crossing(points, points[0][0], points[-1][0])
+    edge = window_edges(points)
     if edge is None:
         print("no window between the points")
         return
