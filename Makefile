@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings datasheet-plots layout layout-png extract
+.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings iq-crossings datasheet-plots layout layout-png extract
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
@@ -126,6 +126,15 @@ rf-impedance: all extract
 		-j $(SIM_JOBS) --out $(RF_OUT)/iq_rf_input 2>&1 | tee $(RF_OUT)/iq_rf_input.log
 	@echo
 	@$(SWEEP_TABLE) rf-impedance --corners $(RF_CORNERS) $(RF_OUT)/rf_input.log $(RF_OUT)/iq_rf_input.log
+
+# the pair's conversion bench at the same crossings
+IQ_CROSSINGS := design/luzsh_iq_crossings.toml
+
+iq-crossings: all extract
+	$(SIGNOFF) validate $(IQ_CROSSINGS)
+	mkdir -p $(CROSSING_OUT)
+	$(SIGNOFF) sim $(IQ_CROSSINGS) iq_conv --corner $(CROSSING_CORNERS) \
+		-j $(SIM_JOBS) --out $(CROSSING_OUT)/iq_conv 2>&1 | tee $(CROSSING_OUT)/iq_conv.log
 
 # The model's 30 mismatch samples at tt, which the budget and the cross-check
 # read. make budget iip2-cross runs them once for both.
