@@ -1,6 +1,6 @@
 # Luzsh
 
-Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail, both quads and the current bleeders form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
+Luzsh is a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. It comes as one channel, luzsh_mixer, and as the I and Q pair luzsh_iq, whose two channels share the RF pins, one bias and one LO distribution (section The quadrature pair). An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail, both quads and the current bleeders form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
 
 ```
            VDD ──┬─────────────────┬──
@@ -35,10 +35,13 @@ Each transconductor half feeds the common source of a quad of four switches. Whi
 | luzsh_bleed | VDD VB_BLEED DP DN | Two PMOS bleeders, 24 um at L 0.13 um, 4 IREF each |
 | luzsh_core | GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VDD VB_BLEED VSS | luzsh_gm, luzsh_tail, both luzsh_quad and luzsh_bleed, the drawn core; DP and DN are labelled inside |
 | luzsh_load | VDD IFP IFN VSS | Two 324 ohm rppd loads with end dummies, 2 pF from each IF node |
-| luzsh_bias | VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, the cascode replica that holds the tail diode's drain, replicas for VB_GM and VB_LO, the bleeders' gate |
+| luzsh_bias | VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, the cascode replica that holds the tail diode's drain, replicas for VB_GM and VB_LO, the bleeders' gate; the reference and its cascode scale with the parameter `channels` (1 or 2) |
 | luzsh_rf_in | RF G VB VSS | 2 pF RF coupling cap, 10 kohm rppd from the gate to VB, 10 fF gate wire estimate |
 | luzsh_lo_in | LO G VB VSS | 1 pF LO coupling cap, 10 kohm rppd from the gate to VB, 15 fF gate wire estimate |
 | luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, bias, load, two luzsh_rf_in (VB_GM), four luzsh_lo_in (VB_LO) and 25 fF wire estimates on the IF rails, the routing between the blocks |
+| luzsh_lo_split | LO0 LO90 LO180 LO270 GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB VSS | The pair's capacitive LO phase interpolator: each Q gate net 0.5 + 0.5 pF from the pins either side of its phase, each I gate net 0.707 pF from its own pin and 0.293 pF to VSS, 10 kohm rppd from each gate net to VB, 15 fF gate and 20 fF pin wire estimates |
+| luzsh_pair | VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO IFIP IFIN IFQP IFQN | Two channels (core, coils, load, two luzsh_rf_in each) on shared RF pins, one luzsh_bias with `channels` = 2 whose IREF and HOLD feed both tails, the eight gate nets and VB_LO as ports, wire estimates on the IF rails and RF pins |
+| luzsh_iq | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFIP IFIN IFQP IFQN | luzsh_pair with luzsh_lo_split, for a radio with four LO phases |
 
 The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.9 to -0.4 dBm per phase, and the gain row holds at every swept corner from about -3.9 to 0 dBm (`make lo-sweep` and a finer sweep at ss_hot and ff_hot, gain extracted, margins schematic, note LO power sweep).
 
@@ -77,13 +80,55 @@ Powers are referred to the bench's 100 ohm differential source. The gain is take
 
 The IP has no logic, so it has no logic bench, no reset test and no OpenROAD flow.
 
+## The quadrature pair
+
+luzsh_iq is the pair for a zero-IF receiver with four LO phases. Both channels are built from the single channel's cells and share the RF pins, one bias generator and the four LO pins. The Q channel's quads take the phases 45, 135, 225 and 315 degrees from the capacitive interpolator luzsh_lo_split, so its doubled LO lags the I channel's by 90 degrees at 5.6 GHz. The two cores' tail diodes share one IREF and one HOLD net, so both tails mirror from one gate and a diode's Vt mismatch moves both channels alike. luzsh_pair is the pair without the interpolator, with its eight gate nets as ports, for the on-chip LO generator that comes next. The design, the choice of C_T = 1 pF a gate net and the tail sharing are in the note Quadrature pair.
+
+```
+  LO0 LO90 LO180 LO270 ── luzsh_lo_split ──┬── GI0 GI90 GI180 GI270 ───── I: core, coils, load ── IFIP IFIN
+                          (1 pF a net,     └── GQ45 GQ135 GQ225 GQ315 ── Q: core, coils, load ── IFQP IFQN
+                           10 kohm to VB_LO)          │                         │
+  RFP RFN ───────────── luzsh_rf_in x 2 ── I gates ───┘     luzsh_rf_in x 2 ── Q gates
+  luzsh_bias (channels = 2): one IREF and HOLD for both tails, VB_GM, VB_LO, VB_BLEED
+```
+
+The interpolator loads each LO pin with about 0.8 pF, so the gates get about 0.51 of the source's open-circuit amplitude against 0.88 in the single channel. The pair's benches drive each phase at +2.8 dBm available from 50 ohm (0.87 V open-circuit), which puts 0.44 V on the gates at tt, as -2 dBm does in the single channel. `make iq-lo-sweep` (tt, ss_hot and ff_hot, core extracted) puts the window at about +1.3 to +4.7 dBm per phase. Its lower edge is the gain at ss_hot, and its upper edge is the gate amplitude at which the single channel's switches keep about 30 mV at ss_hot (note LO power sweep of the pair). The differential RF input impedance of the pair at 5.61 GHz is 55 - j66 ohm at tt (`make rf-impedance`).
+
+The figures below come from the sign-off run `signoff run signoff/luzsh_iq.toml` of the commit that carries this table, with both cores simulated from their extraction and the bias, loads, interface cells, interpolator and coils as schematics with estimated wire loads. The phase error is the Q channel's IF phase against the I channel's less 90 degrees. It is positive when Q leads by more than 90 degrees, and Q leads for RF above twice the LO. The image rejection is that of an ideal combination of the two channels, uncalibrated.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain of the weaker channel, 5.61 GHz to 10 MHz (iq_function_typ, iq_gain) | at least 0 dB | 1.56 dB | 0.57 dB | 1.26 dB | 2.32 dB | 1.04 dB | extracted |
+| Conversion gain, I channel | | 1.56 dB | 0.57 dB | 1.26 dB | 2.32 dB | 1.04 dB | extracted |
+| Conversion gain, Q channel | | 1.57 dB | 0.58 dB | 1.27 dB | 2.33 dB | 1.05 dB | extracted |
+| I/Q gain error, Q less I | | +0.011 dB | +0.009 dB | +0.009 dB | +0.014 dB | +0.011 dB | extracted |
+| I/Q phase error | | -0.12 deg | -0.11 deg | -0.10 deg | -0.15 deg | -0.16 deg | extracted |
+| Image rejection (iq_image_rejection) | at least 35 dB | 58.3 dB | 59.5 dB | 59.6 dB | 56.4 dB | 56.1 dB | extracted |
+| Image rejection, worst of 10 samples (iq_image_rejection_mismatch) | at least 35 dB | 44.6 dB | | | | | extracted |
+| I/Q gain and phase error, range of 10 samples | | -0.033 to +0.082 dB, -0.62 to +0.40 deg | | | | | extracted |
+| 5.6 GHz leakage into the shared RF source, worst of 10 samples (iq_leakage_mismatch) | at most -50 dBm | -64.7 dBm | | | | | extracted |
+| IF offset of each channel, range of 10 samples (recorded) | | I -1.92 to +3.51 mV, Q -3.31 to +2.57 mV | | | | | extracted |
+| Supply current of the pair, LO on (recorded) | | 5.98 mA | | | | | extracted |
+| DSB noise figure at 1 MHz IF, I channel, estimate (recorded) | | 14.45 dB | 15.94 dB | 13.62 dB | 13.23 dB | 15.82 dB | extracted |
+
+The image rejection and the leakage over mismatch are rows of the project's own. Offset, NF and IIP2 over mismatch are judged on the single channel, which simulates the same cells. The supply current and the leakage without mismatch (-146.5 dBm) come from `signoff sim signoff/luzsh_iq.toml iq_idle --corner tt --samples 0`, and the NF from `make iq-noise`, which applies the single channel's held-phase estimate to the I channel with the Q channel held in its own state (note Noise of the pair). The NF is 2.5 to 2.7 dB above the single channel's at every corner, because the source now drives two transconductor inputs and the pin voltage falls from 0.69 to 0.51 of the source's open-circuit voltage, while each channel's own noise is unchanged. The gain from the pins stays within 0.1 dB of the single channel's.
+
+At the three crossings (`make iq-crossings`), the weaker channel's gain is 0.75 dB at ss_hot_bcs, 1.51 dB at ss_cold_bcs and 1.96 dB at ff_cold_lv, with at least 56.0 dB of image rejection.
+
+The planted fault lo_split_wrong_pin (the 45-degree Q net's second capacitor from LO270 instead of LO90) makes that net copy the 315-degree net. In the same sign-off run it took the Q channel's gain to -7.46 dB at tt (-6.49 to -8.74 dB over the five corners), 7.8 to 8.2 dB under the I channel and 15 to 17 degrees off, and it fails iq_gain.
+
 ## Running
 
-The project needs the `signoff` command, Verilator 5, NumPy for Python 3, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` the verdict of `signoff/luzsh.toml` is `SIGNOFF OPEN`, which is not a sign-off.
+The project needs the `signoff` command, Verilator 5, NumPy for Python 3, ngspice 45 with the IHP SG13G2 kit under `PDK_ROOT`, KLayout's Python module (in `$PYTHON_EXE`) with the kit's PCells, Magic and netgen (which signoff calls for DRC, LVS and extraction), GNU make and Python 3. Only a verdict whose last line is `SIGNOFF PASS` is signed off. While items stand in `signoff/pending` a verdict of `SIGNOFF OPEN` is possible, and it is not a sign-off.
 
 The main job, the conversion bench at typical on the extracted core, which prints the gain:
 
     make extract conv
+
+The pair's conversion bench at typical, which prints both channels' gains, the I/Q gain and phase error and the image rejection:
+
+    make extract
+    signoff sim signoff/luzsh_iq.toml iq_conv --corner tt --samples 0
 
 The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model` and run from Python with `luzsh_model.run_model` (note Behavioural model). Its command benches model and agree simulate the blocks of the extracted core and then run it:
 
@@ -91,25 +136,25 @@ The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model`
     make extract
     signoff sim signoff/luzsh.toml model --corner tt
 
-The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of both configurations (`signoff run signoff/luzsh_core.toml`, then `signoff run signoff/luzsh.toml`), which fails on a FAIL or ERROR from either:
+The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of the three configurations (`signoff run signoff/luzsh_core.toml`, `signoff run signoff/luzsh.toml`, then `signoff run signoff/luzsh_iq.toml`), which fails on a FAIL or ERROR from any:
 
     make test
 
 The whole CI run (`.ci/run` on a clean clone, eight cores, `SIGNOFF_JOBS` = 8) took 1536 s (25.6 minutes) at commit cc30be9. The sign-off run of `signoff/luzsh.toml` is most of it: 747 s for its rows and 694 s for its three faults, whose check gives each fault a share of the cores.
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit per block, the core and top cells and the coil model |
+| `spice/` | One subcircuit per block, the core, the channel's and the pair's top cells and the coil model |
 | `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
-| `benches/` | ngspice decks: conv, idle, noise, startup, the model's block simulations, the two-tone cross-check, and headroom (a design aid with no row) |
+| `benches/` | ngspice decks: conv, idle, noise, startup, the model's block simulations and the two-tone cross-check of the channel, iq_conv and iq_idle of the pair, and the design aids with no row (headroom, iq_noise, rf_input, iq_rf_input) |
 | `model/` | The behavioural model in SystemVerilog |
 | `luzsh_model/` | The command benches model, agree and cross, the fit of the model's terms from the block simulations, the Verilated model's runner, and the error budget |
-| `luzsh_measure/` | DFT, window means, the IIP2 and IIP3 extraction and the noise-figure estimator |
-| `signoff/` | The two sign-off configurations, the mixer's cells and benches that both it and the crossings include, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
-| `design/` | The crossings configuration, the table script of the sweeps and the datasheet's plot script |
+| `luzsh_measure/` | DFT, window means, the pair's gain, phase and image-rejection figures, the input impedance, the IIP2 and IIP3 extraction and the noise-figure estimator |
+| `signoff/` | The three sign-off configurations, the cells and benches of the channel and of the pair that the crossings include too, the drawn core and spice settings that both share, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
+| `design/` | The crossings' corners and their configurations for the channel and the pair, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records, and design notes |
+| `doc/` | Datasheet and its plots, design review table, the quadrature pair, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records of the channel and the pair, and design notes |
