@@ -1,7 +1,7 @@
 Luzsh datasheet
 ===============
 
-Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. One channel is delivered; the I and Q pair shares one LO distribution in later work.
+Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. It is delivered as one channel (luzsh_mixer) and as the I and Q pair luzsh_iq, whose two channels share the RF pins, one bias and one LO distribution through a capacitive phase interpolator (section Quadrature pair).
 
 The IP is all transistors on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors, with no logic. Its transconductor, tail, both quads and the current bleeders form the drawn core luzsh_core (77.22 x 89.33 um), which every figure below marked extracted simulates from its extraction. The bias, loads, degeneration coils and interface cells are schematics with estimated wire loads of the routing between the blocks. The coils are a lumped model (1.0 nH, Q 8.7 at 5.6 GHz), because the kit has no inductor model, and they are meant to be drawn outside the core.
 
@@ -219,6 +219,143 @@ IIP2 of the model over the 30 mismatch samples at tt.
 The drawn core, luzsh_core. The IF rails run along the top, the tail along the bottom, and the floorplan is mirror-symmetric about the vertical axis (note Core layout).
 
 The plots are drawn by ``make datasheet-plots`` (``design/datasheet_plots.py``) from the values.csv files and run folders that the benches leave. The PNGs in this folder were drawn from the sign-off run ``signoff run signoff/luzsh.toml`` of this design (its build/signoff/luzsh folder) and from the conv runs of ``make lo-sweep``, so their figures are those of the table above. The script reads whether a run simulated the core extracted from the header of that run's cells.spice, because signoff marks any run with a schematic cell in it as schematic.
+
+Quadrature pair
+---------------
+
+luzsh_iq holds two channels of the mixer. The Q channel's switches take the phases 45, 135, 225 and 315 degrees from the interpolator luzsh_lo_split, so its IF is in quadrature with the I channel's, and the two tails mirror from one gate so that the channels' gains match. The pins and operating conditions that differ from the single channel are below, and the rest are as above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin or condition
+     - Description
+   * - VDD, VSS
+     - 1.08 to 1.32 V. The pair draws 5.98 mA at tt with the LO on.
+   * - RFP, RFN
+     - Shared by both channels, each side through two 2 pF caps. Differential input impedance at 5.61 GHz with the LO running at +2.8 dBm per phase: 55 - j66 ohm at tt, 53 - j69 ohm at ss_hot and 57 - j63 ohm at ff_cold (``make rf-impedance``, core extracted).
+   * - LO0, LO90, LO180, LO270
+     - The four LO phases at 2.8 GHz, sine-like. Each pin drives three gate nets of the interpolator and sees about 0.8 pF.
+   * - IFIP, IFIN, IFQP, IFQN
+     - The I and Q channels' differential IF outputs, each node with 2 pF to VSS inside. Each pair is loaded with 1 kohm in parallel with 1 pF.
+   * - LO drive
+     - +2.8 dBm available per phase from 50 ohm (0.87 V open-circuit, about 0.44 V at the gates). The window in which the weaker channel's gain stays at least 0 dB at tt, ss_hot and ff_hot and the gates stay inside the single channel's stack window at ss_hot is about +1.3 to +4.7 dBm (note LO power sweep of the pair).
+
+The performance table comes from the sign-off run ``signoff run signoff/luzsh_iq.toml`` of the commit that carries this page, with both cores extracted. The phase error is the Q channel's IF phase against the I channel's less 90 degrees, positive when Q leads by more than 90 degrees, and Q leads for RF above twice the LO. The image rejection is that of an ideal combination of the two IF outputs, uncalibrated.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+     - Source
+     - Run
+   * - Conversion gain of the weaker channel, 5.61 GHz to 10 MHz
+     - at least 0 dB
+     - 1.56 dB
+     - 0.57 dB
+     - 1.26 dB
+     - 2.32 dB
+     - 1.04 dB
+     - extracted
+     - signoff run (rows iq_gain, iq_function_typ)
+   * - Conversion gain, Q channel
+     -
+     - 1.57 dB
+     - 0.58 dB
+     - 1.27 dB
+     - 2.33 dB
+     - 1.05 dB
+     - extracted
+     - signoff run (row iq_gain)
+   * - I/Q gain error, Q less I
+     -
+     - +0.011 dB
+     - +0.009 dB
+     - +0.009 dB
+     - +0.014 dB
+     - +0.011 dB
+     - extracted
+     - signoff run (row iq_gain)
+   * - I/Q phase error
+     -
+     - -0.12 deg
+     - -0.11 deg
+     - -0.10 deg
+     - -0.15 deg
+     - -0.16 deg
+     - extracted
+     - signoff run (row iq_gain)
+   * - Image rejection
+     - at least 35 dB (the pair's own row)
+     - 58.3 dB
+     - 59.5 dB
+     - 59.6 dB
+     - 56.4 dB
+     - 56.1 dB
+     - extracted
+     - signoff run (row iq_image_rejection)
+   * - Image rejection, worst of 10 samples
+     - at least 35 dB (the pair's own row)
+     - 44.6 dB
+     -
+     -
+     -
+     -
+     - extracted
+     - signoff run (row iq_image_rejection_mismatch)
+   * - I/Q gain and phase error, range of 10 samples
+     -
+     - -0.033 to +0.082 dB, -0.62 to +0.40 deg
+     -
+     -
+     -
+     -
+     - extracted
+     - signoff run (row iq_image_rejection_mismatch)
+   * - 5.6 GHz leakage into the shared RF source, worst of 10 samples
+     - at most -50 dBm (the pair's own row)
+     - -64.7 dBm
+     -
+     -
+     -
+     -
+     - extracted
+     - signoff run (row iq_leakage_mismatch)
+   * - IF offset of each channel, range of 10 samples
+     -
+     - I -1.92 to +3.51 mV, Q -3.31 to +2.57 mV
+     -
+     -
+     -
+     -
+     - extracted
+     - signoff run (row iq_leakage_mismatch)
+   * - Supply current of the pair, LO on
+     -
+     - 5.98 mA
+     -
+     -
+     -
+     -
+     - extracted core, schematic bias
+     - signoff sim signoff/luzsh_iq.toml iq_idle --samples 0
+   * - DSB noise figure at 1 MHz IF, I channel, estimate
+     -
+     - 14.45 dB
+     - 15.94 dB
+     - 13.62 dB
+     - 13.23 dB
+     - 15.82 dB
+     - extracted
+     - make iq-noise
+
+The pair's offset, NF and IIP2 over mismatch are not judged on their own. Each channel is the single channel's cells, whose rows hold them. The NF is 2.5 to 2.7 dB above the single channel's, because the source drives two transconductor inputs through the shared pins (note Noise of the pair). A receiver whose budget needs the single channel's NF should use one channel.
 
 Limits of use
 -------------
