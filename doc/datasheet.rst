@@ -239,7 +239,7 @@ luzsh_iq holds two channels of the mixer. The Q channel's switches take the phas
    * - IFIP, IFIN, IFQP, IFQN
      - The I and Q channels' differential IF outputs, each node with 2 pF to VSS inside. Each pair is loaded with 1 kohm in parallel with 1 pF.
    * - LO drive
-     - +2.8 dBm available per phase from 50 ohm (0.87 V open-circuit, about 0.44 V at the gates). The window in which the weaker channel's gain stays at least 0 dB at tt, ss_hot and ff_hot and the gates stay inside the single channel's stack window at ss_hot is about +1.3 to +4.7 dBm (note LO power sweep of the pair).
+     - +2.8 dBm available per phase from 50 ohm (0.87 V open-circuit, about 0.44 V at the gates). The window in which the weaker channel's gain stays at least 0 dB at tt, ss_hot and ff_hot and the gates stay inside the single channel's stack window at ss_hot is about +1.3 to +4.7 dBm (note Quadrature pair LO power sweep).
 
 The performance table comes from the sign-off run ``signoff run signoff/luzsh_iq.toml`` of the commit that carries this page, with both cores extracted. The phase error is the Q channel's IF phase against the I channel's less 90 degrees, positive when Q leads by more than 90 degrees, and Q leads for RF above twice the LO. The image rejection is that of an ideal combination of the two IF outputs, uncalibrated.
 
@@ -355,7 +355,7 @@ The performance table comes from the sign-off run ``signoff run signoff/luzsh_iq
      - extracted
      - make iq-noise
 
-The pair's offset, NF and IIP2 over mismatch are not judged on their own. Each channel is the single channel's cells, whose rows hold them. The NF is 2.5 to 2.7 dB above the single channel's, because the source drives two transconductor inputs through the shared pins (note Noise of the pair). A receiver whose budget needs the single channel's NF should use one channel.
+The pair's offset, NF and IIP2 over mismatch are not judged on their own. Each channel is the single channel's cells, whose rows hold them. The NF is 2.5 to 2.7 dB above the single channel's, because the source drives two transconductor inputs through the shared pins (note Noise figure of the quadrature pair). A receiver whose budget needs the single channel's NF should use one channel.
 
 Limits of use
 -------------

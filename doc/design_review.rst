@@ -136,7 +136,7 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - The interpolator loads each LO pin about eight times more than the single channel's coupling, so the pair needs about 5 dB more LO.
      - Minor
      - The LO-power sweep is run again for the pair at tt, ss_hot and ff_hot, and the pair's benches drive the LO at the power that it sets.
-     - ``make iq-lo-sweep`` (note LO power sweep of the pair).
+     - ``make iq-lo-sweep`` (note Quadrature pair LO power sweep).
    * - R26
      - The pair's image rejection is set mostly by the two channels' gain match, with a tail diode's Vt mismatch worth about 1.3 % of tail current.
      - Minor
@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - Sharing the RF pins lowers the pair's gain from the source by 0.8 to 1.9 dB and raises its NF.
      - Minor
      - The pair's NF is recorded and the single channel keeps its own rows.
-     - The pair's noise record (note Noise of the pair), not judged.
+     - The pair's noise record (note Noise figure of the quadrature pair), not judged.
    * - R28
      - Neither model-fault candidate worked: a switch on the wrong phase voids the model's fit, and a load slip needs about 20 %.
      - Minor

@@ -92,7 +92,7 @@ luzsh_iq is the pair for a zero-IF receiver with four LO phases. Both channels a
   luzsh_bias (channels = 2): one IREF and HOLD for both tails, VB_GM, VB_LO, VB_BLEED
 ```
 
-The interpolator loads each LO pin with about 0.8 pF, so the gates get about 0.51 of the source's open-circuit amplitude against 0.88 in the single channel. The pair's benches drive each phase at +2.8 dBm available from 50 ohm (0.87 V open-circuit), which puts 0.44 V on the gates at tt, as -2 dBm does in the single channel. `make iq-lo-sweep` (tt, ss_hot and ff_hot, core extracted) puts the window at about +1.3 to +4.7 dBm per phase. Its lower edge is the gain at ss_hot, and its upper edge is the gate amplitude at which the single channel's switches keep about 30 mV at ss_hot (note LO power sweep of the pair). The differential RF input impedance of the pair at 5.61 GHz is 55 - j66 ohm at tt (`make rf-impedance`).
+The interpolator loads each LO pin with about 0.8 pF, so the gates get about 0.51 of the source's open-circuit amplitude against 0.88 in the single channel. The pair's benches drive each phase at +2.8 dBm available from 50 ohm (0.87 V open-circuit), which puts 0.44 V on the gates at tt, as -2 dBm does in the single channel. `make iq-lo-sweep` (tt, ss_hot and ff_hot, core extracted) puts the window at about +1.3 to +4.7 dBm per phase. Its lower edge is the gain at ss_hot, and its upper edge is the gate amplitude at which the single channel's switches keep about 30 mV at ss_hot (note Quadrature pair LO power sweep). The differential RF input impedance of the pair at 5.61 GHz is 55 - j66 ohm at tt (`make rf-impedance`).
 
 The figures below come from the sign-off run `signoff run signoff/luzsh_iq.toml` of the commit that carries this table, with both cores simulated from their extraction and the bias, loads, interface cells, interpolator and coils as schematics with estimated wire loads. The phase error is the Q channel's IF phase against the I channel's less 90 degrees. It is positive when Q leads by more than 90 degrees, and Q leads for RF above twice the LO. The image rejection is that of an ideal combination of the two channels, uncalibrated.
 
@@ -111,7 +111,7 @@ The figures below come from the sign-off run `signoff run signoff/luzsh_iq.toml`
 | Supply current of the pair, LO on (recorded) | | 5.98 mA | | | | | extracted |
 | DSB noise figure at 1 MHz IF, I channel, estimate (recorded) | | 14.45 dB | 15.94 dB | 13.62 dB | 13.23 dB | 15.82 dB | extracted |
 
-The image rejection and the leakage over mismatch are rows of the project's own. Offset, NF and IIP2 over mismatch are judged on the single channel, which simulates the same cells. The supply current and the leakage without mismatch (-146.5 dBm) come from `signoff sim signoff/luzsh_iq.toml iq_idle --corner tt --samples 0`, and the NF from `make iq-noise`, which applies the single channel's held-phase estimate to the I channel with the Q channel held in its own state (note Noise of the pair). The NF is 2.5 to 2.7 dB above the single channel's at every corner, because the source now drives two transconductor inputs and the pin voltage falls from 0.69 to 0.51 of the source's open-circuit voltage, while each channel's own noise is unchanged. The gain from the pins stays within 0.1 dB of the single channel's.
+The image rejection and the leakage over mismatch are rows of the project's own. Offset, NF and IIP2 over mismatch are judged on the single channel, which simulates the same cells. The supply current and the leakage without mismatch (-146.5 dBm) come from `signoff sim signoff/luzsh_iq.toml iq_idle --corner tt --samples 0`, and the NF from `make iq-noise`, which applies the single channel's held-phase estimate to the I channel with the Q channel held in its own state (note Noise figure of the quadrature pair). The NF is 2.5 to 2.7 dB above the single channel's at every corner, because the source now drives two transconductor inputs and the pin voltage falls from 0.69 to 0.51 of the source's open-circuit voltage, while each channel's own noise is unchanged. The gain from the pins stays within 0.1 dB of the single channel's.
 
 At the three crossings (`make iq-crossings`), the weaker channel's gain is 0.75 dB at ss_hot_bcs, 1.51 dB at ss_cold_bcs and 1.96 dB at ff_cold_lv, with at least 56.0 dB of image rejection.
 
