@@ -39,3 +39,20 @@ Matched tails
 -------------
 
 A tail diode's Vt mismatch moves its tail current by about 1.3 %, which alone would put the worst of the mismatch samples near 35 dB of image rejection (design review, R26). The two cores' tail diodes therefore sit on one IREF and one HOLD net, so both tails mirror from one gate, and a diode's mismatch moves both channels alike. What is left between the channels is the mismatch of the two 1344 um output devices, about 0.2 %. luzsh_bias takes a parameter ``channels``, and its reference output and the cascode replica that holds HOLD scale with it, so each diode keeps the single channel's current density. The single channel instantiates the bias with ``channels = 1``, which is the same netlist as before.
+
+Results
+-------
+
+The pair converts on both channels at every corner with both cores extracted. The weaker channel's gain is 1.56, 0.57, 1.26, 2.32 and 1.04 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, within 0.01 dB of the single channel's extracted gain at tt and 0.05 to 0.08 dB under it at the other corners, and the two channels agree within 0.014 dB. The image rejection is 56.1 to 59.6 dB over the corners and 44.6 dB for the worst of 10 mismatch samples at tt, where the gain error spans -0.033 to +0.082 dB and the phase error -0.62 to +0.40 degrees. These come from the sign-off run ``signoff run signoff/luzsh_iq.toml``, and the whole table is in the datasheet (section Quadrature pair). Without mismatch the Q channel reads 0.10 to 0.16 degrees behind quadrature at every corner, the same sign everywhere, which is the residue of the interpolator's 50 ohm pins and 10 kohm bias resistors at 2.8 GHz together with the gates' voltage-dependent capacitance.
+
+At the crossings (``make iq-crossings``, core extracted) the weaker channel's gain is 0.75 dB at ss_hot_bcs, 1.51 dB at ss_cold_bcs and 1.96 dB at ff_cold_lv, and the image rejection 57.0, 56.8 and 56.0 dB.
+
+Planted fault
+-------------
+
+The fault lo_split_wrong_pin takes the 45-degree Q net's second capacitor from LO270 instead of LO90, so the net copies the 315-degree net. It was sized first with ``signoff sim signoff/luzsh_iq.toml iq_conv --corner tt --samples 0`` on a patched copy, where the Q channel fell to -7.44 dB, 8.0 dB under the I channel, and turned 16.5 degrees, close to the -8 dB and 18 degrees of the hand estimate (design review, R36). The I channel loses about 1 dB as well, because LO90 and LO270 are no longer loaded alike and the I gates fall from 439 to 353 mV. In the sign-off run's faults check the Q channel's gain was -6.49 to -8.74 dB over the five corners, and the fault fails iq_gain at every one of them.
+
+Time step
+---------
+
+The pair's decks run at a 4 ps step. Against 2 ps, iq_conv moved the gain by 0.006 dB at tt, ss_hot and ff_hot and the image rejection by under 0.1 dB, and iq_idle moved each of its 10 samples' leakage by under 0.012 dB. The same trial on the single channel's conv moved the gain by 0.020 dB at tt (0.011 and 0.016 dB at ss_hot and ff_hot), and on its idle the worst sample's leakage by 0.027 dB, so both stay at 2 ps. These trials were single ``signoff sim`` runs of the decks at both steps, with the core extracted.
