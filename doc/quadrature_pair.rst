@@ -43,7 +43,7 @@ A tail diode's Vt mismatch moves its tail current by about 1.3 %, which alone wo
 Results
 -------
 
-The pair converts on both channels at every corner with both cores extracted. The weaker channel's gain is 1.56, 0.57, 1.26, 2.32 and 1.04 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, within 0.01 dB of the single channel's extracted gain at tt and 0.05 to 0.08 dB under it at the other corners, and the two channels agree within 0.014 dB. The image rejection is 56.1 to 59.6 dB over the corners and 44.6 dB for the worst of 10 mismatch samples at tt, where the gain error spans -0.033 to +0.082 dB and the phase error -0.62 to +0.40 degrees. These come from the sign-off run ``signoff run signoff/luzsh_iq.toml``, and the whole table is in the datasheet (section Quadrature pair). Without mismatch the Q channel reads 0.10 to 0.16 degrees behind quadrature at every corner, the same sign everywhere, which is the residue of the interpolator's 50 ohm pins and 10 kohm bias resistors at 2.8 GHz together with the gates' voltage-dependent capacitance.
+The pair converts on both channels at every corner with both cores extracted. The weaker channel's gain is 1.56, 0.57, 1.26, 2.32 and 1.04 dB at tt, ss_hot, ss_cold, ff_cold and ff_hot, within 0.08 dB of the single channel's extracted gain at every corner (1.56, 0.62, 1.29, 2.26 and 0.96 dB), and the two channels agree within 0.014 dB. The image rejection is 56.1 to 59.6 dB over the corners and 44.6 dB for the worst of 10 mismatch samples at tt, where the gain error spans -0.033 to +0.082 dB and the phase error -0.62 to +0.40 degrees. These come from the sign-off run ``signoff run signoff/luzsh_iq.toml``, and the whole table is in the datasheet (section Quadrature pair). Without mismatch the Q channel reads 0.10 to 0.16 degrees behind quadrature at every corner, the same sign everywhere, which is the residue of the interpolator's 50 ohm pins and 10 kohm bias resistors at 2.8 GHz together with the gates' voltage-dependent capacitance.
 
 At the crossings (``make iq-crossings``, core extracted) the weaker channel's gain is 0.75 dB at ss_hot_bcs, 1.51 dB at ss_cold_bcs and 1.96 dB at ff_cold_lv, and the image rejection 57.0, 56.8 and 56.0 dB.
 
