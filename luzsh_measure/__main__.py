@@ -1,10 +1,11 @@
-"""Figures of the conv and idle benches, from the files that their decks write in $SIGNOFF_DIR."""
+"""Figures of the conv, idle, iq_conv and iq_idle benches, from the files that their decks write in $SIGNOFF_DIR."""
 
 import math
 import os
 import sys
 from pathlib import Path
 
+from .iq import iq_conv, iq_idle
 from .report import print_figures
 from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
 
@@ -38,7 +39,7 @@ def idle(folder):
 
 
 def main(argv):
-    benches = {"conv": conv, "idle": idle}
+    benches = {"conv": conv, "idle": idle, "iq_conv": iq_conv, "iq_idle": iq_idle}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m luzsh_measure {'|'.join(benches)}", file=sys.stderr)
         return 2

@@ -3,11 +3,7 @@ phase error and the image rejection from one tone, and the pair's idle figures."
 
 import cmath
 import math
-import os
-import sys
-from pathlib import Path
 
-from .report import print_figures
 from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
 
 RF_HZ = 5.61e9
@@ -74,14 +70,3 @@ def iq_idle(folder):
             "leak_dbm": dbm(abs(leak) ** 2 / (2 * SOURCE_OHM)),
             "idd_ma": 1e3 * supply}
 
-
-def main(argv):
-    benches = {"iq_conv": iq_conv, "iq_idle": iq_idle}
-    if len(argv) != 2 or argv[1] not in benches:
-        print(f"usage: python3 -m luzsh_measure.iq {'|'.join(benches)}", file=sys.stderr)
-        return 2
-    return print_figures(benches[argv[1]], Path(os.environ.get("SIGNOFF_DIR", ".")))
-
-
-if __name__ == "__main__":
-    sys.exit(main(sys.argv))

@@ -1,5 +1,3 @@
-import contextlib
-import io
 import math
 import os
 import sys
@@ -109,18 +107,7 @@ def write_run(folder, states=None, columns=None, rf=None, phases=None):
 
 
 def run_main(folder, argv=("iq",)):
-    out, err = io.StringIO(), io.StringIO()
-    previous = os.environ.get("SIGNOFF_DIR")
-    os.environ["SIGNOFF_DIR"] = str(folder)
-    try:
-        with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            code = noise.main(list(argv))
-    finally:
-        if previous is None:
-            del os.environ["SIGNOFF_DIR"]
-        else:
-            os.environ["SIGNOFF_DIR"] = previous
-    return code, out.getvalue(), err.getvalue()
+    return single.run_main(folder, argv)
 
 
 class Devices(unittest.TestCase):

@@ -166,13 +166,13 @@ def write_run(folder, states=None, listing="listing_schematic.txt", rf=None, pha
     return folder
 
 
-def run_main(folder):
+def run_main(folder, argv=()):
     out, err = io.StringIO(), io.StringIO()
     previous = os.environ.get("SIGNOFF_DIR")
     os.environ["SIGNOFF_DIR"] = str(folder)
     try:
         with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
-            code = noise.main()
+            code = noise.main(list(argv))
     finally:
         if previous is None:
             del os.environ["SIGNOFF_DIR"]
