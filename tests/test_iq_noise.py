@@ -1,5 +1,4 @@
 import math
-import os
 import sys
 import tempfile
 import unittest
