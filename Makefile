@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings iq-crossings datasheet-plots layout layout-png extract
+.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings iq-crossings datasheet-plots datasheet-pair-plot layout layout-png extract
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
@@ -168,11 +168,19 @@ iip2-cross: model-samples
 SIGNOFF_VALUES ?= build/signoff/luzsh/spec/values.csv
 IDLE_RUN ?= build/signoff/luzsh
 LO_SWEEP_VALUES ?= $(LO_OUT)/conv/spec/values.csv
+PAIR_SIGNOFF_VALUES ?= build/signoff/luzsh_iq/spec/values.csv
+PAIR_LO_SWEEP_VALUES ?= build/iq_lo_sweep/iq_conv/spec/values.csv
 
 datasheet-plots:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) design/datasheet_plots.py --signoff $(SIGNOFF_VALUES) --idle-run $(IDLE_RUN) \
-		--lo-sweep $(LO_SWEEP_VALUES) --out doc
+		--lo-sweep $(LO_SWEEP_VALUES) --pair-signoff $(PAIR_SIGNOFF_VALUES) --pair-lo-sweep $(PAIR_LO_SWEEP_VALUES) --out doc
+
+# the pair's plot alone, from make signoff and make iq-lo-sweep
+datasheet-pair-plot:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) design/datasheet_plots.py --pair-signoff $(PAIR_SIGNOFF_VALUES) \
+		--pair-lo-sweep $(PAIR_LO_SWEEP_VALUES) --out doc
 
 # The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -1,4 +1,5 @@
-"""Datasheet plots of gain, mismatch and model IIP2, drawn from the values.csv files that signoff leaves."""
+"""Datasheet plots of gain, mismatch and model IIP2 of the channel, and of the pair's gain and image
+rejection, drawn from the values.csv files that signoff leaves."""
 
 import argparse
 import csv
@@ -126,10 +127,10 @@ def read_signoff(path, idle_run=None):
     return found
 
 
-def read_lo_sweep(path):
+def read_lo_sweep(path, row="gain"):
     """{corner: [(LO dBm available per phase, gain dB)]} and the netlist it was simulated on."""
-    figures = read_values(path, ["gain"])
-    sweep = {corner: pick(path, figures, "gain", corner, False) for corner in ["tt", "ss_hot", "ff_hot"]}
+    figures = read_values(path, [row])
+    sweep = {corner: pick(path, figures, row, corner, False) for corner in ["tt", "ss_hot", "ff_hot"]}
     points = {}
     for corner, chosen in sweep.items():
         try:
@@ -139,6 +140,13 @@ def read_lo_sweep(path):
         except (KeyError, ValueError):
             raise ValuesError(f"{path}: a gain at {corner} has no lo_amp above 0 V") from None
     return points, source(sum(sweep.values(), []), "extracted")
+
+
+def read_pair(path):
+    """The pair's image rejection at each corner and over its mismatch samples at tt."""
+    figures = read_values(path, ["iq_image_rejection", "iq_image_rejection_mismatch"])
+    return {"irr": {corner: pick(path, figures, "iq_image_rejection", corner, False) for corner in CORNERS},
+            "irr_samples": pick(path, figures, "iq_image_rejection_mismatch", "tt", True)}
 
 
 def panels(count, **shared):
@@ -214,24 +222,61 @@ def draw_iip2(signoff):
     return chart
 
 
+def draw_pair(pair, sweep, sweep_source):
+    chart, (lo, rejection) = panels(2)
+    for corner, points in sweep.items():
+        lo.plot(*zip(*points), "o-", label=corner)
+    limit(lo, "min", 0, "dB")
+    lo.set(xlabel="LO power available per phase (dBm)", ylabel="Gain of the weaker channel (dB)",
+           title=f"Pair's gain against LO power ({sweep_source})")
+    lo.legend(loc="lower center")
+
+    for place, corner in enumerate(CORNERS):
+        for irr in pair["irr"][corner]:
+            rejection.plot(place, irr.value, "o", color="tab:blue")
+            rejection.annotate(f"{irr.value:.1f}", (place, irr.value), xytext=(6, 0), textcoords="offset points")
+    values = [one.value for one in pair["irr_samples"]]
+    spread = [0.3 * (index / max(len(values) - 1, 1) - 0.5) for index in range(len(values))]
+    rejection.plot(spread, values, ".", color="tab:orange", label=f"{len(values)} mismatch samples at tt")
+    limit(rejection, "min", 35, "dB")
+    every = sum(pair["irr"].values(), []) + pair["irr_samples"]
+    rejection.set(**CORNER_AXIS, ylim=(30, max(one.value for one in every) + 5), ylabel="Image rejection (dB)",
+                  title=f"Pair's image rejection ({source(every, 'extracted')})")
+    rejection.legend(loc="lower right")
+    return chart
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--signoff", required=True, nargs="+", help="values.csv of the sign-off run, or of its benches")
+    parser.add_argument("--signoff", nargs="+", help="values.csv of the channel's sign-off run, or of its benches")
     parser.add_argument("--idle-run", help="out folder of the idle runs, for the offset of each sample")
-    parser.add_argument("--lo-sweep", required=True, help="values.csv of the LO power sweep")
+    parser.add_argument("--lo-sweep", help="values.csv of the channel's LO power sweep")
+    parser.add_argument("--pair-signoff", help="values.csv of the pair's sign-off run")
+    parser.add_argument("--pair-lo-sweep", help="values.csv of the pair's LO power sweep")
     parser.add_argument("--out", required=True, type=Path, help="folder for the PNG files")
     arguments = parser.parse_args()
+    channel = (arguments.signoff, arguments.lo_sweep)
+    pair = (arguments.pair_signoff, arguments.pair_lo_sweep)
+    if any(channel) != all(channel) or any(pair) != all(pair) or not (all(channel) or all(pair)):
+        parser.error("give --signoff with --lo-sweep, --pair-signoff with --pair-lo-sweep, or both pairs")
     try:
         if not arguments.out.is_dir():
             raise ValuesError(f"{arguments.out}: no such folder")
-        signoff = read_signoff(arguments.signoff, arguments.idle_run)
-        sweep, sweep_source = read_lo_sweep(arguments.lo_sweep)
+        if all(channel):
+            signoff = read_signoff(arguments.signoff, arguments.idle_run)
+            sweep, sweep_source = read_lo_sweep(arguments.lo_sweep)
+        if all(pair):
+            pair_figures = read_pair(arguments.pair_signoff)
+            pair_sweep, pair_source = read_lo_sweep(arguments.pair_lo_sweep, "iq_gain")
     except ValuesError as error:
         sys.exit(f"datasheet_plots: {error}")
 
-    draw_gain(signoff, sweep, sweep_source).savefig(arguments.out / "datasheet_gain.png")
-    draw_mismatch(signoff).savefig(arguments.out / "datasheet_mismatch.png")
-    draw_iip2(signoff).savefig(arguments.out / "datasheet_iip2.png")
+    if all(channel):
+        draw_gain(signoff, sweep, sweep_source).savefig(arguments.out / "datasheet_gain.png")
+        draw_mismatch(signoff).savefig(arguments.out / "datasheet_mismatch.png")
+        draw_iip2(signoff).savefig(arguments.out / "datasheet_iip2.png")
+    if all(pair):
+        draw_pair(pair_figures, pair_sweep, pair_source).savefig(arguments.out / "datasheet_pair.png")
 
 
 if __name__ == "__main__":

@@ -355,6 +355,10 @@ The performance table comes from the sign-off run ``signoff run signoff/luzsh_iq
      - extracted
      - make iq-noise
 
+.. image:: datasheet_pair.png
+
+The pair's weaker channel against the LO power available per phase at tt, ss_hot and ff_hot (left, from ``make iq-lo-sweep``), and its image rejection at each corner and over the 10 mismatch samples at tt (right, from the sign-off run), both with the cores extracted. The plot is drawn by ``make datasheet-pair-plot``.
+
 The pair's offset, NF and IIP2 over mismatch are not judged on their own. Each channel is the single channel's cells, whose rows hold them. The NF is 2.5 to 2.7 dB above the single channel's, because the source drives two transconductor inputs through the shared pins (note Noise figure of the quadrature pair). A receiver whose budget needs the single channel's NF should use one channel.
 
 Limits of use

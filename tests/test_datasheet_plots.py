@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 
-from datasheet_plots import ValuesError, read_lo_sweep, read_signoff, source  # noqa: E402
+from datasheet_plots import ValuesError, read_lo_sweep, read_pair, read_signoff, source  # noqa: E402
 
 SIGNOFF = """row,where,value,unit,netlist
 gain,tt,1.4086,dB,configured
@@ -34,6 +34,25 @@ gain,tt lo_amp=0.632,2.40234,dB,schematic
 gain,tt lo_amp=0.5,1.98462,dB,schematic
 gain,ss_hot lo_amp=0.5,1.09667,dB,schematic
 gain,ff_hot lo_amp=0.5,0.95573,dB,schematic
+"""
+
+PAIR = """row,where,value,unit,netlist
+iq_gain,tt,1.56,dB,schematic
+iq_image_rejection,tt,58.3,dB,schematic
+iq_image_rejection,ss_hot,59.5,dB,schematic
+iq_image_rejection,ss_cold,59.6,dB,schematic
+iq_image_rejection,ff_cold,56.4,dB,schematic
+iq_image_rejection,ff_hot,56.1,dB,schematic
+iq_image_rejection_mismatch,tt sample 2,52.9,dB,schematic
+iq_image_rejection_mismatch,tt sample 1,44.8,dB,schematic
+"""
+
+PAIR_SWEEP = """row,where,value,unit,netlist
+iq_gain,tt lo_amp=0.87,1.56,dB,schematic
+iq_gain,ss_hot lo_amp=0.87,0.57,dB,schematic
+iq_gain,ff_hot lo_amp=0.632,-0.26,dB,schematic
+iq_gain,ff_hot lo_amp=0.87,1.04,dB,schematic
+iq_image_rejection,tt lo_amp=0.87,58.3,dB,schematic
 """
 
 
@@ -70,6 +89,20 @@ class Reading(unittest.TestCase):
         self.assertAlmostEqual(sweep["tt"][0][0], -2.041, places=3)
         self.assertAlmostEqual(sweep["tt"][1][0], -0.0063, places=4)
         self.assertEqual(len(sweep["ss_hot"]), 1)
+
+    def test_pair_values(self):
+        found = read_pair(self.write(PAIR))
+        self.assertEqual(values(found["irr"]["ff_hot"]), [56.1])
+        self.assertEqual(values(found["irr_samples"]), [44.8, 52.9])
+        sweep, _ = read_lo_sweep(self.write(PAIR_SWEEP, "sweep.csv"), "iq_gain")
+        # 0.632 V from 50 ohm is -0.01 dBm available, 0.87 V is +2.77 dBm
+        self.assertAlmostEqual(sweep["ff_hot"][0][0], -0.006, places=3)
+        self.assertAlmostEqual(sweep["ff_hot"][1][0], 2.770, places=3)
+        self.assertEqual([gain for _, gain in sweep["ff_hot"]], [-0.26, 1.04])
+
+    def test_pair_without_its_samples_fails(self):
+        with self.assertRaises(ValuesError):
+            read_pair(self.write(PAIR.replace("iq_image_rejection_mismatch", "other_row")))
 
     def test_core_source_from_the_runs_beside(self):
         path = self.write(SWEEP)
