@@ -146,7 +146,7 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - Sharing the RF pins lowers the pair's gain from the source by 0.8 to 1.9 dB and raises its NF.
      - Minor
      - The pair's NF is recorded and the single channel keeps its own rows.
-     - The pair's noise record (note Noise figure of the quadrature pair), not judged.
+     - The pair's noise record (note Noise figure of the quadrature pair), not judged. The simulated loss of gain from the source is 2.6 to 2.75 dB, more than the review's 0.8 to 1.9 dB, and the NF rises by 2.5 to 2.7 dB.
    * - R28
      - Neither model-fault candidate worked: a switch on the wrong phase voids the model's fit, and a load slip needs about 20 %.
      - Minor

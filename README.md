@@ -142,7 +142,7 @@ The tests, that is the unit tests of the measurement and netlist code, the model
 
 The whole CI run (`.ci/run` on a clean clone, eight cores, `SIGNOFF_JOBS` = 8) took 1536 s (25.6 minutes) at commit cc30be9. The sign-off run of `signoff/luzsh.toml` is most of it: 747 s for its rows and 694 s for its three faults, whose check gives each fault a share of the cores.
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make datasheet-plots` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make datasheet-plots` and `make datasheet-pair-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
