@@ -125,6 +125,19 @@ let is_p = -(i(vqpa) + i(vqpb))
 let is_n = -(i(vqna) + i(vqnb))
 print real(is_p) imag(is_p) real(is_n) imag(is_n) > rf_tone.txt
 
+* source nodes' own admittance at twice the LO, RF off, the crest gate moved
+* Both nodes follow LO0's gate. Each quad's current over its node's voltage is
+* then what the rest of the node takes: the transconductor's drain, the bleeder,
+* and the switch's gate-source capacitance, which the gate drives.
+alter vrfp acmag = 0
+alter vrfn acmag = 0
+alter vh0 acmag = 1
+ac lin 1 5.6g 5.6g
+let y_p = -(i(vqpa) + i(vqpb))/v(xcore.dp)
+let y_n = -(i(vqna) + i(vqnb))/v(xcore.dn)
+print real(y_p) imag(y_p) real(y_n) imag(y_n) > node.txt
+alter vh0 acmag = 0
+
 * loads at 10 MHz, 1 A into each IF node
 ac lin 1 10meg 10meg
 let z_p = v(ifp)

@@ -311,6 +311,17 @@ def switching(table, lo):
     return result
 
 
+def node_conductance(node):
+    """Each source node's own conductance at twice the LO, the real part of its admittance."""
+    result = {}
+    for quad in ("p", "n"):
+        conductance = node[f"real(y_{quad})"]
+        if not conductance >= 0:
+            raise BlockError(f"source node {quad} has a conductance of {conductance:g} S")
+        result[quad] = conductance
+    return result
+
+
 def output_conductance(held, apart):
     """Each quad's conductance from its drain pairs' voltage difference (10 mV) to their current difference."""
     result = {}
@@ -346,7 +357,11 @@ def extract(folder):
     apart = read_prints(folder / "pairs_apart.txt")
     for name, values in (("pairs_held.txt", held), ("pairs_apart.txt", apart)):
         need(values, ["pair_p", "pair_n"], name)
+    node = read_prints(folder / "node.txt")
+    need(node, ["real(y_p)", "real(y_n)"], "node.txt")
+    g_node = node_conductance(node)
     for quad, conductance in output_conductance(held, apart).items():
         quads[quad]["g_out"] = conductance
+        quads[quad]["g_node"] = g_node[quad]
     return {"operating": operating, "halves": halves, "rf": paths, "loads": loads(operating, impedance),
             "lo": lo, "quads": quads, "cycle": cycle}

@@ -36,6 +36,7 @@ GROUPS = [
     ("LO phase", [f"delta_phase_lo_{phase}" for phase in PHASES]),
     ("switch offsets", [f"offset_{quad}_{phase}" for quad in "pn" for phase in PHASES]),
     ("switching law", [f"{name}_{quad}" for name in ("v_s", "i_spec", "t_d", "g_out") for quad in "pn"]),
+    ("source-node conductance", ["g_node_p", "g_node_n"]),
 ]
 
 

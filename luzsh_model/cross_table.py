@@ -47,16 +47,19 @@ def main(argv):
     transistors = figures(argv[3], "cross", "iip2_dbm")
     single = figures(argv[3], "cross", "single_run_iip2_dbm")
     missing = [number for number in worst if number not in transistors]
-    print("sample  model IIP2 (dBm)  transistors, half-sum (dBm)  transistors, one polarity (dBm)  difference (dB)")
+    print("sample  model IIP2 (dBm)  transistors, half-sum (dBm)  transistors, one polarity (dBm)"
+          "  model minus transistors (dB)")
     for number in worst:
         if number in transistors:
             print(f"{number:6d}  {model[number]:16.1f}  {transistors[number]:27.1f}  {single[number]:31.1f}"
-                  f"  {transistors[number] - model[number]:15.1f}")
+                  f"  {model[number] - transistors[number]:+28.1f}")
         else:
             print(f"{number:6d}  {model[number]:16.1f}  {'no figure':>27}")
     if missing:
         print(f"error: no transistor figure for samples {' '.join(map(str, missing))}", file=sys.stderr)
         return 1
+    mean = sum(model[number] - transistors[number] for number in worst) / len(worst)
+    print(f"mean of model minus transistors: {mean:+.1f} dB")
     return 0
 
 

@@ -59,6 +59,7 @@ def model_terms(blocks):
         terms[f"v_s_{quad}"] = quads[quad]["v_s"]
         terms[f"i_spec_{quad}"] = quads[quad]["i_spec"]
         terms[f"g_out_{quad}"] = quads[quad]["g_out"]
+        terms[f"g_node_{quad}"] = quads[quad]["g_node"]
         terms[f"t_d_{quad}"] = quads[quad]["t_d"]
         for phase in PHASES:
             terms[f"offset_{quad}_{phase}"] = quads[quad][f"offset_{phase}"]

@@ -3,8 +3,9 @@
 // to four LO phases. The RF part of each transconductor half's current passes its quad's
 // source node by the complex transfer H_S, while the low-frequency products pass it whole.
 // Each quad's four switches follow the EKV law, and its source node sits where they carry
-// the half's current, so the RF current splits by the switches' conductances. The drain
-// currents, crossed on quad N, are integrated on the IF loads with the quads' own output
+// the half's current, so the RF current splits by the switches' conductances. The node's
+// own conductance turns the LO's ripple on it into quad current. The drain currents,
+// crossed on quad N, are integrated on the IF loads with the quads' own output
 // conductance, and the model steps its own time and writes the DFT bins of v_IFP - v_IFN.
 
 module luzsh_mixer_model;
@@ -32,7 +33,9 @@ module luzsh_mixer_model;
 
   // LO and quads
   real a_lo, t_d_p, t_d_n, v_s_p, v_s_n, i_spec_p, i_spec_n, g_out_p, g_out_n, g_out;
-  real node_p, node_n;
+  real g_node_p, g_node_n, node_p, node_n, i_QP, i_QN;
+  real lo_node_p, lo_node_n, lo_mean_p, lo_mean_n, lo_sum_p, lo_sum_n;
+  real lo_ring_p[], lo_ring_n[];
   real delta_a_lo[4], delta_phase_lo[4], offset_p[4], offset_n[4];
   real gate_p[4], gate_n[4];
   real share_Ap, share_An, i_PA, i_PB, i_NA, i_NB, i_IFP, i_IFN;
@@ -96,6 +99,8 @@ module luzsh_mixer_model;
     i_spec_n = real_arg("i_spec_n");
     g_out_p = real_arg("g_out_p");
     g_out_n = real_arg("g_out_n");
+    g_node_p = real_arg("g_node_p");
+    g_node_n = real_arg("g_node_n");
 
     vdd = real_arg("vdd");
     R = real_arg("r_load");
@@ -142,6 +147,7 @@ module luzsh_mixer_model;
     if (!(v_s_p > 0.0 && v_s_n > 0.0)) $fatal(1, "+v_s_p and +v_s_n must be positive");
     if (!(i_spec_p > 0.0 && i_spec_n > 0.0)) $fatal(1, "+i_spec_p and +i_spec_n must be positive");
     if (!(g_out_p >= 0.0 && g_out_n >= 0.0)) $fatal(1, "a quad output conductance is negative");
+    if (!(g_node_p >= 0.0 && g_node_n >= 0.0)) $fatal(1, "a source-node conductance is negative");
     if (!(R_P > 0.0 && R_N > 0.0 && r_if > 0.0)) $fatal(1, "a load resistance is not positive");
     if (!(c_P >= 0.0 && c_N >= 0.0 && c_if >= 0.0)) $fatal(1, "a load capacitance is negative");
 
@@ -171,6 +177,10 @@ module luzsh_mixer_model;
     v_IFN = vdd - R_N * I_dc;
     node_p = 0.0;
     node_n = 0.0;
+    lo_node_p = 0.0;
+    lo_node_n = 0.0;
+    lo_ring_p = new[steps_per_lo];
+    lo_ring_n = new[steps_per_lo];
 
     for (int n = 0; n < stop_step; n++) begin
       t = n * dt;
@@ -194,20 +204,51 @@ module luzsh_mixer_model;
       i_SP = source_current(I_dcP, g_mP, alpha2_P, alpha3_P, v_P, v_SP);
       i_SN = source_current(I_dcN, g_mN, alpha2_N, alpha3_N, v_N, v_SN);
 
-      // quad split
+      // LO at each quad's gates
       foreach (gate_p[k]) begin
         gate_p[k] = lo_gate(a_lo, delta_a_lo[k], delta_phase_lo[k], f_lo, t, t_d_p, k);
         gate_n[k] = lo_gate(a_lo, delta_a_lo[k], delta_phase_lo[k], f_lo, t, t_d_n, k);
       end
       if (!(i_SP > 0.0 && i_SN > 0.0)) $fatal(1, "a quad carries no current at %g s", t);
-      node_p = source_node(gate_p, offset_p, i_spec_p, v_s_p, i_SP, node_p);
-      node_n = source_node(gate_n, offset_n, i_spec_n, v_s_n, i_SN, node_n);
+
+      // V_LO is the source node as the LO alone sets it, where the switches carry the
+      // quad's DC current plus g_node (V_LO - mean V_LO). The node conductance takes its
+      // current from V_LO rather than from the node, which leaves the RF to H_S, since
+      // H_S already holds the node's loss at RF. The mean is over the last LO period and
+      // starts at the first step's node.
+      if (n == 0) begin
+        lo_node_p = source_node(gate_p, offset_p, i_spec_p, v_s_p, I_dcP, 0.0, 0.0, 0.0);
+        lo_node_n = source_node(gate_n, offset_n, i_spec_n, v_s_n, I_dcN, 0.0, 0.0, 0.0);
+        foreach (lo_ring_p[k]) begin
+          lo_ring_p[k] = lo_node_p;
+          lo_ring_n[k] = lo_node_n;
+        end
+        lo_sum_p = lo_node_p * steps_per_lo;
+        lo_sum_n = lo_node_n * steps_per_lo;
+      end
+      lo_mean_p = lo_sum_p / steps_per_lo;
+      lo_mean_n = lo_sum_n / steps_per_lo;
+      lo_node_p = source_node(gate_p, offset_p, i_spec_p, v_s_p, I_dcP, g_node_p, lo_mean_p, lo_node_p);
+      lo_node_n = source_node(gate_n, offset_n, i_spec_n, v_s_n, I_dcN, g_node_n, lo_mean_n, lo_node_n);
+      lo_sum_p += lo_node_p - lo_ring_p[n % steps_per_lo];
+      lo_sum_n += lo_node_n - lo_ring_n[n % steps_per_lo];
+      lo_ring_p[n % steps_per_lo] = lo_node_p;
+      lo_ring_n[n % steps_per_lo] = lo_node_n;
+
+      // quad current, i_Q = i_S + g_node (V_LO - mean V_LO)
+      i_QP = i_SP + g_node_p * (lo_node_p - lo_mean_p);
+      i_QN = i_SN + g_node_n * (lo_node_n - lo_mean_n);
+      if (!(i_QP > 0.0 && i_QN > 0.0)) $fatal(1, "a quad carries no current at %g s", t);
+      node_p = source_node(gate_p, offset_p, i_spec_p, v_s_p, i_QP, 0.0, 0.0, node_p);
+      node_n = source_node(gate_n, offset_n, i_spec_n, v_s_n, i_QN, 0.0, 0.0, node_n);
+
+      // quad split
       share_Ap = share_a(gate_p, offset_p, i_spec_p, v_s_p, node_p);
       share_An = share_a(gate_n, offset_n, i_spec_n, v_s_n, node_n);
-      i_PA = share_Ap * i_SP;
-      i_PB = (1.0 - share_Ap) * i_SP;
-      i_NA = share_An * i_SN;
-      i_NB = (1.0 - share_An) * i_SN;
+      i_PA = share_Ap * i_QP;
+      i_PB = (1.0 - share_Ap) * i_QP;
+      i_NA = share_An * i_QN;
+      i_NB = (1.0 - share_An) * i_QN;
 
       // IF nodes, quad N crossed
       i_IFP = i_PA + i_NB;

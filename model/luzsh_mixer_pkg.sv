@@ -59,23 +59,30 @@ package luzsh_mixer_pkg;
   endfunction
 
   // Source node of a quad: the voltage at which its four switches together carry
-  // i_s. The current falls monotonically as the node rises, so the root is first
-  // bracketed around the previous step's value, then found by Newton's method
-  // with bisection wherever a step would leave the bracket.
+  // i_s + g_node (node - v_mean), the half's current and what the node's own
+  // conductance adds as the node moves about its mean. The switches' current falls
+  // monotonically as the node rises and the conductance's rises, so the root is first
+  // bracketed around the previous step's value, then found by Newton's method with
+  // bisection wherever a step would leave the bracket.
+  function automatic real node_error(real gate[4], real offset[4], real i_spec, real v_s,
+                                     real i_s, real g_node, real v_mean, real node);
+    return quad_current(gate, offset, i_spec, v_s, node) - (i_s + g_node * (node - v_mean));
+  endfunction
+
   function automatic real source_node(real gate[4], real offset[4], real i_spec, real v_s,
-                                      real i_s, real guess);
+                                      real i_s, real g_node, real v_mean, real guess);
     real low, high, width, node, error, slope, step;
 
     width = v_s;
     low = guess - width;
-    while (quad_current(gate, offset, i_spec, v_s, low) < i_s) begin
+    while (node_error(gate, offset, i_spec, v_s, i_s, g_node, v_mean, low) < 0.0) begin
       width *= 2.0;
       low = guess - width;
       if (width > 100.0) $fatal(1, "no source node carries %g A", i_s);
     end
     width = v_s;
     high = guess + width;
-    while (quad_current(gate, offset, i_spec, v_s, high) > i_s) begin
+    while (node_error(gate, offset, i_spec, v_s, i_s, g_node, v_mean, high) > 0.0) begin
       width *= 2.0;
       high = guess + width;
       if (width > 100.0) $fatal(1, "no source node carries as little as %g A", i_s);
@@ -83,11 +90,11 @@ package luzsh_mixer_pkg;
 
     node = guess;
     for (int iteration = 0; iteration < 200; iteration++) begin
-      error = quad_current(gate, offset, i_spec, v_s, node) - i_s;
+      error = node_error(gate, offset, i_spec, v_s, i_s, g_node, v_mean, node);
       if (error < 1.0e-12 * i_s && -error < 1.0e-12 * i_s) return node;
       if (error > 0.0) low = node;
       else high = node;
-      slope = quad_conductance(gate, offset, i_spec, v_s, node);
+      slope = quad_conductance(gate, offset, i_spec, v_s, node) + g_node;
       step = slope > 0.0 ? node + error / slope : low - 1.0;
       node = (step > low && step < high) ? step : (low + high) / 2.0;
       if (high - low < 1.0e-15) return node;

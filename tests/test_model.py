@@ -27,7 +27,7 @@ def balanced_mixer(**changes):
         "alpha2": 0.0, "delta_alpha2": 0.0, "alpha3": 0.0, "delta_alpha3": 0.0,
         "hs_mag": 1.0, "delta_hs": 0.0, "hs_phase": 0.0, "delta_hs_phase": 0.0,
         "a_lo": 0.5, "t_d_p": 0.0, "t_d_n": 0.0, "v_s_p": 1e-3, "v_s_n": 1e-3, "i_spec_p": 1.0, "i_spec_n": 1.0,
-        "g_out_p": 0.0, "g_out_n": 0.0,
+        "g_out_p": 0.0, "g_out_n": 0.0, "g_node_p": 0.0, "g_node_n": 0.0,
         "vdd": 1.2, "r_load": R, "delta_r": 0.0, "c_load": 1e-18, "delta_c": 0.0, "r_if": 1e12, "c_if": 1e-18,
     }
     for phase in PHASES:
@@ -115,6 +115,35 @@ class Offset(ModelCase):
         self.assertLessEqual(abs(bins[0.0]), 1e-9)
 
 
+class NodeConductance(ModelCase):
+    # LO phases 0 and 180 are made 2 % larger and their switches' offsets are raised by
+    # a_lo 0.02 / sqrt(2), so every crossing stays at 45 degrees and both quads keep a duty
+    # of exactly one half. With hard switching the source node follows the winning gate, and
+    # while pair A conducts it sits higher by a_lo 0.02 (cos theta - 1/sqrt(2)), theta within
+    # +/-45 degrees of the crest. Averaged over the LO period, the switching wave D times the
+    # node is then a_lo 0.02 (sqrt(2)/pi - 1/(2 sqrt(2))) = 0.966 mV. Quad P alone is given
+    # g_node, which adds g_node (V_S - mean V_S) to its current, so its pairs differ by
+    # g_node 0.966 mV on average, and v_diff = -R g_node 0.966 mV = -2.56 mV for 10 mS.
+    A_LO = 0.5
+    EPSILON = 0.02
+    G_NODE = 10e-3
+
+    def raised_pair_a(self, **changes):
+        offset = self.A_LO * self.EPSILON / math.sqrt(2)
+        return balanced_mixer(ntones=0, a_lo=self.A_LO, delta_a_lo_0=self.EPSILON, delta_a_lo_180=self.EPSILON,
+                              offset_p_0=offset, offset_p_180=offset, offset_n_0=offset, offset_n_180=offset,
+                              **changes)
+
+    def test_ripple_on_one_quad(self):
+        ripple = self.A_LO * self.EPSILON * (math.sqrt(2) / math.pi - 1 / (2 * math.sqrt(2)))
+        bins = run_model(self.raised_pair_a(g_node_p=self.G_NODE), [0.0])
+        self.assertNear(bins[0.0], -R * self.G_NODE * ripple, 0.01)
+
+    def test_equal_nodes_cancel(self):
+        bins = run_model(self.raised_pair_a(g_node_p=self.G_NODE, g_node_n=self.G_NODE), [0.0])
+        self.assertLessEqual(abs(bins[0.0]), 1e-6)
+
+
 class Interface(ModelCase):
     def test_missing_plusarg_named(self):
         parameters = balanced_mixer()
@@ -122,6 +151,16 @@ class Interface(ModelCase):
         with self.assertRaises(ModelError) as caught:
             run_model(parameters, [30e6])
         self.assertIn("delta_gm", str(caught.exception))
+
+    def test_missing_node_conductance_named(self):
+        parameters = balanced_mixer()
+        del parameters["g_node_n"]
+        with self.assertRaisesRegex(ModelError, "missing plusarg \\+g_node_n"):
+            run_model(parameters, [30e6])
+
+    def test_negative_node_conductance_refused(self):
+        with self.assertRaisesRegex(ModelError, "source-node conductance is negative"):
+            run_model(balanced_mixer(g_node_p=-1e-3), [30e6])
 
     def test_swapped_tones(self):
         imbalance = {"delta_gm": 0.05, "delta_r": 0.02, "delta_phi": 0.01, "delta_i": 0.03,

@@ -10,8 +10,8 @@ import numpy
 
 from luzsh_model import budget, cross_table
 from luzsh_model.blocks import (LO_HZ, LOAD_HZ, PHASES, SWITCH_SUBSAMPLE, TONE_HZ, TONE_V, BlockError, converted,
-                                lo_terms, loads, output_conductance, quad_state, read_columns, read_prints, switching,
-                                switching_window, transconductor)
+                                lo_terms, loads, node_conductance, output_conductance, quad_state, read_columns,
+                                read_prints, switching, switching_window, transconductor)
 from luzsh_model.parameters import split
 
 OMEGA = 2 * math.pi * LO_HZ
@@ -164,6 +164,16 @@ class Switching(unittest.TestCase):
             switching(table, self.LO)
 
 
+class NodeConductance(unittest.TestCase):
+    def test_known_values(self):
+        found = node_conductance({"real(y_p)": 0.42e-3, "imag(y_p)": 3.1e-3, "real(y_n)": 0.45e-3, "imag(y_n)": 3.0e-3})
+        self.assertEqual(found, {"p": 0.42e-3, "n": 0.45e-3})
+
+    def test_negative_refused(self):
+        with self.assertRaisesRegex(BlockError, "source node n has a conductance of -4e-05"):
+            node_conductance({"real(y_p)": 0.42e-3, "real(y_n)": -0.04e-3})
+
+
 class Converted(unittest.TestCase):
     TONE = {"real(is_p)": 3e-3, "imag(is_p)": -4e-3, "real(is_n)": -6e-3, "imag(is_n)": 8e-3}
 
@@ -302,6 +312,20 @@ class CrossTable(unittest.TestCase):
         with contextlib.redirect_stderr(io.StringIO()) as errors:
             self.assertEqual(self.pick(), (1, ""))
         self.assertIn("holds 4 model samples", errors.getvalue())
+
+    def test_table_difference_is_model_minus_transistors(self):
+        self.write({number: 50.0 + number for number in range(1, 8)})
+        for number, figure in ((1, 49.0), (2, 54.0), (3, 53.0), (4, 55.0), (5, 54.0)):
+            write_lines(self.run, f"spec/cross/tt_sample_{number}/command.log", log_text(figure))
+        output = io.StringIO()
+        with contextlib.redirect_stdout(output):
+            status = cross_table.main(["cross_table", "table", str(self.run), str(self.run)])
+        self.assertEqual(status, 0)
+        rows = output.getvalue().splitlines()
+        self.assertEqual(rows[1].split(), ["1", "51.0", "49.0", "20.0", "+2.0"])
+        self.assertEqual(rows[2].split()[-1], "-2.0")
+        # (2 - 2 + 0 - 1 + 1) / 5
+        self.assertEqual(rows[-1], "mean of model minus transistors: +0.0 dB")
 
     def test_model_sample_without_figure_refused(self):
         self.write({number: 40.0 + number for number in range(1, 8)})
