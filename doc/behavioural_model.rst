@@ -20,7 +20,13 @@ Each switch k of a quad follows the EKV interpolation from weak to strong invers
 
     I_k = i_spec ln²(1 + exp((g_k - offset_k - V_S) / v_s))
 
-where g_k = a_lo (1 + delta_a_lo_k) cos(2π f_lo (t - t_d) - k π/2 + delta_phase_lo_k) is the LO at its gate and V_S is the quad's source node. The model solves V_S at every step so that the four switches carry the half's current, and drain pair A takes switches 0 and 180. An RF current thus splits by the switches' conductances, which is what the real quad does, and not by their share of the DC current. In weak inversion the two are the same; at the crest our switches are in moderate inversion and the difference is about 0.3 dB of gain.
+where g_k = a_lo (1 + delta_a_lo_k) cos(2π f_lo (t - t_d) - k π/2 + delta_phase_lo_k) is the LO at its gate and V_S is the quad's source node. The model solves V_S at every step so that the four switches carry the quad's current, and drain pair A takes switches 0 and 180. An RF current thus splits by the switches' conductances, which is what the real quad does, and not by their share of the DC current. In weak inversion the two are the same; at the crest our switches are in moderate inversion and the difference is about 0.3 dB of gain.
+
+The source node is not only the switches' node. The transconductor's drain, the bleeder and the switches' gate-source capacitance also take current from it, so the quad's current follows the node's ripple, which the LO sets at 5.6 GHz and its harmonics. Each quad therefore carries
+
+    i_Q = i_S + g_node (V_LO - <V_LO>)
+
+where i_S is the half's current from above, g_node is the node's own conductance at twice the LO, and V_LO is the source node as the LO alone sets it, found like V_S with the quad at its DC current plus this term. <V_LO> is its mean over the last LO period. With matched switches the ripple repeats at 4 f_lo and the quad splits its current evenly. A switch offset raises or lowers the node while its pair conducts, so the ripple gains a 2 f_lo part in step with the commutation, and the quad passes a DC current to the IF. The term is taken from V_LO and not from V_S, so it acts on the LO's ripple only. The RF's own loss on the node is already in H_S, and the cycle's factor (below) stays as it was.
 
 Quad N is crossed, as in luzsh_mixer, so i_IFP = i_PA + i_NB and i_IFN = i_PB + i_NA. Each IF node has R_P or R_N to vdd and c_P or c_N to ground, and the bench's r_if and c_if sit between IFP and IFN. Each quad also loads the IF with its own output conductance g_out, which acts between IFP and IFN. The differential IF voltage moves each quad's split through the switches' DIBL, and at our L of 0.13 um this costs about 1 dB of gain.
 
@@ -46,6 +52,9 @@ Parameters from the block simulations
    * - AC at 5.61 and 5.656 GHz
      - Crest held, 1 V differential from the 50 ohm sources
      - A_BB and delta_a_bb, delta_phi (gate-source voltage of each half), H_S (quad current over g_m times that voltage), the pin voltage, and the quad currents at the transient's tone
+   * - AC at 5.6 GHz
+     - Crest held, RF off, LO0's gate moved by 1 V through its bias
+     - g_node of each quad, the real part of the quad's current over its source node's voltage (DP or DN)
    * - AC at 10 MHz
      - Each IF node driven with 1 A
      - c_P and c_N
@@ -106,6 +115,8 @@ All values are in SI units. Every plusarg must be given except steps_per_lo, and
      - Offset of each switch (V)
    * - g_out_p, g_out_n
      - Output conductance of each quad from its drain pairs' voltage difference (S)
+   * - g_node_p, g_node_n
+     - Conductance of each quad's source node at twice the LO, acting on the LO's ripple (S), at least 0
    * - vdd, r_load, delta_r
      - Supply (V), the load R (ohm) and its imbalance
    * - c_load, delta_c
@@ -122,10 +133,92 @@ Figures
 
 The model bench runs one tone at 5.61 GHz and -30 dBm, as conv does, for the gain from the pins over 50 to 150 ns. For the intercepts it runs two tones at 5.610 and 5.611 GHz at -40, -35 and -30 dBm each, over 20 ns to 1.02 us. The products then fall at 1 MHz (IM2) and at 9 and 12 MHz (IM3), where the tail's DC rejection, which the DC sweep measures, holds. ``luzsh_measure/intercept.py`` fits the lines and refuses slopes that are not 1, 2 and 3 within 0.15 dB/dB. The agree bench runs the same gain and the conv transient of its corner, and prints the difference.
 
+IF offset
+---------
+
+The offset is the mean IF voltage with the LO on and no RF. The load mismatch gives R delta_r I_dc of it, and each quad gives its own pair difference, the mean of I_A - I_B. In the transistors that difference has two parts of about the same size. One is the quad's duty imbalance times its mean current, which the switching law holds. The other is the quad current's ripple in step with the commutation, the mean of (I_A - I_B)/(I_A + I_B) times the quad current's departure from its mean. Without g_node the model had only the first.
+
+We found the second part in the block deck. A copy of it for samples 1 to 4 at tt, kept out of the project, placed 0 V sources in series with the two bleeders' drains and the two transconductor drains of the extracted core, and ran the LO with the RF off. It split each quad's ripple part by the current that carries it (P minus N, uA):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Pair difference
+     - Duty part
+     - Ripple part
+     - Bleeders
+     - Transconductor drains
+     - The rest
+   * - 1
+     - -20.96
+     - -11.25
+     - -9.71
+     - -0.37
+     - -5.72
+     - -3.62
+   * - 2
+     - -13.74
+     - -7.89
+     - -5.85
+     - -0.21
+     - -3.56
+     - -2.08
+   * - 3
+     - +6.40
+     - +3.38
+     - +3.02
+     - +0.11
+     - +1.76
+     - +1.15
+   * - 4
+     - +5.65
+     - +3.37
+     - +2.28
+     - +0.08
+     - +1.38
+     - +0.81
+
+The bleeders' drain conductance carries 2 to 4 % of the ripple part, the transconductor's drains about 60 %, and the rest is the current that the switches' gate-source capacitance and the node's wiring take. The bleeders' current mismatch (5 to 13 uA, 1 to 2.5 % of their 0.5 mA) is already in delta_i, because I_dc of each quad is its mean current in the transient, and it moves the offset only through its product with the duty imbalance (the bias current row of the note Error budget reads 0.00 mV). Neither of the two bleeder terms is therefore the missing one. The node's whole conductance at twice the LO is, and that is what the AC run at 5.6 GHz measures. At tt it reads 6.83 to 7.12 mS over the 30 samples. In samples 1 to 4 the same sense sources put 2.7 to 2.9 mS of it on the transconductor's drain and 0.30 to 0.33 mS on the bleeder. With it the model gives 85 to 96 % of these four pair differences, against 54 to 61 % without.
+
+The ripple part hardly follows the quad's current. In sample 1, moving 0.34 mA from one half to the other changed quad P's duty part by -4.1 uA per mA and its ripple part by -0.73 uA per mA. So when the bleeders took 28 % of the switches' current, the duty part fell with it while the ripple part did not, which fits the model's share of the spread falling from about 80 % to about half. For the same reason the term gives almost no IM2 (note IIP2 cross-check).
+
+Over the 30 samples at tt, the model bench (``make budget iip2-cross SIM_JOBS=3`` at commit ef426f5) and the idle bench (``signoff sim signoff/luzsh.toml idle --corner tt --samples 30 -j 3``, core extracted) compare as follows:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset over the 30 samples
+     - Mean
+     - Sigma
+     - Share of the idle bench's sigma
+     - Correlation with the idle bench
+     - Sigma of idle minus model
+   * - Idle bench, transistors
+     - +0.28 mV
+     - 1.91 mV
+     -
+     -
+     -
+   * - Model before g_node (commit 1ab6cfc)
+     - -0.21 mV
+     - 0.98 mV
+     - 51 %
+     - 0.87
+     - 1.16 mV
+   * - Model with g_node
+     - -0.19 mV
+     - 1.52 mV
+     - 80 %
+     - 0.93
+     - 0.73 mV
+
+The model's 3 sigma is now 4.57 mV against the idle bench's 5.72 mV. Part of the remaining fifth is the ripple current that the AC run at the crest does not see, 4 to 15 % of the four pair differences above. The rest was not traced.
+
 Numerics
 --------
 
-The step is dt = 1/(f_lo · steps_per_lo), about 2.8 ps at the default. Time is n · dt, so it does not drift over a long run. The source node is solved by Newton's method inside a bracket, with bisection where a step would leave it, to 1e-12 of the quad current. The loads are solved by backward Euler as a 2 x 2 system each step. We chose it over the trapezoidal rule because the known-answer tests make the capacitances vanishingly small, and there the trapezoidal rule rings almost undamped. At the real load (0.7 ns against a 2.8 ps step) its gain is off by less than 0.01 % at 30 MHz. A 120 ns run takes about 0.4 s and a 1.02 us run about 3.3 s.
+The step is dt = 1/(f_lo · steps_per_lo), about 2.8 ps at the default. Time is n · dt, so it does not drift over a long run. The source node is solved by Newton's method inside a bracket, with bisection where a step would leave it, to 1e-12 of the quad current. Each quad solves two nodes a step, V_LO and V_S, and the mean of V_LO is kept as a running sum over the last steps_per_lo steps. The loads are solved by backward Euler as a 2 x 2 system each step. We chose it over the trapezoidal rule because the known-answer tests make the capacitances vanishingly small, and there the trapezoidal rule rings almost undamped. At the real load (0.7 ns against a 2.8 ps step) its gain is off by less than 0.01 % at 30 MHz. Before V_LO was added, a 120 ns run took about 0.4 s and a 1.02 us run about 3.3 s. With it, a 1.02 us run took 10 s on a busy shared machine, and it has not been timed again on an idle one.
 
 Every frequency asked for must have a whole number of periods in the window (within 0.001), since the model does no windowing. Otherwise the model stops and says so. It also stops if an IF node or a bin is not finite, or a source node cannot be found.
 
@@ -176,5 +269,14 @@ The tests in ``tests/test_model.py`` check the model against values that follow 
    * - The two tones exchanged
      - The same bins
      - 1 pV
+   * - LO 0 and 180 2 % larger, their switches' offsets raised by a_lo 0.02/√2, g_node on quad P only, no tones
+     - Mean -R g_node a_lo 0.02 (√2/π - 1/(2√2))
+     - 1 %
+   * - As above with g_node on both quads
+     - Mean 0
+     - 1 uV
+   * - g_node_n missing, or g_node_p negative
+     - The model stops and names it
+     -
 
 With 64 samples on each period of the doubled LO, the square wave's fundamental is 0.08 % under 4/π, and the hard-switching case reads exactly that. Writing the LO phases as +k π/2 instead of -k π/2 swaps the 90 and 270 degree gates, which sit in one pair, and no test catches it unless those two phases carry different errors.

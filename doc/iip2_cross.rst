@@ -13,7 +13,28 @@ One run's 1 MHz bin is not only IM2. The fundamentals leak into it through the b
 Results
 -------
 
-From ``make iip2-cross`` (the model samples of ``make budget``, then the cross bench on them), tt, core extracted:
+The current design (bleeders in, load at 324 ohm, core extracted, tt) was cross-checked twice, before and after the source-node conductance g_node went into the model (note Behavioural model). Both runs picked the same five samples. The first run, ``make iip2-cross SIM_JOBS=3`` at commit 1ab6cfc, made the model's figures in the first column and the transistors' figures for all five. The second run, ``make budget iip2-cross SIM_JOBS=3`` at commit ef426f5, made the model's figures after the term. The five samples were the same, so its transistor bench was stopped as soon as it started, and its table step read the first run's transistor figures, which were still in the run folder. The transistor figures of a sample do not depend on the model, so the second table reuses them and no transistor sample was simulated again.
+
+======  ==============  ==============  =================  ==========================  ===============  ===============
+Sample  Model before    Model after     Transistors (dBm)  Transistors, one run (dBm)  Model minus      Model minus
+        (dBm)           (dBm)                                                          transistors,     transistors,
+                                                                                       before (dB)      after (dB)
+======  ==============  ==============  =================  ==========================  ===============  ===============
+25      54.4            54.7            46.4               48.5                        +7.9             +8.2
+1       55.9            56.3            51.1               48.2                        +4.8             +5.1
+8       56.5            56.7            53.6               57.6                        +2.9             +3.1
+11      56.7            57.0            55.7               51.4                        +1.0             +1.2
+22      57.0            57.2            51.6               55.8                        +5.4             +5.6
+======  ==============  ==============  =================  ==========================  ===============  ===============
+
+The fundamentals read 40.7 to 41.4 mV at the IF and the IM2 3.8 to 11.1 uV. Against the 7 dB by which one polarity alone moves a run, samples 1, 8, 11 and 22 agree and sample 25 does not (+7.9 and +8.2 dB). Over the five samples the model reads higher than the transistors by 4.4 dB on average before the term and by 4.7 dB after it, so its IIP2 is optimistic on this design. Its worst sample (25, 54.7 dBm) is 8.2 dB above the transistors' worst (sample 25, 46.4 dBm), which still meets the +35 dBm row by 11.4 dB. Unlike milestone three, the model now ranks the worst sample as the transistors do.
+
+The term g_node carries the part of the offset that the quad current's ripple makes, and it hardly moves the IIP2 (0.2 to 0.3 dB up), because that ripple part changes little with the quad's current and so gives almost no IM2. In the block deck of sample 1, moving 0.34 mA from one half to the other changed each quad's ripple part by about a sixth as much as its duty part (-0.73 against -4.1 uA per mA on quad P). The model takes the ripple part at the DC current, so it leaves out that sixth, about 1.4 dB of IIP2 on a sample whose IM2 comes from the switch offsets. That leaves about 3 dB of the mean difference, and sample 25 about 7 dB, that were not traced. The larger alpha2 that the bleeders brought (0.455 against 0.276 /V, note Error budget) is taken with the crest held. While the switches hand over, the node carries a larger RF swing into the bleeder's and the transconductor's drains, and their even-order current may then be larger than the crest shows. The model also leaves out the switches' own nonlinearity and the bias's settling, and the transistors' figure is taken at one input power, 5 dB above the model's highest, without a slope check. Which of these makes the rest was not traced (note Model IIP2 optimistic).
+
+Milestone three
+---------------
+
+The milestone-three design (no bleeders, load at 265 ohm) was cross-checked by ``make iip2-cross`` with the model samples of ``make budget``, tt, core extracted:
 
 ======  =================  ======================  ==========================  ==========
 Sample  Model IIP2 (dBm)   Transistors (dBm)       Transistors, one run (dBm)  Difference
@@ -25,6 +46,4 @@ Sample  Model IIP2 (dBm)   Transistors (dBm)       Transistors, one run (dBm)  D
 13      58.0               58.7                    59.0                        +0.8 dB
 ======  =================  ======================  ==========================  ==========
 
-The fundamentals read 40.7 to 41.4 mV at the IF and the IM2 1.7 to 5.7 uV. The column of one run shows what a single polarity would have given. It moves by up to 7 dB against the half-sum, in both directions, so the leak is of the same order as the IM2 of these samples.
-
-The transistors give 52.2 to 62.8 dBm where the model gives 53.6 to 58.0 dBm. The model is within -2.4 to +8.4 dB of the transistors, and it reads lower in four samples of five. Its worst of the five is 1.4 dB above the transistors' worst (sample 7 against the model's sample 10), and both are 17 dB above the +35 dBm row. The model does not rank the samples as the transistors do, which is what a few dB of scatter at these levels gives. The model leaves out the switches' own nonlinearity, the source node's slewing at the crossings and the settling of the bias. Which of them makes the scatter was not traced. On these five samples the model's IIP2 is good to within -2.4 and +8.4 dB, and the margin of iip2_worst (18.6 dB) covers that.
+There the difference is the transistors' figure minus the model's. The fundamentals read 40.7 to 41.4 mV at the IF and the IM2 1.7 to 5.7 uV. The transistors gave 52.2 to 62.8 dBm where the model gave 53.6 to 58.0 dBm, and the model read lower in four samples of five, so on that design it was pessimistic by 3.4 dB on average. It did not rank the samples as the transistors did.
