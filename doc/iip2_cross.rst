@@ -29,7 +29,30 @@ Sample  Model before    Model after     Transistors (dBm)  Transistors, one run 
 
 The fundamentals read 40.7 to 41.4 mV at the IF and the IM2 3.8 to 11.1 uV. Against the 7 dB by which one polarity alone moves a run, samples 1, 8, 11 and 22 agree and sample 25 does not (+7.9 and +8.2 dB). Over the five samples the model reads higher than the transistors by 4.4 dB on average before the term and by 4.7 dB after it, so its IIP2 is optimistic on this design. Its worst sample (25, 54.7 dBm) is 8.2 dB above the transistors' worst (sample 25, 46.4 dBm), which still meets the +35 dBm row by 11.4 dB. Unlike milestone three, the model now ranks the worst sample as the transistors do.
 
-The term g_node carries the part of the offset that the quad current's ripple makes, and it hardly moves the IIP2 (0.2 to 0.3 dB up), because that ripple part changes little with the quad's current and so gives almost no IM2. In the block deck of sample 1, moving 0.34 mA from one half to the other changed each quad's ripple part by about a sixth as much as its duty part (-0.73 against -4.1 uA per mA on quad P). The model takes the ripple part at the DC current, so it leaves out that sixth, about 1.4 dB of IIP2 on a sample whose IM2 comes from the switch offsets. That leaves about 3 dB of the mean difference, and sample 25 about 7 dB, that were not traced. The larger alpha2 that the bleeders brought (0.455 against 0.276 /V, note Error budget) is taken with the crest held. While the switches hand over, the node carries a larger RF swing into the bleeder's and the transconductor's drains, and their even-order current may then be larger than the crest shows. The model also leaves out the switches' own nonlinearity and the bias's settling, and the transistors' figure is taken at one input power, 5 dB above the model's highest, without a slope check. Which of these makes the rest was not traced (note Model IIP2 optimistic).
+The term g_node carries the part of the offset that the quad current's ripple makes, and it hardly moves the IIP2 (0.2 to 0.3 dB up), because that ripple part changes little with the quad's current and so gives almost no IM2. In the block deck of sample 1, moving 0.34 mA from one half to the other changed each quad's ripple part by about a sixth as much as its duty part (-0.73 against -4.1 uA per mA on quad P). The model takes the ripple part at the DC current, so it leaves out that sixth, about 1.4 dB of IIP2 on a sample whose IM2 comes from the switch offsets. That leaves about 3 dB of the mean difference, and sample 25 about 7 dB.
+
+Most of that is in the core. A scratch copy of the block deck (not in the project) ran the extracted core with the LO running, its drain pairs held, and the cross bench's two tones at -25 dBm for 1 us, and the model was run on the same terms with ideal loads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Quads' common-mode current at 1 MHz, transistors
+     - The same from alpha2 (2 g_m alpha2 (A_BB a)²)
+     - Pair difference at 1 MHz, transistors
+     - Pair difference at 1 MHz, model
+   * - 25 (both polarities)
+     - 5.18 uA
+     - 2.52 uA
+     - 90.7 nA
+     - 28.2 nA
+   * - 11 (one polarity)
+     - 5.13 uA
+     - 2.50 uA
+     - 22.4 nA
+     - 19.2 nA
+
+While the switches run, the quads carry about twice the common-mode even-order current that alpha2 gives (6.3 dB). The alpha2 of the model comes from the DC sweep with LO0 held at its crest, and the bleeders raised it from 0.276 to 0.455 /V there (note Error budget). A likely cause, not measured, is the larger RF swing that the node carries into the bleeder's and the transconductor's drains while the switches hand over, which the crest does not show. On sample 25 the pair difference is 10.1 dB above the model's, about what the whole mixer shows (8.2 dB), and on sample 11 it is 1.3 dB above (1.2 dB in the whole mixer). Why the common-mode current turns into pair difference so unequally in the two samples was not traced. The model also leaves out the switches' own nonlinearity and the bias's settling, and the transistors' figure is taken at one input power, 5 dB above the model's highest, without a slope check (note Model IIP2 optimistic).
 
 Milestone three
 ---------------
