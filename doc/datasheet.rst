@@ -137,7 +137,7 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row startup)
    * - IIP2, worst of 30 samples (1 MHz tone spacing)
      - at least +35 dBm
-     - 54.4 dBm
+     - 54.7 dBm
      -
      -
      -
@@ -146,11 +146,11 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row iip2_worst)
    * - IIP2, no mismatch
      -
-     - 110.0 dBm
-     - 108.7 dBm
-     - 105.1 dBm
-     - 111.4 dBm
-     - 116.1 dBm
+     - 110.3 dBm
+     - 109.0 dBm
+     - 105.0 dBm
+     - 111.8 dBm
+     - 116.5 dBm
      - model
      - signoff run (row iip2_worst)
    * - IIP3
@@ -164,11 +164,11 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row iip3)
    * - Model against transistors on conversion gain
      - within 1 dB
-     - 0.14 dB
-     - 0.13 dB
-     - 0.15 dB
-     - 0.13 dB
-     - 0.17 dB
+     - 0.11 dB
+     - 0.10 dB
+     - 0.10 dB
+     - 0.10 dB
+     - 0.16 dB
      - model and extracted
      - signoff run (row model_agreement)
    * - Stack margins Vds - Vdsat, tail, transconductor, switch
@@ -192,7 +192,7 @@ Every row of the specification at every corner where it is judged. The corners a
 
 The IIP3 at ss_cold misses the stretch row by 0.54 dB. Stretch rows gate nothing, and the miss is listed in ``signoff/pending``. The changes tried for it are in the note IIP3 at ss_cold. The model's IIP3 holds the transconductor's third-order term behind the coils' linear feedback only, and the switches and loads are taken as linear.
 
-The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for the five worst samples of milestone three (note IIP2 cross-check), which was not repeated on this design. The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
+The figures from the model come from block simulations of the extracted core at the same corner and sample (note Behavioural model). The model's IIP2 was checked against two-tone transients of the whole mixer on transistors for its five worst samples on this design (note IIP2 cross-check). The model reads 4.7 dB above the transistors on average and 8.2 dB on the worst sample (46.4 dBm on transistors), so its IIP2 is optimistic, for the reason given in the note Model IIP2 optimistic. The IIP2 and the offset are allocated over the imbalance terms in the note Error budget, where the switch offsets dominate both.
 
 Noise figure
 ------------

@@ -59,10 +59,10 @@ The table gives every row of the specification at every corner where it is judge
 | 5.6 GHz leakage, worst of 30 samples | at most -50 dBm | -63.0 dBm | -64.7 dBm | -63.9 dBm | -61.7 dBm | -64.5 dBm | extracted |
 | Supply current, LO on | at most 6 mA | 3.11 mA | | | | | extracted |
 | Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0.012 us | 0 us | 0 us | schematic bias |
-| IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 54.4 dBm | | | | | model |
-| IIP2, no mismatch | | 110.0 dBm | 108.7 dBm | 105.1 dBm | 111.4 dBm | 116.1 dBm | model |
+| IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 54.7 dBm | | | | | model |
+| IIP2, no mismatch | | 110.3 dBm | 109.0 dBm | 105.0 dBm | 111.8 dBm | 116.5 dBm | model |
 | IIP3 (stretch) | at least -5 dBm | -2.63 dBm | -3.66 dBm | -5.54 dBm | -1.63 dBm | -0.42 dBm | model |
-| Model against transistors on gain | within 1 dB | 0.14 dB | 0.13 dB | 0.15 dB | 0.13 dB | 0.17 dB | model and extracted |
+| Model against transistors on gain | within 1 dB | 0.11 dB | 0.10 dB | 0.10 dB | 0.10 dB | 0.16 dB | model and extracted |
 
 The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6898 um² (77.22 x 89.33 um), 633 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
 
@@ -70,7 +70,7 @@ ff_hot (ff, 1.08 V, 85 C, best-case passives) is the corner that milestone four 
 
 The extraction takes 0.7 to 0.9 dB of gain, more than the 0.5 to 0.7 dB of milestone three, because the bleeders lower the switches' conductance and the 89 fF on each quad source node then costs more (note Core layout). The redrawn core gives the four LO gate nets the same capacitance within 1 % and GP and GN within 1.4 fF, so the leakage without mismatch reads about -145 dBm. The noise figure fell at every corner, because the switches carry less current and the gain from the source rose, and it meets the 13 dB stretch row at tt by 1.2 dB. Its estimate averages the switches' noise over eight held LO phases, and each phase is checked against the running transient (worst split difference 0.018, worst Vds difference 31.1 mV against a 35 mV window, both at ss_cold). What the estimate leaves out is stated in the noise bench and in the note Noise estimate over the LO phase.
 
-The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The bleeders' drain conductance adds to that current (alpha2 0.455 /V against 0.276 /V), so the quadrature sum of the budget fell from 52.6 to 50.7 dBm, while the worst of this run's 30 samples reads 54.4 dBm. The IIP3 at ss_cold misses the stretch row by 0.54 dB, which gates nothing and is listed in `signoff/pending`. The mirror ratio alone met it, and the bleeders took about 1 dB back (note IIP3 at ss_cold). The model's IIP2 was set against two-tone transients of the whole mixer for its five worst samples in milestone three (`make iip2-cross`, note IIP2 cross-check), which was not run again on this design.
+The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The bleeders' drain conductance adds to that current (alpha2 0.455 /V against 0.276 /V), so the quadrature sum of the budget is 50.9 dBm (52.6 dBm before the bleeders), while the worst of this run's 30 samples reads 54.7 dBm. The IIP3 at ss_cold misses the stretch row by 0.54 dB, which gates nothing and is listed in `signoff/pending`. The mirror ratio alone met it, and the bleeders took about 1 dB back (note IIP3 at ss_cold). The model carries the source node's conductance at twice the LO, which turns the node's LO ripple into quad current, and with it holds 80 % of the transistors' offset spread on the same 30 samples at tt, against 51 % without it (note Behavioural model). Its IIP2 was set against two-tone transients of the whole mixer for its five worst samples on this design (`make iip2-cross`, note IIP2 cross-check). The model reads 4.7 dB above the transistors on average and 8.2 dB above them on the worst sample, whose transistor figure is 46.4 dBm, because the crest-held alpha2 gives the quads about half the even-order current that they carry with the LO running (note Model IIP2 optimistic). The row iip2_worst is judged on the model, so its margin of 19.7 dB should be read as about 11 dB on transistors.
 
 The planted faults were caught in the same run. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -62.7 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 10 runs, which fails startup. At ss_hot and ff_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. load_narrow (the IFP load drawn 4 um wide for 5 um, 25 % high) takes every one of the 30 model samples at tt under the IIP2 row, the worst to 32.2 dBm, and fails iip2_worst (note Model fault). tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
 
