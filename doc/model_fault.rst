@@ -13,7 +13,7 @@ The model's block deck instantiates luzsh_load and prints the two loads it finds
 Figures
 -------
 
-The slip was first sized on the milestone-three design (load 265 ohm at 4.9 um long, no bleeders) with ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy with the patch applied. The design as built was then caught by the faults check of the sign-off run ``signoff run signoff/luzsh.toml``.
+The slip was first sized on the milestone-three design (load 265 ohm at 4.9 um long, no bleeders) with ``signoff sim signoff/luzsh.toml model --corner tt --samples 30 -j 3`` in a scratch copy with the patch applied. The design as built was then caught by the faults check of the sign-off run ``signoff run signoff/luzsh.toml``, with the model's source-node term in (note Behavioural model).
 
 .. list-table::
    :header-rows: 1
@@ -26,34 +26,34 @@ The slip was first sized on the milestone-three design (load 265 ohm at 4.9 um l
    * - IIP2, no mismatch
      - 121.0 dBm
      - 38.7 dBm
-     - 110.0 dBm
+     - 110.3 dBm
      - not printed by the faults check
    * - IIP2, worst of 30 samples
      - 53.6 dBm (sample 10)
      - 34.7 dBm (sample 5)
-     - 54.4 dBm (sample 25)
-     - 32.2 dBm (sample 20)
+     - 54.7 dBm (sample 25)
+     - 32.3 dBm (sample 20)
    * - IIP2, range of 30 samples
      - 53.6 to 107.3 dBm
      - 34.7 to 40.3 dBm
-     - 54.4 to 95.6 dBm
-     - 32.2 to 34.4 dBm, every sample under the row
+     - 54.7 to 90.2 dBm
+     - 32.3 to 34.4 dBm, every sample under the row
    * - R_P and R_N, no mismatch
      - 268.2 and 268.2 ohm
      - 335.1 and 268.2 ohm (delta_r 0.227)
      - 325.3 and 325.3 ohm
      - not printed by the faults check
 
-On the milestone-three design only one sample fell under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. On the design as built every one of the 30 samples falls under it, by 0.6 to 2.8 dB, because the bleeders raised the common-mode current and the load is 22 % larger. The faults check gave::
+On the milestone-three design only one sample fell under the row, by 0.3 dB, against the budget's estimate of about 33.5 dBm. On the design as built every one of the 30 samples falls under it, by 0.6 to 2.7 dB, because the bleeders raised the common-mode current and the load is 22 % larger. The faults check gave::
 
-    load_narrow: caught by spec:iip2_worst: 32.2444 dBm (at least 35) at tt sample 20; 30 values from 32.244 to 34.399, 30 outside
+    load_narrow: caught by spec:iip2_worst: 32.2802 dBm (at least 35) at tt sample 20; 30 values from 32.28 to 34.418, 30 outside
 
 On the milestone-three design the two IF nodes sat 98 mV apart at the held operating point (0.719 V against 0.817 V in sample 1), and the model's offset was -49.8 mV. We did not run the transistor offset row (idle.offset_mv, within 15 mV) with the slip. The fault names only iip2_worst, which the faults check reruns with its 30 samples at tt.
 
 Faults check
 ------------
 
-The faults check plants each patch in a copy of the project and reruns the rows that the fault names, here the 30 model samples of iip2_worst at tt. In the sign-off run the three circuit faults took 1038 s together on six cores. signoff has no way to run one [[fault]] alone, so ``--only faults`` plants all three and shares the cores among them.
+The faults check plants each patch in a copy of the project and reruns the rows that the fault names, here the 30 model samples of iip2_worst at tt. In the sign-off run of the model with its source-node term (``signoff run signoff/luzsh.toml``, eight jobs, with a sweep sharing the machine for part of it) the three circuit faults took 1264 s together. signoff has no way to run one [[fault]] alone, so ``--only faults`` plants all three and shares the cores among them.
 
 Earlier attempts on the tail
 ----------------------------

@@ -72,7 +72,7 @@ The extraction takes 0.7 to 0.9 dB of gain, more than the 0.5 to 0.7 dB of miles
 
 The model puts every imbalance of the mismatch analysis in "Characterization of LO Leakage Behavior in Transconductance Mixers", Section II, on a transconductor with its tail, two four-phase quads with an EKV switching law, and the loads. Its worst IIP2 sample is dominated by the switch offsets, which give the two quads different duty imbalances and so pass the common-mode even-order current that the tail leaves (note Error budget, `make budget`). The bleeders' drain conductance adds to that current (alpha2 0.455 /V against 0.276 /V), so the quadrature sum of the budget is 50.9 dBm (52.6 dBm before the bleeders), while the worst of this run's 30 samples reads 54.7 dBm. The IIP3 at ss_cold misses the stretch row by 0.54 dB, which gates nothing and is listed in `signoff/pending`. The mirror ratio alone met it, and the bleeders took about 1 dB back (note IIP3 at ss_cold). The model carries the source node's conductance at twice the LO, which turns the node's LO ripple into quad current, and with it holds 80 % of the transistors' offset spread on the same 30 samples at tt, against 51 % without it (note Behavioural model). Its IIP2 was set against two-tone transients of the whole mixer for its five worst samples on this design (`make iip2-cross`, note IIP2 cross-check). The model reads 4.7 dB above the transistors on average and 8.2 dB above them on the worst sample, whose transistor figure is 46.4 dBm, because the crest-held alpha2 gives the quads about half the even-order current that they carry with the LO running (note Model IIP2 optimistic). The row iip2_worst is judged on the model, so its margin of 19.7 dB should be read as about 11 dB on transistors.
 
-The planted faults were caught in the same run. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -62.7 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 10 runs, which fails startup. At ss_hot and ff_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. load_narrow (the IFP load drawn 4 um wide for 5 um, 25 % high) takes every one of the 30 model samples at tt under the IIP2 row, the worst to 32.2 dBm, and fails iip2_worst (note Model fault). tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
+The planted faults were caught in the same run. lo_90_180_swap (LO90 and LO180 exchanged at the coupling caps) takes the gain to -62.7 dB at tt and fails function_typ. startup_drain_open leaves the bias off and gives no start-up figure in 6 of 10 runs, which fails startup. At ss_hot and ff_hot the weak-inversion reference's off current starts the loop without the start-up device, as the note Weak-inversion bias starting without its start-up device explains. load_narrow (the IFP load drawn 4 um wide for 5 um, 25 % high) takes every one of the 30 model samples at tt under the IIP2 row, the worst to 32.3 dBm, and fails iip2_worst (note Model fault). tail_drain_unstrapped (one drain stripe of the tail's output device left without vias) fails lvs in `signoff/luzsh_core.toml`.
 
 At the three crossings that CI does not run (`make crossings`, note Crossings), every row is met with the core extracted, and the gain is 0.66 dB at ss_hot_bcs, 1.44 dB at ss_cold_bcs and 1.90 dB at ff_cold_lv.
 
