@@ -155,10 +155,10 @@ Every row of the specification at every corner where it is judged. The corners a
      - signoff run (row iip2_worst)
    * - IIP3
      - stretch, at least -5 dBm
-     - -2.63 dBm
+     - -2.62 dBm
      - -3.66 dBm
      - -5.54 dBm
-     - -1.63 dBm
+     - -1.62 dBm
      - -0.42 dBm
      - model
      - signoff run (row iip3)

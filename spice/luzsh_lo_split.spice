@@ -4,8 +4,8 @@
 * C_T = 1 pF on every gate net against about 0.11 pF of gate (two 50u
 * switches) and 15 fF of wire, so each net gets 0.89 of its coupled swing.
 * Each pin then sees about 0.8 pF, 70 ohm at 2.8 GHz against the 50 ohm
-* source; 0.5 to 1 pF gives the gates within 4 % of the same share of the
-* source, and 1 pF makes the gates' own voltage-dependent part smallest.
+* source. By hand, 0.5 to 1 pF gives the gates within 4 % of the same share
+* of the source, and 1 pF makes the gates' own voltage-dependent part smallest.
 * Squares sized with the kit's perimeter term, so 0.707 + 0.293 and
 * 0.5 + 0.5 both come to 1.000 pF and the I and Q amplitudes agree to 1e-4.
 

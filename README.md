@@ -61,7 +61,7 @@ The table gives every row of the specification at every corner where it is judge
 | Bias start-up after 1 us and 1 ms supply ramps | at most 5 us | 0 us | 0 us | 0.012 us | 0 us | 0 us | schematic bias |
 | IIP2, worst of 30 samples, 1 MHz tone spacing | at least +35 dBm | 54.7 dBm | | | | | model |
 | IIP2, no mismatch | | 110.3 dBm | 109.0 dBm | 105.0 dBm | 111.8 dBm | 116.5 dBm | model |
-| IIP3 (stretch) | at least -5 dBm | -2.63 dBm | -3.66 dBm | -5.54 dBm | -1.63 dBm | -0.42 dBm | model |
+| IIP3 (stretch) | at least -5 dBm | -2.62 dBm | -3.66 dBm | -5.54 dBm | -1.62 dBm | -0.42 dBm | model |
 | Model against transistors on gain | within 1 dB | 0.11 dB | 0.10 dB | 0.10 dB | 0.10 dB | 0.16 dB | model and extracted |
 
 The drawn core has its own sign-off, `signoff run signoff/luzsh_core.toml`, which ends `SIGNOFF PASS`: no DRC error in the kit's deck, an LVS match, 6898 um² (77.22 x 89.33 um), 633 fF of wiring capacitance, and the row core_gain met at every corner with the same figures as the gain row above. The core, its floorplan and its checks are described in the note Core layout.
