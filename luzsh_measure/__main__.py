@@ -1,4 +1,4 @@
-"""Figures of the conv, idle, iq_conv and iq_idle benches, from the files that their decks write in $SIGNOFF_DIR."""
+"""Figures of the conv, idle, iq_* and rx_* benches, from the files that their decks write in $SIGNOFF_DIR."""
 
 import math
 import os
@@ -7,6 +7,7 @@ from pathlib import Path
 
 from .iq import iq_conv, iq_idle
 from .report import print_figures
+from .rx import rx_conv, rx_idle, rx_phase, rx_quiet
 from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
 
 RF_HZ = 5.61e9
@@ -39,7 +40,8 @@ def idle(folder):
 
 
 def main(argv):
-    benches = {"conv": conv, "idle": idle, "iq_conv": iq_conv, "iq_idle": iq_idle}
+    benches = {"conv": conv, "idle": idle, "iq_conv": iq_conv, "iq_idle": iq_idle,
+               "rx_conv": rx_conv, "rx_phase": rx_phase, "rx_idle": rx_idle, "rx_quiet": rx_quiet}
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m luzsh_measure {'|'.join(benches)}", file=sys.stderr)
         return 2

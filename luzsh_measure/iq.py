@@ -44,8 +44,9 @@ def quadrature(if_i, if_q, rf):
             "irr_db": 10 * math.log10(wanted / image)}
 
 
-def iq_conv(folder):
-    data = read_wrdata(folder / "iq_conv.dat")
+def pair_conv(path):
+    """Conversion figures of a quadrature pair from a file with the columns vifi, vifq, vrf, vgi and vgq."""
+    data = read_wrdata(path)
     time = column(data, "time")
     if_i = tone(time, column(data, "vifi"), IF_HZ, *WINDOW)
     if_q = tone(time, column(data, "vifq"), IF_HZ, *WINDOW)
@@ -58,8 +59,12 @@ def iq_conv(folder):
     return figures
 
 
-def iq_idle(folder):
-    data = read_wrdata(folder / "iq_idle.dat")
+def iq_conv(folder):
+    return pair_conv(folder / "iq_conv.dat")
+
+
+def pair_idle(data):
+    """Idle figures of a quadrature pair from the columns vrf, vifi, vifq and isupply."""
     time = column(data, "time")
     leak = tone(time, column(data, "vrf"), LEAK_HZ, *IDLE_WINDOW)
     supply = mean(time, column(data, "isupply"), *IDLE_WINDOW)
@@ -70,3 +75,6 @@ def iq_idle(folder):
             "leak_dbm": dbm(abs(leak) ** 2 / (2 * SOURCE_OHM)),
             "idd_ma": 1e3 * supply}
 
+
+def iq_idle(folder):
+    return pair_idle(read_wrdata(folder / "iq_idle.dat"))

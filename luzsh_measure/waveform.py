@@ -1,4 +1,4 @@
-"""Single-bin DFT, window mean and file reading for ngspice wrdata output."""
+"""Single-bin DFT, window mean and peak-to-peak, and file reading for ngspice wrdata output."""
 
 import cmath
 import math
@@ -71,6 +71,12 @@ def tone(time, values, frequency, start, stop):
 def mean(time, values, start, stop):
     indices, _ = window(time, start, stop)
     return sum(values[index] for index in indices) / len(indices)
+
+
+def peak_to_peak(time, values, start, stop):
+    indices, _ = window(time, start, stop)
+    inside = [values[index] for index in indices]
+    return max(inside) - min(inside)
 
 
 def dbm(watts, floor=1e-30):
