@@ -29,7 +29,7 @@ Luzsh quadrature pair, DSB noise figure of the I channel at 1 MHz IF, averaged o
 * and the pair's own interpolator. The gate nets are ports, so that the bench
 * can hold them.
 .subckt luzsh_iq_noise_top VDD VSS RFP RFN LO0 LO90 LO180 LO270 GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO IFIP IFIN IFQP IFQN IRF
-XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS luzsh_bias channels=2
+XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS luzsh_bias channels=2
 
 * I channel
 XCOREI GPI GNI SPI SNI TAILI IREF HOLD GI0 GI90 GI180 GI270 QIPA QIPB QINA QINB VDD VB_BLEED VSS luzsh_core

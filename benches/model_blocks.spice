@@ -10,7 +10,7 @@
 
 * supply and bias
 vdd vdd 0 {vdd}
-xbias vdd iref hold vb_gm vb_lo vb_bleed 0 luzsh_bias
+xbias vdd iref hold vb_gm vb_lo vb_bleed pbias 0 luzsh_bias
 
 * core, drain pairs held and sensed
 xcore gp gn sp sn tail iref hold g0 g90 g180 g270 qpa qpb qna qnb vdd vb_bleed 0 luzsh_core

@@ -45,7 +45,7 @@ Luzsh DSB noise figure at 1 MHz IF, averaged over eight held LO phases
 * so that one quad's split can be seen. The 25 fF routing estimates on the IF
 * rails are left out, since they are nothing against the load's 2 pF.
 .subckt luzsh_noise_top VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN VB_LO BIAS0 BIAS90 BIAS180 BIAS270 IRF
-XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS luzsh_bias
+XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS luzsh_bias
 
 XCORE GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VDD VB_BLEED VSS luzsh_core
 

@@ -1,6 +1,6 @@
 * luzsh_bias: constant-gm bias with start-up and transconductor replicas
 
-.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS channels=1
+.subckt luzsh_bias VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS channels=1
 * beta multiplier core, 39 uA a branch at tt
 * L 0.5u at 1 uA/um keeps both devices in weak inversion with little DIBL,
 * so the current follows n UT ln(K) / R_S and hardly the supply

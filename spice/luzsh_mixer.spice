@@ -1,7 +1,7 @@
 * luzsh_mixer: one channel of the doubly balanced sub-harmonic mixer
 
 .subckt luzsh_mixer VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN
-XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS luzsh_bias
+XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS luzsh_bias
 
 * drawn core: quad P's pairs to IFP/IFN, quad N's crossed
 XCORE GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 IFP IFN IFN IFP VDD VB_BLEED VSS luzsh_core

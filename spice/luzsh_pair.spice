@@ -1,11 +1,11 @@
 * luzsh_pair: I and Q channels on shared RF pins, one bias, gate nets as ports
 
-.subckt luzsh_pair VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO IFIP IFIN IFQP IFQN
+.subckt luzsh_pair VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN
 * one bias for both channels, its tail reference doubled
 * Both cores' tail diodes sit on the same IREF and HOLD, so the two tails
 * mirror from one gate and the channels' gains do not move apart by a
 * diode's Vt mismatch (about 1.3 % of tail current each).
-XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS luzsh_bias channels=2
+XBIAS VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS luzsh_bias channels=2
 
 * I channel: quad P's pairs to IFIP/IFIN, quad N's crossed
 XCOREI GPI GNI SPI SNI TAILI IREF HOLD GI0 GI90 GI180 GI270 IFIP IFIN IFIN IFIP VDD VB_BLEED VSS luzsh_core

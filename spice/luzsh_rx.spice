@@ -1,0 +1,36 @@
+* luzsh_rx: the quadrature pair driven by its LO generator from one differential LO
+
+.subckt luzsh_rx VDD VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN
+XPAIR VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN luzsh_pair
+XGEN VDD LOGP LOGN P0 P45 P90 P135 P180 P225 P270 P315 PBIAS VSS luzsh_lo_gen
+
+* series coils of the LO input's L-match
+XLMP LOP LOGP luzsh_lo_match
+XLMN LON LOGN luzsh_lo_match
+
+* tank coils of the output pairs, 8 nH a side, centre tap on VDD
+XL0 P0 P180 VDD luzsh_lo_coil
+XL45 P45 P225 VDD luzsh_lo_coil
+XL90 P90 P270 VDD luzsh_lo_coil
+XL135 P135 P315 VDD luzsh_lo_coil
+
+* each gate net through its own coupling
+XIN0 P0 GI0 VB_LO VSS luzsh_lo_in
+XIN90 P90 GI90 VB_LO VSS luzsh_lo_in
+XIN180 P180 GI180 VB_LO VSS luzsh_lo_in
+XIN270 P270 GI270 VB_LO VSS luzsh_lo_in
+XIN45 P45 GQ45 VB_LO VSS luzsh_lo_in
+XIN135 P135 GQ135 VB_LO VSS luzsh_lo_in
+XIN225 P225 GQ225 VB_LO VSS luzsh_lo_in
+XIN315 P315 GQ315 VB_LO VSS luzsh_lo_in
+
+* estimated wire loads of each output's run to its coupling cap
+XW0 P0 VSS cparasitic c=20f
+XW45 P45 VSS cparasitic c=20f
+XW90 P90 VSS cparasitic c=20f
+XW135 P135 VSS cparasitic c=20f
+XW180 P180 VSS cparasitic c=20f
+XW225 P225 VSS cparasitic c=20f
+XW270 P270 VSS cparasitic c=20f
+XW315 P315 VSS cparasitic c=20f
+.ends luzsh_rx
