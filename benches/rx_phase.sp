@@ -29,20 +29,20 @@ cifq ifqp ifqn 1p
 
 * 10 to 30 ns holds 56 periods of 2.8 GHz
 .tran 2p 30n 0 2p
-.save v(xdut.gi0) v(xdut.gq45) v(xdut.gi90) v(xdut.gq135) v(xdut.gi180) v(xdut.gq225) v(xdut.gi270) v(xdut.gq315)
+.save v(xdut.xrx.gi0) v(xdut.xrx.gq45) v(xdut.xrx.gi90) v(xdut.xrx.gq135) v(xdut.xrx.gi180) v(xdut.xrx.gq225) v(xdut.xrx.gi270) v(xdut.xrx.gq315)
 
 .control
 set num_threads=1
 run
-linearize v(xdut.gi0) v(xdut.gq45) v(xdut.gi90) v(xdut.gq135) v(xdut.gi180) v(xdut.gq225) v(xdut.gi270) v(xdut.gq315)
-let g0 = v(xdut.gi0)
-let g45 = v(xdut.gq45)
-let g90 = v(xdut.gi90)
-let g135 = v(xdut.gq135)
-let g180 = v(xdut.gi180)
-let g225 = v(xdut.gq225)
-let g270 = v(xdut.gi270)
-let g315 = v(xdut.gq315)
+linearize v(xdut.xrx.gi0) v(xdut.xrx.gq45) v(xdut.xrx.gi90) v(xdut.xrx.gq135) v(xdut.xrx.gi180) v(xdut.xrx.gq225) v(xdut.xrx.gi270) v(xdut.xrx.gq315)
+let g0 = v(xdut.xrx.gi0)
+let g45 = v(xdut.xrx.gq45)
+let g90 = v(xdut.xrx.gi90)
+let g135 = v(xdut.xrx.gq135)
+let g180 = v(xdut.xrx.gi180)
+let g225 = v(xdut.xrx.gq225)
+let g270 = v(xdut.xrx.gi270)
+let g315 = v(xdut.xrx.gq315)
 set wr_singlescale
 set wr_vecnames
 wrdata rx_phase.dat g0 g45 g90 g135 g180 g225 g270 g315

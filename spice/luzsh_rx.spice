@@ -1,18 +1,25 @@
 * luzsh_rx: the quadrature pair driven by its LO generator from one differential LO
 
 .subckt luzsh_rx VDD VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN
+XRX VDD VDD VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN luzsh_rx_split
+.ends luzsh_rx
+
+* the same with the LO generator and its tanks on their own supply net
+* The two nets join at the supply pins. Apart they let the idle and quiet
+* benches read the generator's current on its own.
+.subckt luzsh_rx_split VDD VDDLO VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN
 XPAIR VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN luzsh_pair
-XGEN VDD LOGP LOGN P0 P45 P90 P135 P180 P225 P270 P315 PBIAS VSS luzsh_lo_gen
+XGEN VDDLO LOGP LOGN P0 P45 P90 P135 P180 P225 P270 P315 PBIAS VSS luzsh_lo_gen
 
 * series coils of the LO input's L-match
 XLMP LOP LOGP luzsh_lo_match
 XLMN LON LOGN luzsh_lo_match
 
-* tank coils of the output pairs, 8 nH a side, centre tap on VDD
-XL0 P0 P180 VDD luzsh_lo_coil
-XL45 P45 P225 VDD luzsh_lo_coil
-XL90 P90 P270 VDD luzsh_lo_coil
-XL135 P135 P315 VDD luzsh_lo_coil
+* tank coils of the output pairs, 16 nH across, centre tap on the supply
+XL0 P0 P180 VDDLO luzsh_lo_coil
+XL45 P45 P225 VDDLO luzsh_lo_coil
+XL90 P90 P270 VDDLO luzsh_lo_coil
+XL135 P135 P315 VDDLO luzsh_lo_coil
 
 * each gate net through its own coupling
 XIN0 P0 GI0 VB_LO VSS luzsh_lo_in
@@ -33,4 +40,4 @@ XW180 P180 VSS cparasitic c=20f
 XW225 P225 VSS cparasitic c=20f
 XW270 P270 VSS cparasitic c=20f
 XW315 P315 VSS cparasitic c=20f
-.ends luzsh_rx
+.ends luzsh_rx_split
