@@ -11,9 +11,17 @@ XRX VDD VDD VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN luzsh_rx_split
 XPAIR VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN luzsh_pair
 XGEN VDDLO LOGP LOGN P0 P45 P90 P135 P180 P225 P270 P315 PBIAS VSS luzsh_lo_gen
 
-* series coils of the LO input's L-match
-XLMP LOP LOGP luzsh_lo_match
-XLMN LON LOGN luzsh_lo_match
+* LO input ladder, two L-sections from 50 ohm up to the generator's input
+* Its low-pass takes the LO's third harmonic about 25 dB under the
+* fundamental before the polyphase filter, which would otherwise turn it
+* into phase error at the first limiting stage. The second section's shunt
+* caps sit in the generator.
+XLM1P LOP LMP luzsh_lo_match l=2.4n
+XLM1N LON LMN luzsh_lo_match l=2.4n
+XCMP LMP VSS cap_cmim w=21u l=21u
+XCMN LMN VSS cap_cmim w=21u l=21u
+XLM2P LMP LOGP luzsh_lo_match l=5.6n
+XLM2N LMN LOGN luzsh_lo_match l=5.6n
 
 * tank coils of the output pairs, 16 nH across, centre tap on the supply
 XL0 P0 P180 VDDLO luzsh_lo_coil
