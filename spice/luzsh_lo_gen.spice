@@ -136,19 +136,22 @@ XO45 VDD D45 D225 P45 P225 VGB VTAIL VSS luzsh_lo_out
 XO90 VDD D90 D270 P90 P270 VGB VTAIL VSS luzsh_lo_out
 XO135 VDD D135 D315 P135 P315 VGB VTAIL VSS luzsh_lo_out
 
-* CML tails, 78 uA at tt from 0.70 VDD across 10.8 kohm of rppd
-XRD1 VDD VBD VSS rppd w=1u l=45.6u
-XRD2 VBD VSS VSS rppd w=1u l=107.4u
-XCBD VBD VSS cap_cmim w=25.8u l=25.8u
-* The loads are rppd too, so every stage's swing follows VDD and not IREF
-* or the sheet resistance, and the slow corners keep their drive.
+* CML and output tails, 84 uA at tt from VREF across 8.1 kohm of rppd
+* VREF copies the bias's VB_LO replica and stays within 50 mV of 0.69 V over
+* the corners. The loads and tanks are rppd too, so every stage's swing and
+* the output amplitude follow neither IREF nor the sheet resistance.
+XMPV VREF PBIAS VDD VDD sg13_lv_pmos w=8u l=0.5u ng=2
+XRDV VREF VDROP VSS rppd w=1u l=40.2u
+XMRV VDROP VREF VFOOT VSS sg13_lv_nmos w=5u l=0.13u ng=1
+XRFV VFOOT VSS VSS rppd w=1u l=41.5u
+XCV VREF VSS cap_cmim w=25.8u l=25.8u
 XMCA PC RF CTAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2
-XMCB PG VBD CTAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2
+XMCB PG VREF CTAIL VSS sg13_lv_nmos w=8u l=0.5u ng=2
 XMCL PC PC VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XMCO PG PC VDD VDD sg13_lv_pmos w=4u l=0.5u ng=1
 XRCT CTAIL VSS VSS rppd w=1u l=38u
 XMCS RF PG VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
-XRCF RF VSS VSS rppd w=1u l=41.3u
+XRCF RF VSS VSS rppd w=1u l=30.9u
 XCPG PG VDD cap_cmim w=25.8u l=25.8u
 XMPR NB PG VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
 XMNR NB NB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
@@ -160,10 +163,9 @@ XVCM VDD VCM PBIAS VSS luzsh_lo_vb units=2 w=1.35u r=10u
 * the tails sit near 0.2 V
 XVGB VDD VGB PBIAS VSS luzsh_lo_vb units=1 w=2u r=20u
 
-* output tails, 28 x 49 uA at tt from the same reference as the CML tails
-* Full switching makes the amplitude 0.64 of the tail current times the
-* tank, so it follows VDD and the ratio of rppd in the tank and reference.
-XMPT VTAIL PG VDD VDD sg13_lv_pmos w=20u l=0.5u ng=5
+* output tails, 28 x 47 uA at tt from the same reference as the CML tails
+* Full switching makes the amplitude 0.64 of the tail current times the tank.
+XMPT VTAIL PG VDD VDD sg13_lv_pmos w=18u l=0.5u ng=5
 XMTD VTAIL VTAIL VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XCTL VTAIL VSS cap_cmim w=25.8u l=25.8u
 .ends luzsh_lo_gen
