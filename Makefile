@@ -7,6 +7,7 @@ CONFIG := signoff/luzsh.toml
 all: model
 	$(SIGNOFF) validate $(CONFIG)
 	$(SIGNOFF) validate $(IQ_CONFIG)
+	$(SIGNOFF) validate $(RX_CONFIG)
 	$(PYTHON) -m compileall -q luzsh_measure luzsh_model
 
 check: all
@@ -18,12 +19,14 @@ conv: all
 # Every configuration runs whole, and a FAIL or ERROR from any fails.
 SIGNOFF_JOBS ?= 8
 IQ_CONFIG := signoff/luzsh_iq.toml
+RX_CONFIG := signoff/luzsh_rx.toml
 
 signoff: all extract
 	status=0; \
 	$(SIGNOFF) run signoff/luzsh_core.toml -j $(SIGNOFF_JOBS) || status=1; \
 	$(SIGNOFF) run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	$(SIGNOFF) run $(IQ_CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	$(SIGNOFF) run $(RX_CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
 	exit $$status
 
 test: check signoff

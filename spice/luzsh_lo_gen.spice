@@ -163,9 +163,9 @@ XVCM VDD VCM PBIAS VSS luzsh_lo_vb units=2 w=1.35u r=10u
 * the tails sit near 0.2 V
 XVGB VDD VGB PBIAS VSS luzsh_lo_vb units=1 w=2u r=20u
 
-* output tails, 28 x 47 uA at tt from the same reference as the CML tails
+* output tails, 28 x 45 uA at tt from the same reference as the CML tails
 * Full switching makes the amplitude 0.64 of the tail current times the tank.
-XMPT VTAIL PG VDD VDD sg13_lv_pmos w=18u l=0.5u ng=5
+XMPT VTAIL PG VDD VDD sg13_lv_pmos w=17u l=0.5u ng=5
 XMTD VTAIL VTAIL VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1
 XCTL VTAIL VSS cap_cmim w=25.8u l=25.8u
 .ends luzsh_lo_gen
