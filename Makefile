@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON ?= python3
 CONFIG := signoff/luzsh.toml
 
-.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings iq-crossings datasheet-plots datasheet-pair-plot layout layout-png extract
+.PHONY: all check conv signoff test model model-samples budget iip2-cross lo-sweep crossings iq-crossings datasheet-plots datasheet-pair-plot datasheet-rx-plot layout layout-png extract
 
 all: model
 	$(SIGNOFF) validate $(CONFIG)
@@ -184,6 +184,13 @@ datasheet-pair-plot:
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) design/datasheet_plots.py --pair-signoff $(PAIR_SIGNOFF_VALUES) \
 		--pair-lo-sweep $(PAIR_LO_SWEEP_VALUES) --out doc
+
+# the receiver's plot alone, from make rx-lo-sweep
+RX_LO_SWEEP_VALUES ?= build/rx_lo_sweep/rx_conv/spec/values.csv
+
+datasheet-rx-plot:
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) design/datasheet_plots.py --rx-lo-sweep $(RX_LO_SWEEP_VALUES) --out doc
 
 # The layout and its picture need KLayout's Python module, which $(KLAYOUT_PYTHON) has.
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -149,6 +149,22 @@ def read_pair(path):
             "irr_samples": pick(path, figures, "iq_image_rejection_mismatch", "tt", True)}
 
 
+def read_rx_sweep(path):
+    """{corner: [(LO dBm differential, gain dB, image rejection dB)]} from the receiver's LO power sweep."""
+    figures = read_values(path, ["rx_gain", "rx_image_rejection"])
+    points = {}
+    for corner in ["tt", "ss_hot", "ff_hot"]:
+        gains = pick(path, figures, "rx_gain", corner, False)
+        rejections = {one.changes.get("lo_amp"): one.value for one in pick(path, figures, "rx_image_rejection", corner, False)}
+        try:
+            # 0.368 V a side is 0 dBm available from 100 ohm differential with the bench's 60 ps edges
+            points[corner] = sorted((20 * math.log10(float(one.changes["lo_amp"]) / 0.368), one.value,
+                                     rejections[one.changes["lo_amp"]]) for one in gains)
+        except (KeyError, ValueError):
+            raise ValuesError(f"{path}: a point at {corner} has no lo_amp above 0 V or no image rejection") from None
+    return points, source(sum((pick(path, figures, "rx_gain", corner, False) for corner in points), []), "extracted")
+
+
 def panels(count, **shared):
     import matplotlib
     matplotlib.use("Agg")
@@ -246,6 +262,23 @@ def draw_pair(pair, sweep, sweep_source):
     return chart
 
 
+def draw_rx(sweep, sweep_source):
+    chart, (gain, rejection) = panels(2, sharex=True)
+    for corner, points in sweep.items():
+        power, gains, rejections = zip(*points)
+        gain.plot(power, gains, "o-", label=corner)
+        rejection.plot(power, rejections, "o-", label=corner)
+    limit(gain, "min", 0, "dB")
+    limit(rejection, "min", 35, "dB")
+    gain.set(xlabel="LO power at LOP/LON, differential (dBm)", ylabel="Gain of the weaker channel (dB)",
+             title=f"Receiver's gain ({sweep_source})")
+    rejection.set(xlabel="LO power at LOP/LON, differential (dBm)", ylabel="Image rejection (dB)",
+                  title=f"Receiver's image rejection ({sweep_source})")
+    gain.legend(loc="lower right")
+    rejection.legend(loc="lower right")
+    return chart
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--signoff", nargs="+", help="values.csv of the channel's sign-off run, or of its benches")
@@ -253,12 +286,13 @@ def main():
     parser.add_argument("--lo-sweep", help="values.csv of the channel's LO power sweep")
     parser.add_argument("--pair-signoff", help="values.csv of the pair's sign-off run")
     parser.add_argument("--pair-lo-sweep", help="values.csv of the pair's LO power sweep")
+    parser.add_argument("--rx-lo-sweep", help="values.csv of the receiver's LO power sweep")
     parser.add_argument("--out", required=True, type=Path, help="folder for the PNG files")
     arguments = parser.parse_args()
     channel = (arguments.signoff, arguments.lo_sweep)
     pair = (arguments.pair_signoff, arguments.pair_lo_sweep)
-    if any(channel) != all(channel) or any(pair) != all(pair) or not (all(channel) or all(pair)):
-        parser.error("give --signoff with --lo-sweep, --pair-signoff with --pair-lo-sweep, or both pairs")
+    if any(channel) != all(channel) or any(pair) != all(pair) or not (all(channel) or all(pair) or arguments.rx_lo_sweep):
+        parser.error("give --signoff with --lo-sweep, --pair-signoff with --pair-lo-sweep, --rx-lo-sweep, or several")
     try:
         if not arguments.out.is_dir():
             raise ValuesError(f"{arguments.out}: no such folder")
@@ -268,6 +302,8 @@ def main():
         if all(pair):
             pair_figures = read_pair(arguments.pair_signoff)
             pair_sweep, pair_source = read_lo_sweep(arguments.pair_lo_sweep, "iq_gain")
+        if arguments.rx_lo_sweep:
+            rx_sweep, rx_source = read_rx_sweep(arguments.rx_lo_sweep)
     except ValuesError as error:
         sys.exit(f"datasheet_plots: {error}")
 
@@ -277,6 +313,8 @@ def main():
         draw_iip2(signoff).savefig(arguments.out / "datasheet_iip2.png")
     if all(pair):
         draw_pair(pair_figures, pair_sweep, pair_source).savefig(arguments.out / "datasheet_pair.png")
+    if arguments.rx_lo_sweep:
+        draw_rx(rx_sweep, rx_source).savefig(arguments.out / "datasheet_rx.png")
 
 
 if __name__ == "__main__":

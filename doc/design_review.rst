@@ -161,22 +161,22 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - No output stage at 1.08 V can drive the interpolator's pins: the gates get 0.64 of a pin, and a tuned output swinging 0.7 V is 0.22 to 0.34 V into triode at ss_hot and ff_hot.
      - Serious
      - The pair is built in two levels. luzsh_pair has the eight gate nets and VB_LO as ports, so that the LO generator can drive each gate net through its own luzsh_lo_in, and luzsh_iq adds the interpolator for a radio with four LO phases.
-     - luzsh_pair as used by ``signoff/luzsh_iq.toml``. The generator's own rows and headroom record come with milestone six.
+     - luzsh_pair as used by ``signoff/luzsh_iq.toml`` and ``signoff/luzsh_rx.toml``, where the generator drives each gate net through its own luzsh_lo_in with AC-coupled, replica-biased output gates. Row rx_gain at every corner, and the headroom bench rx_headroom at ss_hot, ff_hot and ff_cold (note LO generator, section Results).
    * - R31
      - A 0.5 mA limiting stage cannot switch a 5 mA output pair at 2.8 GHz, and the generator's budget had no room for one that can.
      - Serious
      - Each tank carries only its gate nets through 1 pF and a MIM top-up, each limiting chain is tapered into the output gates, and the budget is 16 mA with the bias.
-     - Milestone six (the generator's current row and rx_phase's amplitude at every corner). Not built in this milestone.
+     - Rows rx_generator_current (rx_idle at tt) and rx_lo_amplitude_low and rx_lo_amplitude_high (rx_phase at every corner). The high row is open (note LO amplitude over the corners).
    * - R32
      - The quiet row passes on a dead bias and is nearly blind to a differential instability.
      - Serious
      - rx_quiet prints no figure unless the generator's tail current has settled, kicks LOP and LON differentially after the ramp, and judges from 20 tank time constants later.
-     - Milestone six (rx_quiet at every corner). Not built in this milestone.
+     - Row rx_quiet at every corner, whose bench prints nothing unless the generator's current is within 5 % of its operating point.
    * - R33
      - CI would still pass its aim by 5 to 9 minutes at milestone six.
      - Serious
      - 10 samples for the pair's own rows over mismatch, the pair's fault aimed at iq_gain (five runs with no samples), each new deck's time step tried at twice its value first, and the receiver's IRR over mismatch a make target.
-     - The CI time and its breakdown in the README.
+     - The CI time and its breakdown in the README. The receiver's IRR over 30 samples, its LO power sweep and its band sweep are make targets (rx-irr-mismatch, rx-lo-sweep, rx-band) with their records in doc/.
    * - R34
      - An amplitude difference between adjacent LO pins was taken to turn the I/Q phase. It does not, because LO0 and LO180 come from one source and so do LO90 and LO270, so the two channels' doubled LOs stay in quadrature.
      - Minor
@@ -186,7 +186,7 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - A differential second harmonic on the LO outputs has no 5.6 GHz part and does not leak to the RF port at first order.
      - Minor
      - The second-harmonic row of the generator was dropped. The leakage with the generator is still measured.
-     - Milestone six (rx_idle). Not built in this milestone.
+     - Row rx_leakage (rx_idle at tt, which also prints the leakage at 2.8 GHz).
    * - R36
      - The interpolator fault (LO270 for LO90 on the 45-degree net) makes that net copy the 315-degree net, about -8 dB and 18 degrees on the Q channel by hand.
      - Minor
@@ -196,9 +196,9 @@ The plan was reviewed before any circuit was drawn up, its milestone-two section
      - The generator's on-chip amplitude follows IREF, about 17 % low at ss_hot, and set at tt it would land 0.5 dB from the edge of the LO window there.
      - Minor
      - The amplitude is set at the centre of the single channel's LO window at ss_hot and checked at ff_hot and ff_cold.
-     - Milestone six (the generator's headroom and amplitude records). Not built in this milestone.
+     - The generator's tails follow VREF, a copy of the VB_LO replica, not IREF, and their ratio puts ss_hot at the centre of the window. Rows rx_lo_amplitude_low and rx_lo_amplitude_high at every corner, and rx_headroom at ff_hot and ff_cold.
    * - R38
      - A tuned output's drain peaks at VDD + A, 1.8 to 2.0 V at ff_cold, which puts 1.6 to 1.8 V across one sg13_lv device.
      - Minor
      - The output pairs are cascoded with the cascode's gate following VDD.
-     - Milestone six (the output stage's headroom bench at ff_cold). Not built in this milestone.
+     - The bench rx_headroom at ff_cold, which prints the largest voltage between any two terminals of each output device.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 
-from datasheet_plots import ValuesError, read_lo_sweep, read_pair, read_signoff, source  # noqa: E402
+from datasheet_plots import ValuesError, read_lo_sweep, read_pair, read_rx_sweep, read_signoff, source  # noqa: E402
 
 SIGNOFF = """row,where,value,unit,netlist
 gain,tt,1.4086,dB,configured
@@ -55,6 +55,17 @@ iq_gain,ff_hot lo_amp=0.87,1.04,dB,schematic
 iq_image_rejection,tt lo_amp=0.87,58.3,dB,schematic
 """
 
+RX_SWEEP = """row,where,value,unit,netlist
+rx_gain,tt lo_amp=0.368 tstep=4e-12,2.3,dB,schematic
+rx_gain,tt lo_amp=0.184 tstep=4e-12,1.1,dB,schematic
+rx_image_rejection,tt lo_amp=0.184 tstep=4e-12,50.5,dB,schematic
+rx_image_rejection,tt lo_amp=0.368 tstep=4e-12,57.9,dB,schematic
+rx_gain,ss_hot lo_amp=0.368 tstep=4e-12,0.7,dB,schematic
+rx_image_rejection,ss_hot lo_amp=0.368 tstep=4e-12,52.2,dB,schematic
+rx_gain,ff_hot lo_amp=0.368 tstep=4e-12,1.0,dB,schematic
+rx_image_rejection,ff_hot lo_amp=0.368 tstep=4e-12,63.0,dB,schematic
+"""
+
 
 def values(figures):
     return [figure.value for figure in figures]
@@ -99,6 +110,17 @@ class Reading(unittest.TestCase):
         self.assertAlmostEqual(sweep["ff_hot"][0][0], -0.006, places=3)
         self.assertAlmostEqual(sweep["ff_hot"][1][0], 2.770, places=3)
         self.assertEqual([gain for _, gain in sweep["ff_hot"]], [-0.26, 1.04])
+
+    def test_rx_sweep_in_differential_dbm(self):
+        sweep, _ = read_rx_sweep(self.write(RX_SWEEP))
+        (low, low_gain, low_irr), (nominal, nominal_gain, nominal_irr) = sweep["tt"]
+        self.assertAlmostEqual(low, -6.02, places=2)
+        self.assertAlmostEqual(nominal, 0.0, places=6)
+        self.assertEqual((low_gain, low_irr, nominal_gain, nominal_irr), (1.1, 50.5, 2.3, 57.9))
+
+    def test_rx_sweep_without_a_rejection_fails(self):
+        with self.assertRaises(ValuesError):
+            read_rx_sweep(self.write(RX_SWEEP.replace("rx_image_rejection,ss_hot", "other_row,ss_hot")))
 
     def test_pair_without_its_samples_fails(self):
         with self.assertRaises(ValuesError):

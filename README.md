@@ -1,6 +1,6 @@
 # Luzsh
 
-Luzsh is a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. It comes as one channel, luzsh_mixer, and as the I and Q pair luzsh_iq, whose two channels share the RF pins, one bias and one LO distribution (section The quadrature pair). An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail, both quads and the current bleeders form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
+Luzsh is a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2, for the zero-IF receive path of a 5 GHz WLAN radio. It comes in three forms: the receiver mixer luzsh_rx, an I and Q pair driven by its own LO generator from one differential 2.8 GHz LO (section The receiver with its LO generator), the pair luzsh_iq for a radio that has four LO phases (section The quadrature pair), and one channel, luzsh_mixer. An RF tone near 5.6 GHz is converted to baseband by an LO at half that frequency (2.8 GHz), supplied as four phases. The LO is doubled inside the switching quads, so no strong 5.6 GHz tone appears on the mixer's ports to leak back and self-mix, and that is what keeps the even-order products low. Every circuit is a hand-written SPICE subcircuit on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors. The transconductor, tail, both quads and the current bleeders form luzsh_core, which is drawn with a klayout.db script and simulated from its extraction in every bench.
 
 ```
            VDD ──┬─────────────────┬──
@@ -35,15 +35,18 @@ Each transconductor half feeds the common source of a quad of four switches. Whi
 | luzsh_bleed | VDD VB_BLEED DP DN | Two PMOS bleeders, 24 um at L 0.13 um, 4 IREF each |
 | luzsh_core | GP GN SP SN TAIL IREF HOLD G0 G90 G180 G270 QPA QPB QNA QNB VDD VB_BLEED VSS | luzsh_gm, luzsh_tail, both luzsh_quad and luzsh_bleed, the drawn core; DP and DN are labelled inside |
 | luzsh_load | VDD IFP IFN VSS | Two 324 ohm rppd loads with end dummies, 2 pF from each IF node |
-| luzsh_bias | VDD IREF HOLD VB_GM VB_LO VB_BLEED VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, the cascode replica that holds the tail diode's drain, replicas for VB_GM and VB_LO, the bleeders' gate; the reference and its cascode scale with the parameter `channels` (1 or 2) |
+| luzsh_bias | VDD IREF HOLD VB_GM VB_LO VB_BLEED PBIAS VSS | Beta multiplier at L 0.5 um in weak inversion with an rppd and rsil R_S, start-up, reference to the tail, the cascode replica that holds the tail diode's drain, replicas for VB_GM and VB_LO, the bleeders' gate, and its PMOS mirror gate PBIAS as an output for the LO generator; the reference and its cascode scale with the parameter `channels` (1 or 2) |
 | luzsh_rf_in | RF G VB VSS | 2 pF RF coupling cap, 10 kohm rppd from the gate to VB, 10 fF gate wire estimate |
 | luzsh_lo_in | LO G VB VSS | 1 pF LO coupling cap, 10 kohm rppd from the gate to VB, 15 fF gate wire estimate |
 | luzsh_mixer | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFP IFN | Top cell with the core, coils, bias, load, two luzsh_rf_in (VB_GM), four luzsh_lo_in (VB_LO) and 25 fF wire estimates on the IF rails, the routing between the blocks |
 | luzsh_lo_split | LO0 LO90 LO180 LO270 GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB VSS | The pair's capacitive LO phase interpolator: each Q gate net 0.5 + 0.5 pF from the pins either side of its phase, each I gate net 0.707 pF from its own pin and 0.293 pF to VSS, 10 kohm rppd from each gate net to VB, 15 fF gate and 20 fF pin wire estimates |
-| luzsh_pair | VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO IFIP IFIN IFQP IFQN | Two channels (core, coils, load, two luzsh_rf_in each) on shared RF pins, one luzsh_bias with `channels` = 2 whose IREF and HOLD feed both tails, the eight gate nets and VB_LO as ports, wire estimates on the IF rails and RF pins |
+| luzsh_pair | VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN | Two channels (core, coils, load, two luzsh_rf_in each) on shared RF pins, one luzsh_bias with `channels` = 2 whose IREF and HOLD feed both tails, the eight gate nets and VB_LO as ports, wire estimates on the IF rails and RF pins |
 | luzsh_iq | VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFIP IFIN IFQP IFQN | luzsh_pair with luzsh_lo_split, for a radio with four LO phases |
+| luzsh_lo_gen | VDD LOP LON P0 P45 P90 P135 P180 P225 P270 P315 PBIAS VSS | The LO generator: the input ladder's last shunt caps, coupling and termination, a three-stage RC polyphase filter, the first CML stage, the resistive eight-phase network, a limiting chain and a cascoded output pair with its tank's MIM and rppd for each phase pair, and the VREF-referenced tails (note LO generator) |
+| luzsh_rx | VDD VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN | The receiver mixer: luzsh_pair, luzsh_lo_gen, the input ladder's coils and middle caps, the four tank coils, eight luzsh_lo_in from the generator's outputs to the gate nets, and 20 fF wire estimates on the outputs |
+| luzsh_rx_split | VDD VDDLO VSS RFP RFN LOP LON IFIP IFIN IFQP IFQN | luzsh_rx with the generator and its tanks on their own supply net, for the benches that read the generator's current |
 
-The coils are a lumped model (1.0 nH in series with 4.04 ohm) in `spice/luzsh_coil.spice`, since the kit has no inductor model. The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.9 to -0.4 dBm per phase, and the gain row holds at every swept corner from about -3.9 to 0 dBm (`make lo-sweep` and a finer sweep at ss_hot and ff_hot, gain extracted, margins schematic, note LO power sweep).
+The coils are lumped models in `spice/luzsh_coil.spice`, since the kit has no inductor model: the degeneration coils (1.0 nH in series with 4.04 ohm), the generator's centre-tapped tank coils (25 nH across, Q 8.7, halves coupled at k = 0.7) and the series coils of its input ladder (2.4 and 5.6 nH, Q 8.7). The benches drive each LO phase at -2 dBm available from 50 ohm. The LO-power sweep puts the window, over which every device of the stack stays saturated at ss_hot, at about -3.9 to -0.4 dBm per phase, and the gain row holds at every swept corner from about -3.9 to 0 dBm (`make lo-sweep` and a finer sweep at ss_hot and ff_hot, gain extracted, margins schematic, note LO power sweep).
 
 ## Results
 
@@ -116,6 +119,46 @@ The image rejection and the leakage over mismatch are rows of the project's own.
 At the three crossings (`make iq-crossings`), the weaker channel's gain is 0.75 dB at ss_hot_bcs, 1.51 dB at ss_cold_bcs and 1.96 dB at ff_cold_lv, with at least 56.0 dB of image rejection.
 
 The planted fault lo_split_wrong_pin (the 45-degree Q net's second capacitor from LO270 instead of LO90) makes that net copy the 315-degree net. In the same sign-off run it took the Q channel's gain to -7.46 dB at tt (-6.49 to -8.74 dB over the five corners), 7.8 to 8.2 dB under the I channel and 15 to 17 degrees off, and it fails iq_gain.
+
+## The receiver with its LO generator
+
+luzsh_rx is the receiver mixer for a radio whose synthesizer gives one differential LO at 2.8 GHz. Its LO generator luzsh_lo_gen makes the eight phases that luzsh_pair's gate nets take, and each generator output drives its own gate net through its own luzsh_lo_in, so no stage has to swing the interpolator's pins (design review, R30). The generator's reference comes from the pair's bias through its new output PBIAS. The design, its chain and its sizes are in the note LO generator.
+
+```
+  LOP LON ── 2.4 nH, 0.68 pF, 5.6 nH (ladder) ── luzsh_lo_gen ── P0 P90 P180 P270 ── luzsh_lo_in x 4 ── I gates ─┐
+                                                  │  3-stage RC polyphase filter, first CML stage,                  │
+                                                  │  ten-unit resistive eight-phase network, limiting chains,       ├─ luzsh_pair ── IFIP IFIN
+                                                  │  cascoded output pairs into 25 nH tanks (coils in luzsh_rx)     │               IFQP IFQN
+                                                  └─ P45 P135 P225 P315 ─ luzsh_lo_in x 4 ── Q gates ──────────────┘
+                                    PBIAS from the pair's luzsh_bias ── VREF ── every CML and output tail
+```
+
+The generator takes 0 dBm available from 100 ohm differential as its nominal LO. The bench drives it with a trapezoid with 60 ps edges, whose third harmonic is 22 % of the fundamental, and the input ladder takes that harmonic down before the polyphase filter, because a harmonic that reaches a limiting stage turns into phase error (note LO harmonics turned into phase error). Its tails come from VREF, a copy of the bias's VB_LO replica, so the amplitude follows neither IREF nor the sheet resistance, and the tail ratio puts the gates at the centre of the single channel's LO window at ss_hot (design review, R37).
+
+The figures below come from the sign-off run `signoff run signoff/luzsh_rx.toml` of commit dc48d4e, whose circuits are those of this page, with both cores extracted and the generator, bias, loads, interface cells and coils as schematics. The LO amplitude, phase and third harmonic are at the gate nets from rx_phase, the LO alone for 30 ns. The phase error of a pair is its lag against its ideal, relative to the 0/180 pair.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|---|
+| Conversion gain of the weaker channel, 5.61 GHz to 10 MHz (rx_function_typ, rx_gain) | at least 0 dB | 2.26 dB | 0.59 dB | 1.71 dB | 3.15 dB | 1.14 dB | extracted |
+| Conversion gain, I / Q channel | | 2.26 / 2.26 dB | 0.59 / 0.61 dB | 1.71 / 1.72 dB | 3.16 / 3.15 dB | 1.14 / 1.15 dB | extracted |
+| I/Q gain error, Q less I | | +0.004 dB | +0.012 dB | +0.005 dB | -0.009 dB | +0.006 dB | extracted |
+| I/Q phase error | | +0.20 deg | -0.21 deg | +0.00 deg | +0.44 deg | +0.07 deg | extracted |
+| Image rejection (rx_image_rejection) | at least 35 dB | 55.3 dB | 54.0 dB | 70.3 dB | 48.2 dB | 62.8 dB | extracted |
+| Phase error of the worst output pair (rx_lo_phase) | at most 1 deg | 0.22 deg | 0.39 deg | 0.46 deg | 0.29 deg | 0.13 deg | extracted |
+| Phase error of the worst output pair, mean + 3 sigma of 10 samples (rx_lo_phase_mismatch) | at most 1 deg | 1.78 deg, open | | | | | extracted |
+| LO amplitude at the gate nets, least to greatest (rx_lo_amplitude_low, rx_lo_amplitude_high) | 392 to 494 mV (440 mV +-1 dB) | 552 to 554 mV | 407 to 411 mV | 491 to 495 mV | 638 to 640 mV | 441 to 443 mV | extracted |
+| Third harmonic at the gate nets (rx_lo_third_harmonic) | at most 5 % | 2.08 % | 1.77 % | 2.91 % | 1.72 % | 1.41 % | extracted |
+| 5.6 GHz leakage into the shared RF source, no mismatch (rx_leakage) | at most -50 dBm | -119.7 dBm | | | | | extracted |
+| 2.8 GHz leakage into the RF source (recorded) | | -103.8 dBm | | | | | extracted |
+| Supply current of the generator with its tanks, LO on (rx_generator_current) | at most 16 mA | 15.77 mA | | | | | extracted |
+| Supply current of the pair, LO on (recorded) | | 6.02 mA | | | | | extracted |
+| Peak-to-peak on a generator output after a kick, bias started (rx_quiet) | at most 10 mV | QUIET_TT | QUIET_SS_HOT | QUIET_SS_COLD | QUIET_FF_COLD | QUIET_FF_HOT | extracted |
+
+Two of the generator's own rows are open, and both stand in `signoff/pending` with their best figures after three recorded attempts each. The amplitude spreads over 3.9 dB from ss_hot to ff_cold, because it is set open loop from VREF and the limiting chains switch the output pairs less fully at the slow, hot corners. The low row holds and the high row does not, at tt, ss_cold and ff_cold (note LO amplitude over the corners). Over mismatch the pairs' phase errors are random from pair to pair and reach 1.25 degrees on the worst of the 10 samples, which comes from each pair's own chain and not from the resistors or the tanks (note LO phase over mismatch). The locked rows rx_function_typ and rx_gain are met at every corner, and the image rejection stays at least 48 dB.
+
+The output stage's headroom (`signoff sim signoff/luzsh_rx.toml rx_headroom --schematic`, on commit c9dafe8 with 6 % more tail current than this page) leaves the tail 22 to 37 mV at ff_hot and ff_cold and -19 mV at ss_hot. The switching device and the cascode leave saturation at the trough for part of each cycle (-52 to -104 mV and +97 to -308 mV while they carry at least half their peak current), as a limiting output stage does. At ff_cold the drain's crest is 2.16 V, and the largest voltage between two terminals of any output device is the cascode's 1.28 V, under the kit's 1.32 V (design review, R38).
+
+The planted fault ppf_wrong_node takes the capacitor of the polyphase filter's second-stage 90-degree output from F0 instead of F180. It was sized first on a patched copy with rx_phase at tt, where the filter's third stage restored most of the quadrature but the 45- and 135-degree pairs turned by -3.3 and +3.7 degrees. In the sign-off run it fails rx_lo_phase.
 
 ## Running
 
