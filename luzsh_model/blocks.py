@@ -168,10 +168,8 @@ def switching_window(table):
     return slice(len(time) - count, len(time))
 
 
-def lo_terms(table):
-    window = switching_window(table)
-    time = table["time"][window]
-    gates = [fundamental(time, table[f"g_{phase}"][window]) for phase in PHASES]
+def gate_errors(gates):
+    """a_lo, the common phase and the model's eight LO terms from each phase's (amplitude, cosine phase)."""
     amplitude = sum(a for a, _ in gates) / 4
     # reference: the mean of each phase's angle plus its nominal lag
     reference = numpy.angle(sum(numpy.exp(1j * (angle + index * math.pi / 2))
@@ -182,6 +180,12 @@ def lo_terms(table):
         error = angle - (reference - index * math.pi / 2)
         terms[f"delta_phase_lo_{phase}"] = math.atan2(math.sin(error), math.cos(error))
     return terms
+
+
+def lo_terms(table):
+    window = switching_window(table)
+    time = table["time"][window]
+    return gate_errors([fundamental(time, table[f"g_{phase}"][window]) for phase in PHASES])
 
 
 def softplus(x):
