@@ -361,7 +361,36 @@ The pair's weaker channel against the LO power available per phase at tt, ss_hot
 
 The pair's offset, NF and IIP2 over mismatch are not judged on their own. Each channel is the single channel's cells, whose rows hold them. The NF is 2.5 to 2.7 dB above the single channel's, because the source drives two transconductor inputs through the shared pins (note Noise figure of the quadrature pair). A receiver whose budget needs the single channel's NF should use one channel.
 
+Receiver mixer with its LO generator
+------------------------------------
+
+luzsh_rx is the pair driven by its own LO generator, luzsh_lo_gen, from one differential LO. The generator makes the eight phases on chip and drives each gate net through its own 1 pF coupling, so the receiver needs neither four external phases nor an LO power held within a window. The pins and conditions that differ from the pair are below (note LO generator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin or condition
+     - Description
+   * - VDD, VSS
+     - 1.08 to 1.32 V. At tt with the LO on the receiver draws 21.79 mA, of which the generator with its tanks takes 15.77 mA and the pair 6.02 mA (rx_idle).
+   * - LOP, LON
+     - One differential LO at 2.8 GHz, 0 dBm available from 100 ohm differential nominal, square or sine. Each pin goes through the ladder's series coils (2.4 and 5.6 nH) to the generator. Edges of 60 ps were simulated, with a 22 % third harmonic.
+   * - LO input range
+     - LO_RANGE
+   * - LO band
+     - LO_BAND
+   * - RFP, RFN, IFIP, IFIN, IFQP, IFQN
+     - As the pair.
+   * - Generator outputs P0 to P315
+     - Inside luzsh_rx. Each drives one gate net through luzsh_lo_in. Amplitude at the gates 407 to 640 mV over the corners, third harmonic at most 2.9 %.
+
+The performance of the receiver at every corner is in the README (section The receiver with its LO generator), from the sign-off run ``signoff run signoff/luzsh_rx.toml`` at commit dc48d4e. In short, the weaker channel converts with 2.26 dB at tt and at least 0.59 dB at every corner (ss_hot), the image rejection is 48.2 to 70.3 dB over the corners, and the 5.6 GHz leakage into the RF source is -119.7 dBm at tt without mismatch. Two of the generator's own rows are open: its amplitude rises to 640 mV at ff_cold against the 494 mV that its row allows, and its pairs' phase error reaches 1.83 degrees as mean plus three sigma over 10 mismatch samples against 1 degree.
+
+.. image:: datasheet_rx.png
+
+The receiver's weaker channel (left) and image rejection (right) against the LO power at LOP and LON at tt, ss_hot and ff_hot, from ``make rx-lo-sweep`` at a 4 ps step with both cores extracted. RX_PLOT_NOTE The plot is drawn by ``make datasheet-rx-plot``.
+
 Limits of use
 -------------
 
-At ff_hot the stack has the least room. The switches keep 3 mV above saturation at the crest with -2 dBm of LO, and the gain (0.96 dB extracted) holds because they leave saturation for only part of each cycle. The LO amplitude must stay inside the window above, and the later on-chip LO generator must hold it there. The IIP2 figures are the model's. The cross-check on transistors gives how far they can be trusted. The even-order products were taken at 1 MHz spacing, where the tail's DC rejection holds. At wider spacing the tail's capacitance lowers that rejection, which the model does not hold.
+At ff_hot the stack has the least room. The switches keep 3 mV above saturation at the crest with -2 dBm of LO, and the gain (0.96 dB extracted) holds because they leave saturation for only part of each cycle. The LO amplitude must stay inside the window above. In luzsh_rx the generator sets it on chip, about 410 mV at the gates at ss_hot, inside that window, and 440 to 640 mV at the other corners, where the gain rows hold. The stack's headroom at those amplitudes was not swept. The IIP2 figures are the model's. The cross-check on transistors gives how far they can be trusted. The even-order products were taken at 1 MHz spacing, where the tail's DC rejection holds. At wider spacing the tail's capacitance lowers that rejection, which the model does not hold.

@@ -53,3 +53,68 @@ Accuracy
 --------
 
 An amplitude difference between the pairs does not turn either channel's doubled LO (design review, R34), and a differential second harmonic has no 5.6 GHz part (R35). What sets the image rejection is each pair's phase against the others. The polyphase filter holds the quadrature, the resistive network holds the 45-degree nodes half way, and the four chains are the same circuit, so the phases agree at every corner to the filter's residue. Mismatch adds the first stage's and the chains' offsets, the network's resistor match and the filter's.
+
+Results
+-------
+
+From the sign-off run ``signoff run signoff/luzsh_rx.toml`` at commit dc48d4e, with both cores extracted and the generator as a schematic. The full table at every corner is in the README (section The receiver with its LO generator).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ff_hot
+   * - Gain of the weaker channel
+     - 2.26 dB
+     - 0.59 dB
+     - 1.71 dB
+     - 3.15 dB
+     - 1.14 dB
+   * - Image rejection
+     - 55.3 dB
+     - 54.0 dB
+     - 70.3 dB
+     - 48.2 dB
+     - 62.8 dB
+   * - Worst output pair's phase error
+     - 0.22 deg
+     - 0.39 deg
+     - 0.46 deg
+     - 0.29 deg
+     - 0.13 deg
+   * - Amplitude at the gate nets
+     - 552 to 554 mV
+     - 407 to 411 mV
+     - 491 to 495 mV
+     - 638 to 640 mV
+     - 441 to 443 mV
+   * - Third harmonic at the gate nets
+     - 2.08 %
+     - 1.77 %
+     - 2.91 %
+     - 1.72 %
+     - 1.41 %
+   * - Peak-to-peak after a kick, LO input terminated
+     - 0.13 mV
+     - 0.05 mV
+     - 0.11 mV
+     - 0.21 mV
+     - 0.07 mV
+
+At tt the generator with its tanks draws 15.77 mA and the pair 6.02 mA, and the leakage into the RF source without mismatch is -119.7 dBm at 5.6 GHz and -103.8 dBm at 2.8 GHz. Over the 10 mismatch samples at tt the worst pair's phase error ranges from 0.35 to 1.25 degrees, 1.83 degrees as mean plus three sigma, against the 1 degree of the project's own row (note LO phase over mismatch). The amplitude's spread over the corners misses its high row (note LO amplitude over the corners).
+
+rx_quiet ramps the supply from 0 in 1 us without an operating point, kicks LOP and LON differentially at 1.005 us and judges 1.015 to 1.025 us, about 25 tank time constants later. The generator's current was within 0.4 to 0.8 % of its operating point at every corner, so each figure counts (design review, R32).
+
+Time steps
+----------
+
+rx_conv runs at 2 ps. At 4 ps its gains moved by 0.047 and 0.050 dB at tt against 2 ps, and at 8 ps the Q channel's by 0.032 dB, both over the 0.02 dB that a coarser step may move them. rx_quiet runs at 10 ps, where quiet_mv and the tail ratio moved by under 0.0001 mV and 0.0001 against 5 ps. These two trials were single ``signoff sim --schematic`` runs at tt on commit 184881b, before the generator's later changes. rx_phase was tried at 4 ps against 2 ps on the circuit of this page (``signoff sim --schematic`` at tt), where the amplitude moved by 0.004 dB, the worst pair's phase error by 0.015 degrees and the third harmonic by 0.014 points, so it runs at 4 ps. The sign-off figures above were taken at 2 ps. rx_idle runs at 4 ps, and at 8 ps its currents came out the same to every printed digit, but the schematic's leakage sits at the measurement's floor, so the step's effect on the leakage was not seen and it stays at 4 ps. rx_headroom, a design aid, runs at 2 ps and was not tried.
+
+Planted fault
+-------------
+
+ppf_wrong_node takes the capacitor of the polyphase filter's second-stage 90-degree output from F0 instead of F180. Sized first with rx_phase at tt on a patched copy (scratch run, schematic core), the filter's third stage restored most of the quadrature (90.4 degrees at its output) but left the 90/270 phases about 1 dB smaller, so the resistive 45-degree nodes moved off the midpoint and the 45/225 and 135/315 pairs turned by -3.3 and +3.7 degrees. The sign-off run's faults check caught it on rx_lo_phase.

@@ -22,7 +22,7 @@ As a check on sample 5, the terms put the Q channel's 135/315 pair 1.171 degrees
 What was run
 ------------
 
-The rx_phase samples come from the receiver's sign-off run in the main checkout (``signoff run signoff/luzsh_rx.toml -j 6``, row rx_lo_phase_mismatch, 10 samples at tt). Their rx_phase.dat and post.log files were copied to ``build/rx_phase_samples/`` before a later run could empty them. Sample 5 has the largest phase error, 1.249 degrees (sample 6 follows at 1.247).
+The rx_phase samples come from the receiver's sign-off run (``signoff run signoff/luzsh_rx.toml`` at commit dc48d4e, row rx_lo_phase_mismatch, 10 samples at tt). Their rx_phase.dat and post.log files were copied to ``build/rx_phase_samples/`` before a later run could empty them. Sample 5 has the largest phase error, 1.249 degrees (sample 6 follows at 1.247).
 
 The model's terms at tt without mismatch come from the model bench at commit dc48d4e:
 

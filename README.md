@@ -145,14 +145,14 @@ The figures below come from the sign-off run `signoff run signoff/luzsh_rx.toml`
 | I/Q phase error | | +0.20 deg | -0.21 deg | +0.00 deg | +0.44 deg | +0.07 deg | extracted |
 | Image rejection (rx_image_rejection) | at least 35 dB | 55.3 dB | 54.0 dB | 70.3 dB | 48.2 dB | 62.8 dB | extracted |
 | Phase error of the worst output pair (rx_lo_phase) | at most 1 deg | 0.22 deg | 0.39 deg | 0.46 deg | 0.29 deg | 0.13 deg | extracted |
-| Phase error of the worst output pair, mean + 3 sigma of 10 samples (rx_lo_phase_mismatch) | at most 1 deg | 1.78 deg, open | | | | | extracted |
+| Phase error of the worst output pair, mean + 3 sigma of 10 samples (rx_lo_phase_mismatch) | at most 1 deg | 1.83 deg, open | | | | | extracted |
 | LO amplitude at the gate nets, least to greatest (rx_lo_amplitude_low, rx_lo_amplitude_high) | 392 to 494 mV (440 mV +-1 dB) | 552 to 554 mV | 407 to 411 mV | 491 to 495 mV | 638 to 640 mV | 441 to 443 mV | extracted |
 | Third harmonic at the gate nets (rx_lo_third_harmonic) | at most 5 % | 2.08 % | 1.77 % | 2.91 % | 1.72 % | 1.41 % | extracted |
 | 5.6 GHz leakage into the shared RF source, no mismatch (rx_leakage) | at most -50 dBm | -119.7 dBm | | | | | extracted |
 | 2.8 GHz leakage into the RF source (recorded) | | -103.8 dBm | | | | | extracted |
 | Supply current of the generator with its tanks, LO on (rx_generator_current) | at most 16 mA | 15.77 mA | | | | | extracted |
 | Supply current of the pair, LO on (recorded) | | 6.02 mA | | | | | extracted |
-| Peak-to-peak on a generator output after a kick, bias started (rx_quiet) | at most 10 mV | QUIET_TT | QUIET_SS_HOT | QUIET_SS_COLD | QUIET_FF_COLD | QUIET_FF_HOT | extracted |
+| Peak-to-peak on a generator output after a kick, bias started (rx_quiet) | at most 10 mV | 0.13 mV | 0.05 mV | 0.11 mV | 0.21 mV | 0.07 mV | extracted |
 
 Two of the generator's own rows are open, and both stand in `signoff/pending` with their best figures after three recorded attempts each. The amplitude spreads over 3.9 dB from ss_hot to ff_cold, because it is set open loop from VREF and the limiting chains switch the output pairs less fully at the slow, hot corners. The low row holds and the high row does not, at tt, ss_cold and ff_cold (note LO amplitude over the corners). Over mismatch the pairs' phase errors are random from pair to pair and reach 1.25 degrees on the worst of the 10 samples, which comes from each pair's own chain and not from the resistors or the tanks (note LO phase over mismatch). The locked rows rx_function_typ and rx_gain are met at every corner, and the image rejection stays at least 48 dB.
 
@@ -173,31 +173,36 @@ The pair's conversion bench at typical, which prints both channels' gains, the I
     make extract
     signoff sim signoff/luzsh_iq.toml iq_conv --corner tt --samples 0
 
+The receiver's conversion bench at typical, with the LO from its generator, which prints the same figures as the pair's:
+
+    make extract
+    signoff sim signoff/luzsh_rx.toml rx_conv --corner tt --samples 0
+
 The behavioural model, built by Verilator 5 into `build/model/luzsh_mixer_model` and run from Python with `luzsh_model.run_model` (note Behavioural model). Its command benches model and agree simulate the blocks of the extracted core and then run it:
 
     make model
     make extract
     signoff sim signoff/luzsh.toml model --corner tt
 
-The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of the three configurations (`signoff run signoff/luzsh_core.toml`, `signoff run signoff/luzsh.toml`, then `signoff run signoff/luzsh_iq.toml`), which fails on a FAIL or ERROR from any:
+The tests, that is the unit tests of the measurement and netlist code, the model's known-answer tests, the layout drawn from its script and extracted, and the whole sign-off run of the four configurations (`signoff run signoff/luzsh_core.toml`, `signoff run signoff/luzsh.toml`, `signoff run signoff/luzsh_iq.toml`, then `signoff run signoff/luzsh_rx.toml`), which fails on a FAIL or ERROR from any:
 
     make test
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 2303 s (38.4 minutes) at commit a6db18b, over the 30-minute aim. The sign-off run of `signoff/luzsh.toml` is most of it: 941 s for its rows and 1057 s for its three faults, whose check gives each fault a share of the cores, and load_narrow's rerun of the 30 model samples at tt is the longest of them (a model sample takes 80 to 86 s with eight runs on the machine). `signoff/luzsh_iq.toml` took 107 s for its rows and 47 s for its fault, `signoff/luzsh_core.toml` about a minute, and the unit tests, the model's build, the layout and the extraction the rest. Each new deck's time step was tried at twice its value first: iq_conv and iq_idle moved under 0.012 dB and run at 4 ps, while the single channel's conv moved its gain by 0.020 dB and idle its worst leakage by 0.027 dB, so both stay at 2 ps (note Quadrature pair). No row was dropped for time.
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make datasheet-plots` and `make datasheet-pair-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make rx-lo-sweep`, `make rx-band` and `make rx-irr-mismatch` (the receiver over its LO input power, over the LO band and over 30 mismatch samples, note Receiver LO power sweep, note Receiver band sweep, note Receiver image rejection over mismatch), the bench rx_headroom (the generator's output stage, run with `--schematic`), `python3 -m luzsh_model.rx_lo` (the model's IIP2 with the generator's LO imbalance, note Receiver LO imbalance in the model's IIP2), `make datasheet-plots`, `make datasheet-pair-plot` and `make datasheet-rx-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
 | Path | Contents |
 |---|---|
-| `spice/` | One subcircuit per block, the core, the channel's and the pair's top cells and the coil model |
+| `spice/` | One subcircuit per block, the core, the channel's, the pair's and the receiver's top cells, the LO generator and the coil models |
 | `layout/` | The core's klayout.db script, its picture script, and the merge of the extracted netlist's fingers |
-| `benches/` | ngspice decks: conv, idle, noise, startup, the model's block simulations and the two-tone cross-check of the channel, iq_conv and iq_idle of the pair, and the design aids with no row (headroom, iq_noise, rf_input, iq_rf_input) |
+| `benches/` | ngspice decks: conv, idle, noise, startup, the model's block simulations and the two-tone cross-check of the channel, iq_conv and iq_idle of the pair, rx_conv, rx_phase, rx_idle and rx_quiet of the receiver, and the design aids with no row (headroom, iq_noise, rf_input, iq_rf_input, rx_headroom) |
 | `model/` | The behavioural model in SystemVerilog |
-| `luzsh_model/` | The command benches model, agree and cross, the fit of the model's terms from the block simulations, the Verilated model's runner, and the error budget |
-| `luzsh_measure/` | DFT, window means, the pair's gain, phase and image-rejection figures, the input impedance, the IIP2 and IIP3 extraction and the noise-figure estimator |
-| `signoff/` | The three sign-off configurations, the cells and benches of the channel and of the pair that the crossings include too, the drawn core and spice settings that both share, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
+| `luzsh_model/` | The command benches model, agree and cross, the fit of the model's terms from the block simulations, the Verilated model's runner, the error budget, and the model's IIP2 with the generator's LO terms |
+| `luzsh_measure/` | DFT, window means, the pair's and the receiver's gain, phase and image-rejection figures, the generator's phase, amplitude, harmonic, idle and quiet figures, the input impedance, the IIP2 and IIP3 extraction and the noise-figure estimator |
+| `signoff/` | The four sign-off configurations, the cells and benches of the channel, the pair and the receiver, which the crossings include too, the drawn core and spice settings that both share, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
 | `design/` | The crossings' corners and their configurations for the channel and the pair, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, the quadrature pair, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records of the channel and the pair, and design notes |
+| `doc/` | Datasheet and its plots, design review table, the quadrature pair, the LO generator and its sweeps, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records of the channel and the pair, and design notes |
