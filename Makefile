@@ -213,3 +213,51 @@ IQ_NOISE_OUT := build/iq_noise
 iq-noise: all extract
 	$(SIGNOFF) validate signoff/luzsh_iq.toml
 	$(SIGNOFF) sim signoff/luzsh_iq.toml iq_noise --corner $(IQ_NOISE_CORNERS) -j $(SIM_JOBS) --out $(IQ_NOISE_OUT)
+
+# The receiver's LO power, -6 to +4 dBm differential in 2 dB steps, as each
+# side's open-circuit level lo_amp = 0.368 V x 10^(P/20). The receiver sweeps
+# run rx_conv at 4 ps, which reads the gains about 0.05 dB off the 2 ps deck
+# that signs off, and --samples 0 keeps them to the corners.
+RX_CONFIG := signoff/luzsh_rx.toml
+RX_STEP := 4e-12
+RX_LO_CORNERS := tt,ss_hot,ff_hot
+RX_LO_AMPLITUDES := 0.184,0.232,0.292,0.368,0.463,0.583
+RX_LO_OUT := build/rx_lo_sweep
+
+.PHONY: rx-lo-sweep rx-band rx-irr-mismatch
+
+rx-lo-sweep: all
+	$(SIGNOFF) validate $(RX_CONFIG)
+	mkdir -p $(RX_LO_OUT)
+	$(SIGNOFF) sim $(RX_CONFIG) rx_conv --samples 0 --corner $(RX_LO_CORNERS) --at lo_amp=$(RX_LO_AMPLITUDES) \
+		--at tstep=$(RX_STEP) -j $(SIM_JOBS) --out $(RX_LO_OUT)/rx_conv 2>&1 | tee $(RX_LO_OUT)/rx_conv.log
+	@echo
+	@$(SWEEP_TABLE) rx-lo-power --corners $(RX_LO_CORNERS) --amplitudes $(RX_LO_AMPLITUDES) --step $(RX_STEP) \
+		$(RX_LO_OUT)/rx_conv.log
+
+# The LO at both ends of the band and at its centre, the RF 10 MHz above twice
+# the LO. lo_freq stays on a 10 MHz grid, so the window holds whole periods.
+RX_BAND_CORNERS := tt,ss_hot,ff_cold
+RX_BAND_FREQUENCIES := 2.58e9,2.8e9,2.93e9
+RX_BAND_OUT := build/rx_band
+
+rx-band: all
+	$(SIGNOFF) validate $(RX_CONFIG)
+	mkdir -p $(RX_BAND_OUT)
+	$(SIGNOFF) sim $(RX_CONFIG) rx_conv --samples 0 --corner $(RX_BAND_CORNERS) --at lo_freq=$(RX_BAND_FREQUENCIES) \
+		--at tstep=$(RX_STEP) -j $(SIM_JOBS) --out $(RX_BAND_OUT)/rx_conv 2>&1 | tee $(RX_BAND_OUT)/rx_conv.log
+	@echo
+	@$(SWEEP_TABLE) rx-band --corners $(RX_BAND_CORNERS) --frequencies $(RX_BAND_FREQUENCIES) --step $(RX_STEP) \
+		$(RX_BAND_OUT)/rx_conv.log
+
+# image rejection of the receiver over 30 mismatch samples at tt
+RX_SAMPLES := 30
+RX_MISMATCH_OUT := build/rx_irr_mismatch
+
+rx-irr-mismatch: all
+	$(SIGNOFF) validate $(RX_CONFIG)
+	mkdir -p $(RX_MISMATCH_OUT)
+	$(SIGNOFF) sim $(RX_CONFIG) rx_conv --samples $(RX_SAMPLES) --corner tt --at tstep=$(RX_STEP) \
+		-j $(SIM_JOBS) --out $(RX_MISMATCH_OUT)/rx_conv 2>&1 | tee $(RX_MISMATCH_OUT)/rx_conv.log
+	@echo
+	@$(SWEEP_TABLE) rx-mismatch --samples $(RX_SAMPLES) --corner tt $(RX_MISMATCH_OUT)/rx_conv

@@ -12,8 +12,12 @@ Luzsh receiver conversion gain, I/Q error and image rejection, LO from the on-ch
 vdd vdd 0 {vdd}
 
 * RF: -30 dBm available from 100 ohm differential, 14.14 mV open-circuit each side
-vrfp rfsp 0 dc 0 sin(0 14.142m 5.61g 0 0 0)
-vrfn rfsn 0 dc 0 sin(0 14.142m 5.61g 0 0 180)
+* The RF follows lo_freq (lo_diff.spice), so a band sweep keeps the 10 MHz IF.
+* Move lo_freq only with signoff's --at, which also hands it to the post script
+* as SIGNOFF_LO_FREQ. A new default written here would not reach the measurement.
+.param rf_freq={2*lo_freq+10meg}
+vrfp rfsp 0 dc 0 sin(0 14.142m {rf_freq} 0 0 0)
+vrfn rfsn 0 dc 0 sin(0 14.142m {rf_freq} 0 0 180)
 rrfp rfsp rfp 50
 rrfn rfsn rfn 50
 
@@ -27,9 +31,11 @@ cifi ifip ifin 1p
 rifq ifqp ifqn 1k
 cifq ifqp ifqn 1p
 
-* RF and LO repeat every 100 ns, so 50 to 150 ns is one whole IF period
+* RF and LO repeat every 100 ns for any LO on a 10 MHz grid, so 50 to 150 ns
+* is one whole IF period
 * 4 ps and 8 ps move a channel's gain by 0.05 and 0.03 dB against 2 ps at tt
-.tran 2p 150n 0 2p
+.param tstep=2p
+.tran {tstep} 150n 0 {tstep}
 .save v(ifip) v(ifin) v(ifqp) v(ifqn) v(rfp) v(rfn) v(xdut.xrx.gi0) v(xdut.xrx.gq45)
 
 .control

@@ -1,4 +1,4 @@
-"""Tables of the LO-power sweeps, the crossings and the RF input impedance, read from what signoff sim printed."""
+"""Tables of the LO-power, band and mismatch sweeps, the crossings and the RF input impedance, read from what signoff sim printed."""
 
 import argparse
 import math
@@ -17,6 +17,11 @@ SWITCH = ["switch_p0_margin_mv", "switch_p90_margin_mv", "switch_n0_margin_mv"]
 LEAST_MARGIN = {"tail": 40.0, "transconductor": 30.0, "switch": 30.0}
 
 SOURCE_OHM = 50.0
+
+# the receiver's lo_amp for 0 dBm available from 100 ohm differential
+RX_ZERO_DBM_V = 0.368
+
+RX_FIGURES = ["gain_i_db", "gain_q_db", "irr_db", "gate_i_mv", "gate_q_mv"]
 
 
 def read_runs(paths):
@@ -67,6 +72,26 @@ def simple_table(header, rows):
     lines += ["  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip() for row in rows]
     lines.append(rule)
     return "\n".join(lines)
+
+
+def read_samples(folder, bench, corner):
+    """Figures of every mismatch sample at one corner in a signoff sim output folder, from each run's post.log.
+
+    signoff sim prints only the spread over the samples, so the table reads the runs themselves.
+    """
+    runs = {}
+    for log in sorted(Path(folder).glob(f"spec/{bench}/{corner}_*sample_*/post.log")):
+        match = re.fullmatch(rf"{corner}(?:_[-+.\w]+?)?_sample_(\d+)", log.parent.name)
+        if not match:
+            continue
+        values = {}
+        for line in log.read_text().splitlines():
+            figure = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+            if figure:
+                values[figure.group(1)] = float(figure.group(2))
+        if values:
+            runs[(bench, corner, (("sample", float(match.group(1))),))] = values
+    return runs
 
 
 def available_dbm(amplitude):
@@ -175,6 +200,80 @@ def iq_lo_power(arguments, table):
         print(f"centre {centre:+.2f} dBm, lo_amp {math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (centre / 10)):.3f} V")
 
 
+def receiver_dbm(amplitude):
+    return 20 * math.log10(amplitude / RX_ZERO_DBM_V)
+
+
+def receiver_row(table, corner, point):
+    figures = {name: table.least("rx_conv", corner, point, [name]) for name in RX_FIGURES}
+    cells = [text(figures["gain_i_db"], 2), text(figures["gain_q_db"], 2), text(figures["irr_db"], 1),
+             text(figures["gate_i_mv"], 0), text(figures["gate_q_mv"], 0)]
+    return figures, cells
+
+
+def rx_lo_power(arguments, table):
+    header = ["Corner", "LO dBm", "lo_amp V", "Gain I dB", "Gain Q dB", "IRR dB", "Gate I mV", "Gate Q mV"]
+    rows = []
+    points = {corner: [] for corner in arguments.corners}
+    for corner in arguments.corners:
+        for amplitude in arguments.amplitudes:
+            point = tuple(sorted([("lo_amp", amplitude), ("tstep", arguments.step)]))
+            figures, cells = receiver_row(table, corner, point)
+            rows.append([corner, f"{round(receiver_dbm(amplitude), 1) + 0.0:+.1f}", f"{amplitude:.3f}"] + cells)
+            if figures["gain_i_db"] is not None and figures["gain_q_db"] is not None:
+                points[corner].append((receiver_dbm(amplitude), [min(figures["gain_i_db"], figures["gain_q_db"])]))
+    print(simple_table(header, rows))
+
+    # weaker channel at 0 dB or more, per corner
+    print()
+    for corner in arguments.corners:
+        swept = sorted(points[corner])
+        inside = [f"{power:+.1f}" for power, slacks in swept if slacks[0] >= 0]
+        line = f"window at {corner}: {', '.join(inside) + ' dBm' if inside else 'no point swept'}"
+        edge = window_edges(swept) if len(swept) >= 2 else None
+        if edge is not None:
+            low, high = edge
+            line += (f", edges {'below the sweep' if low is None else f'{low:+.2f} dBm'} to "
+                     f"{'above the sweep' if high is None else f'{high:+.2f} dBm'}")
+        print(line)
+
+
+def rx_band(arguments, table):
+    header = ["Corner", "LO GHz", "RF GHz", "Gain I dB", "Gain Q dB", "IRR dB", "Gate I mV", "Gate Q mV"]
+    rows = []
+    for corner in arguments.corners:
+        for frequency in arguments.frequencies:
+            point = tuple(sorted([("lo_freq", frequency), ("tstep", arguments.step)]))
+            _, cells = receiver_row(table, corner, point)
+            rows.append([corner, f"{frequency / 1e9:.2f}", f"{(2 * frequency + 10e6) / 1e9:.2f}"] + cells)
+    print(simple_table(header, rows))
+
+
+def rx_mismatch(arguments, table):
+    header = ["Sample", "Gain I dB", "Gain Q dB", "Gain error dB", "Phase error deg", "IRR dB"]
+    rows = []
+    rejections = {}
+    for sample in range(1, arguments.samples + 1):
+        point = (("sample", float(sample)),)
+        figures = {name: table.least("rx_conv", arguments.corner, point, [name])
+                   for name in ["gain_i_db", "gain_q_db", "iq_gain_error_db", "iq_phase_error_deg", "irr_db"]}
+        rows.append([str(sample), text(figures["gain_i_db"], 2), text(figures["gain_q_db"], 2),
+                     text(figures["iq_gain_error_db"], 3), text(figures["iq_phase_error_deg"], 3),
+                     text(figures["irr_db"], 1)])
+        if figures["irr_db"] is not None:
+            rejections[sample] = figures["irr_db"]
+    print(simple_table(header, rows))
+    if len(rejections) < 2:
+        return
+
+    worst = min(rejections, key=rejections.get)
+    values = list(rejections.values())
+    mean = sum(values) / len(values)
+    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    print(f"\nIRR over {len(values)} samples at {arguments.corner}: worst {text(rejections[worst], 1)} dB (sample {worst}), "
+          f"mean {text(mean, 1)} dB, sigma {text(sigma, 2)} dB")
+
+
 def rf_impedance(arguments, table):
     header = ["Bench", "Corner", "R ohm", "X ohm", "R par ohm", "C par fF", "Gate mV"]
     rows = []
@@ -238,13 +337,34 @@ def main(argv):
     impedance.add_argument("--corners", type=names, required=True)
     impedance.add_argument("logs", nargs="+")
 
+    receiver = tables.add_parser("rx-lo-power")
+    receiver.add_argument("--corners", type=names, required=True)
+    receiver.add_argument("--amplitudes", type=numbers, required=True)
+    receiver.add_argument("--step", type=float, required=True)
+    receiver.add_argument("logs", nargs="+")
+
+    band = tables.add_parser("rx-band")
+    band.add_argument("--corners", type=names, required=True)
+    band.add_argument("--frequencies", type=numbers, required=True)
+    band.add_argument("--step", type=float, required=True)
+    band.add_argument("logs", nargs="+")
+
+    mismatch = tables.add_parser("rx-mismatch")
+    mismatch.add_argument("--samples", type=int, required=True)
+    mismatch.add_argument("--corner", required=True)
+    mismatch.add_argument("folder")
+
     arguments = parser.parse_args(argv[1:])
-    table = Table(read_runs(arguments.logs))
+    if arguments.table == "rx-mismatch":
+        table = Table(read_samples(arguments.folder, "rx_conv", arguments.corner))
+    else:
+        table = Table(read_runs(arguments.logs))
     if not table.runs:
         print("no run printed a figure", file=sys.stderr)
         return 1
 
-    modes = {"lo-power": lo_power, "crossings": crossings, "iq-lo-power": iq_lo_power, "rf-impedance": rf_impedance}
+    modes = {"lo-power": lo_power, "crossings": crossings, "iq-lo-power": iq_lo_power, "rf-impedance": rf_impedance,
+             "rx-lo-power": rx_lo_power, "rx-band": rx_band, "rx-mismatch": rx_mismatch}
     modes[arguments.table](arguments, table)
 
     # A run that printed nothing is a failed run, not a point outside the window.

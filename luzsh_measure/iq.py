@@ -3,6 +3,7 @@ phase error and the image rejection from one tone, and the pair's idle figures."
 
 import cmath
 import math
+import os
 
 from .waveform import MeasureError, column, dbm, mean, read_wrdata, tone
 
@@ -44,18 +45,37 @@ def quadrature(if_i, if_q, rf):
             "irr_db": 10 * math.log10(wanted / image)}
 
 
+def frequencies():
+    """LO and RF in Hz, from signoff's SIGNOFF_LO_FREQ where a band sweep sets lo_freq.
+
+    The RF stays 10 MHz above twice the LO, as rx_conv sets it. The window holds whole periods
+    only for an LO on a 10 MHz grid, which tone() checks.
+    """
+    given = os.environ.get("SIGNOFF_LO_FREQ")
+    if not given:
+        return LO_HZ, RF_HZ
+    try:
+        lo = float(given)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LO_FREQ is {given[:40]}, not a number in Hz") from None
+    if not lo > 0:
+        raise MeasureError(f"SIGNOFF_LO_FREQ is {given[:40]}")
+    return lo, 2 * lo + IF_HZ
+
+
 def pair_conv(path):
     """Conversion figures of a quadrature pair from a file with the columns vifi, vifq, vrf, vgi and vgq."""
     data = read_wrdata(path)
     time = column(data, "time")
+    lo, rf_hz = frequencies()
     if_i = tone(time, column(data, "vifi"), IF_HZ, *WINDOW)
     if_q = tone(time, column(data, "vifq"), IF_HZ, *WINDOW)
-    rf = tone(time, column(data, "vrf"), RF_HZ, *WINDOW)
+    rf = tone(time, column(data, "vrf"), rf_hz, *WINDOW)
     figures = quadrature(if_i, if_q, rf)
 
     # LO amplitude on one I and one Q gate net, for the LO power sweep
-    figures["gate_i_mv"] = 1e3 * abs(tone(time, column(data, "vgi"), LO_HZ, *WINDOW))
-    figures["gate_q_mv"] = 1e3 * abs(tone(time, column(data, "vgq"), LO_HZ, *WINDOW))
+    figures["gate_i_mv"] = 1e3 * abs(tone(time, column(data, "vgi"), lo, *WINDOW))
+    figures["gate_q_mv"] = 1e3 * abs(tone(time, column(data, "vgq"), lo, *WINDOW))
     return figures
 
 

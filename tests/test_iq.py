@@ -3,6 +3,7 @@ import math
 import tempfile
 import unittest
 from pathlib import Path
+from unittest import mock
 
 from luzsh_measure import iq
 from luzsh_measure.waveform import MeasureError
@@ -17,14 +18,15 @@ def image_rejection(ratio, degrees):
     return 10 * math.log10((1 + 2 * ratio * cosine + ratio ** 2) / (1 - 2 * ratio * cosine + ratio ** 2))
 
 
-def conv_columns(amplitude_i, amplitude_q, q_lead_deg, rf=0.01):
+def conv_columns(amplitude_i, amplitude_q, q_lead_deg, rf=0.01, lo_hz=iq.LO_HZ):
     omega_if = 2 * math.pi * iq.IF_HZ
     lead = math.radians(q_lead_deg)
+    rf_hz = 2 * lo_hz + iq.IF_HZ
     time, vifi = samples(150e-9, lambda t: amplitude_i * math.cos(omega_if * t + 0.3), STEP)
     _, vifq = samples(150e-9, lambda t: amplitude_q * math.cos(omega_if * t + 0.3 + lead), STEP)
-    _, vrf = samples(150e-9, lambda t: rf * math.cos(2 * math.pi * iq.RF_HZ * t), STEP)
-    _, vgi = samples(150e-9, lambda t: 0.45 * math.cos(2 * math.pi * iq.LO_HZ * t) + 0.6, STEP)
-    _, vgq = samples(150e-9, lambda t: 0.44 * math.cos(2 * math.pi * iq.LO_HZ * t - math.pi / 4) + 0.6, STEP)
+    _, vrf = samples(150e-9, lambda t: rf * math.cos(2 * math.pi * rf_hz * t), STEP)
+    _, vgi = samples(150e-9, lambda t: 0.45 * math.cos(2 * math.pi * lo_hz * t) + 0.6, STEP)
+    _, vgq = samples(150e-9, lambda t: 0.44 * math.cos(2 * math.pi * lo_hz * t - math.pi / 4) + 0.6, STEP)
     return {"time": time, "vifi": vifi, "vifq": vifq, "vrf": vrf, "vgi": vgi, "vgq": vgq}
 
 
@@ -88,6 +90,16 @@ class Benches(unittest.TestCase):
         self.assertAlmostEqual(figures["iq_phase_error_deg"], 1.0, places=4)
         self.assertAlmostEqual(figures["gate_i_mv"], 450, places=2)
         self.assertAlmostEqual(figures["gate_q_mv"], 440, places=2)
+
+    def test_lo_from_a_band_sweep(self):
+        with tempfile.TemporaryDirectory() as folder:
+            write(folder, "iq_conv.dat", conv_columns(0.02, 0.02, 90.5, lo_hz=2.58e9))
+            with mock.patch.dict("os.environ", {"SIGNOFF_LO_FREQ": "2580000000.0"}):
+                figures = iq.iq_conv(Path(folder))
+            with mock.patch.dict("os.environ", {"SIGNOFF_LO_FREQ": "2.58g"}), self.assertRaises(MeasureError):
+                iq.iq_conv(Path(folder))
+        self.assertAlmostEqual(figures["gain_i_db"], 20 * math.log10(2), places=4)
+        self.assertAlmostEqual(figures["gate_i_mv"], 450, places=2)
 
     def test_conv_file_missing_column_fails(self):
         columns = conv_columns(0.02, 0.021, 91.0)
