@@ -21,7 +21,7 @@ SOURCE_OHM = 50.0
 # the receiver's lo_amp for 0 dBm available from 100 ohm differential
 RX_ZERO_DBM_V = 0.368
 
-RX_FIGURES = ["gain_i_db", "gain_q_db", "irr_db", "gate_i_mv", "gate_q_mv"]
+RX_FIGURES = ["gain_i_db", "gain_q_db", "irr_db", "iq_phase_error_deg", "gate_i_mv", "gate_q_mv"]
 
 
 def read_runs(paths):
@@ -132,7 +132,8 @@ def window_edges(points):
     with an edge of None where the range reaches the end of the sweep.
     """
     low, high = points[0][0], points[-1][0]
-    grid = [low + index * 0.01 for index in range(round((high - low) / 0.01) + 1)]
+    # the last step is clipped so that the grid ends on the last point
+    grid = [min(low + index * 0.01, high) for index in range(math.ceil((high - low) / 0.01 - 1e-9) + 1)]
     inside = []
     for power in grid:
         for (left, left_slacks), (right, right_slacks) in zip(points, points[1:]):
@@ -207,12 +208,12 @@ def receiver_dbm(amplitude):
 def receiver_row(table, corner, point):
     figures = {name: table.least("rx_conv", corner, point, [name]) for name in RX_FIGURES}
     cells = [text(figures["gain_i_db"], 2), text(figures["gain_q_db"], 2), text(figures["irr_db"], 1),
-             text(figures["gate_i_mv"], 0), text(figures["gate_q_mv"], 0)]
+             text(figures["iq_phase_error_deg"], 2), text(figures["gate_i_mv"], 0), text(figures["gate_q_mv"], 0)]
     return figures, cells
 
 
 def rx_lo_power(arguments, table):
-    header = ["Corner", "LO dBm", "lo_amp V", "Gain I dB", "Gain Q dB", "IRR dB", "Gate I mV", "Gate Q mV"]
+    header = ["Corner", "LO dBm", "lo_amp V", "Gain I dB", "Gain Q dB", "IRR dB", "I/Q phase deg", "Gate I mV", "Gate Q mV"]
     rows = []
     points = {corner: [] for corner in arguments.corners}
     for corner in arguments.corners:
@@ -239,7 +240,7 @@ def rx_lo_power(arguments, table):
 
 
 def rx_band(arguments, table):
-    header = ["Corner", "LO GHz", "RF GHz", "Gain I dB", "Gain Q dB", "IRR dB", "Gate I mV", "Gate Q mV"]
+    header = ["Corner", "LO GHz", "RF GHz", "Gain I dB", "Gain Q dB", "IRR dB", "I/Q phase deg", "Gate I mV", "Gate Q mV"]
     rows = []
     for corner in arguments.corners:
         for frequency in arguments.frequencies:

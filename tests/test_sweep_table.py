@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "design"))
 
 import sweep_table  # noqa: E402
 
-FIGURES = "gain_i_db={:g}, gain_q_db={:g}, gain_db=0.1, irr_db=48.2, gate_i_mv=400, gate_q_mv=401"
+FIGURES = "gain_i_db={:g}, gain_q_db={:g}, irr_db=48.2, iq_phase_error_deg=0.4, gate_i_mv=400, gate_q_mv=401"
 
 LO_LOG = "\n".join([
     "rx_conv tt lo_amp=0.184 tstep=4e-12: " + FIGURES.format(-1.0, -1.1),
