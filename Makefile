@@ -216,8 +216,9 @@ iq-noise: all extract
 
 # The receiver's LO power, -6 to +4 dBm differential in 2 dB steps, as each
 # side's open-circuit level lo_amp = 0.368 V x 10^(P/20). The receiver sweeps
-# run rx_conv at 4 ps, which reads the gains about 0.05 dB off the 2 ps deck
-# that signs off, and --samples 0 keeps them to the corners.
+# run rx_conv at 4 ps to halve their time. Against the 2 ps deck that signs off,
+# this reads the gains a few hundredths of a dB and the image rejection about
+# 2 dB low at tt.
 RX_CONFIG := signoff/luzsh_rx.toml
 RX_STEP := 4e-12
 RX_LO_CORNERS := tt,ss_hot,ff_hot

@@ -142,7 +142,7 @@ The tests, that is the unit tests of the measurement and netlist code, the model
 
 The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 2303 s (38.4 minutes) at commit a6db18b, over the 30-minute aim. The sign-off run of `signoff/luzsh.toml` is most of it: 941 s for its rows and 1057 s for its three faults, whose check gives each fault a share of the cores, and load_narrow's rerun of the 30 model samples at tt is the longest of them (a model sample takes 80 to 86 s with eight runs on the machine). `signoff/luzsh_iq.toml` took 107 s for its rows and 47 s for its fault, `signoff/luzsh_core.toml` about a minute, and the unit tests, the model's build, the layout and the extraction the rest. Each new deck's time step was tried at twice its value first: iq_conv and iq_idle moved under 0.012 dB and run at 4 ps, while the single channel's conv moved its gain by 0.020 dB and idle its worst leakage by 0.027 dB, so both stay at 2 ps (note Quadrature pair). No row was dropped for time.
 
-Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make datasheet-plots` and `make datasheet-pair-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
+Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make rx-lo-sweep`, `make rx-band` and `make rx-irr-mismatch` (the receiver's rx_conv over the LO power, over the LO band and over 30 mismatch samples at tt, all at a 4 ps step), `make datasheet-plots` and `make datasheet-pair-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
 ## Layout of the tree
 
@@ -157,4 +157,4 @@ Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, s
 | `signoff/` | The three sign-off configurations, the cells and benches of the channel and of the pair that the crossings include too, the drawn core and spice settings that both share, the locked limits (with those of blocks not built yet, which no configuration includes) and the open items |
 | `design/` | The crossings' corners and their configurations for the channel and the pair, the table script of the sweeps and the datasheet's plot script |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `doc/` | Datasheet and its plots, design review table, the quadrature pair, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records of the channel and the pair, and design notes |
+| `doc/` | Datasheet and its plots, design review table, the quadrature pair, gain levers, behavioural model, error budget, IIP2 cross-check, model fault, IIP3 at ss_cold, layout, headroom, crossings, LO power and noise records of the channel and the pair, the receiver's LO power, band and image rejection records, and design notes |
