@@ -1,7 +1,7 @@
 Luzsh datasheet
 ===============
 
-Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. It is delivered as one channel (luzsh_mixer) and as the I and Q pair luzsh_iq, whose two channels share the RF pins, one bias and one LO distribution through a capacitive phase interpolator (section Quadrature pair).
+Luzsh is one channel of a doubly balanced sub-harmonic downconversion mixer on IHP SG13G2 for the zero-IF receive path of a 5 GHz WLAN radio. It converts an RF signal near 5.6 GHz straight to baseband with a 2.8 GHz LO given as four phases (0, 90, 180 and 270 degrees). The LO is doubled inside the switching quads, so no strong 5.6 GHz tone sits on the IP's ports to leak to the antenna and mix with itself, and that keeps the even-order products and the DC offset low. It is delivered as one channel (luzsh_mixer), as the I and Q pair luzsh_iq, whose two channels share the RF pins, one bias and one LO distribution through a capacitive phase interpolator (section Quadrature pair), and as the receiver mixer luzsh_rx, the pair with an on-chip LO generator fed by one differential LO (section Receiver mixer with its LO generator).
 
 The IP is all transistors on the kit's sg13_lv devices, rppd and rsil resistors and MIM capacitors, with no logic. Its transconductor, tail, both quads and the current bleeders form the drawn core luzsh_core (77.22 x 89.33 um), which every figure below marked extracted simulates from its extraction. The bias, loads, degeneration coils and interface cells are schematics with estimated wire loads of the routing between the blocks. The coils are a lumped model (1.0 nH, Q 8.7 at 5.6 GHz), because the kit has no inductor model, and they are meant to be drawn outside the core.
 

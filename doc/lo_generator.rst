@@ -38,16 +38,54 @@ Quadrature. A three-stage RC polyphase filter in rppd and MIM, poles near 2.2, 2
 
 Eight phases. The first CML stage (one for 0/180, one for 90/270) drives a resistive network of equal 10 kohm units, ten to every node. A 45-degree node takes five units from each neighbouring quadrature phase and sits exactly half way. A direct node takes seven from its own phase and three to the pair's midpoint, which gives it 0.700 against the 45-degree nodes' 0.707. All eight nodes see the same 1 kohm source and the same resistor parasitics, so the four pairs reach the limiting chains with the same size, shape and delay (note Eight phases from four).
 
-Limiting. Each pair has two CML stages (8 um, 14 fingers of 39 uA at tt, 685 ohm) and a driver (16 um, 20 fingers, 555 ohm) into its output pair's gates.
+Limiting. Each pair has two CML stages (8 um, 14 tail fingers of about 42 uA at tt, 685 ohm) and a driver (16 um, 20 fingers, 555 ohm) into its output pair's gates. The first stage has 30 fingers into 555 ohm, because it drives the resistive network.
 
-Output. Each pair is a cascoded NMOS pair (56 um switches, 32 um cascodes with their gates on VDD), its gates AC-coupled through 0.7 pF and biased at VGB, a diode at the pair's density over 0.2 V, and a tail of 28 fingers. Its tank is a centre-tapped 25 nH coil (Q 8.7, halves coupled at k = 0.7) from the outputs to the supply, a MIM top-up and 4.06 kohm across, for a tank Q of about 4.5. The gate nets through their 1 pF couplings are about 40 % of the tank's capacitance.
+Output. Each pair is a cascoded NMOS pair (56 um switches, 32 um cascodes with their gates on VDD), its gates AC-coupled through 0.7 pF and biased at VGB, a diode near the pair's density over 0.2 V, and a tail of 28 fingers (1.26 mA at tt). Its tank is a centre-tapped 25 nH coil (Q 8.7, halves coupled at k = 0.7) from the outputs to the supply, a MIM top-up and 4.06 kohm across, for a tank Q of about 4.5. The gate nets through their 1 pF couplings are about 40 % of the tank's capacitance.
 
-Bias. Every CML tail and the output tails mirror from one reference, 84 uA at tt, which an OTA sets by holding VREF across 8.1 kohm of rppd. VREF is a copy of the bias's VB_LO replica, fed from PBIAS, and it stays within 0.655 to 0.701 V over the corners. Since the loads and the tanks are rppd too, the CML swing and the output amplitude follow neither IREF nor the sheet resistance. The tail ratio puts the amplitude at ss_hot at the centre of the single channel's LO window there (design review, R37).
+Bias. Every CML tail and the output tails mirror from one reference, about 85 uA at tt, which an OTA sets by holding VREF across 8.1 kohm of rppd. VREF is a copy of the bias's VB_LO replica, fed from PBIAS, and it stays within 0.655 to 0.701 V over the corners. Since the loads and the tanks are rppd too, the CML swing and the output amplitude follow neither IREF nor the sheet resistance. The tail ratio puts the amplitude at ss_hot at the centre of the single channel's LO window there (design review, R37).
 
 Headroom
 --------
 
-A tuned output swings about VDD, so its crest is VDD + A and its trough VDD - A. The cascode's gate on VDD keeps every device under 1.32 V between any two terminals at ff_cold (design review, R38). The bench rx_headroom (a design aid, schematic) prints each output device's Vds - Vdsat while it carries at least half its peak current, and the largest voltage between any two of its terminals.
+A tuned output swings about VDD, so its crest is VDD + A and its trough VDD - A. The cascode's gate on VDD keeps every device under 1.32 V between any two terminals at ff_cold (design review, R38). The bench rx_headroom (a design aid, schematic) prints each output device's Vds - Vdsat while it carries at least half its peak current, and the largest voltage between any two of its terminals. On commit c9dafe8, whose tails carried 6 % more current than the built ones (``signoff sim signoff/luzsh_rx.toml rx_headroom --schematic`` at ss_hot, ff_hot and ff_cold):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hot
+     - ff_hot
+     - ff_cold
+   * - Tail, Vds - Vdsat
+     - -19 mV
+     - 22 mV
+     - 37 mV
+   * - Switching device, Vds - Vdsat while on
+     - -52 mV
+     - -82 mV
+     - -104 mV
+   * - Cascode, Vds - Vdsat while on
+     - 97 mV
+     - -70 mV
+     - -308 mV
+   * - Drain crest
+     - 1.46 V
+     - 1.54 V
+     - 2.16 V
+   * - Largest Vds of the cascode
+     - 0.90 V
+     - 0.89 V
+     - 1.28 V
+   * - Largest Vdg of the cascode
+     - 0.38 V
+     - 0.46 V
+     - 0.84 V
+   * - Largest Vds of the switching device
+     - 0.35 V
+     - 0.38 V
+     - 0.64 V
+
+The switching device and the cascode leave saturation at the trough for part of each cycle, as a limiting output stage does, and the tail at ss_hot sits 19 mV under its Vdsat. The largest voltage between two terminals of any output device is the cascode's 1.28 V at ff_cold, under 1.32 V. The bench was not rerun on the built tails, whose amplitude is about 0.5 dB lower.
 
 Accuracy
 --------

@@ -1,7 +1,7 @@
 Quadrature pair
 ===============
 
-luzsh_iq is the I and Q pair of the mixer for a zero-IF receiver. Its two channels are built from the single channel's cells (the drawn core, the coils, the load and the RF interface cells), share the RF pins and one bias generator, and take their LO from the same four pins through a capacitive phase interpolator, luzsh_lo_split. The pair is built in two levels. luzsh_pair holds the two channels and the bias, with the eight switch gate nets and VB_LO as ports, and luzsh_iq adds the interpolator. The LO generator of milestone six drives luzsh_pair's gate nets directly, each through its own luzsh_lo_in, because no output stage at 1.08 V can swing what the interpolator's pins need (design review, R30).
+luzsh_iq is the I and Q pair of the mixer for a zero-IF receiver. Its two channels are built from the single channel's cells (the drawn core, the coils, the load and the RF interface cells), share the RF pins and one bias generator, and take their LO from the same four pins through a capacitive phase interpolator, luzsh_lo_split. The pair is built in two levels. luzsh_pair holds the two channels and the bias, with the eight switch gate nets and VB_LO as ports, and luzsh_iq adds the interpolator. The LO generator in luzsh_rx drives luzsh_pair's gate nets directly, each through its own luzsh_lo_in, because no output stage at 1.08 V can swing what the interpolator's pins need (design review, R30).
 
 ::
 
@@ -22,7 +22,7 @@ Ports
    * - luzsh_iq
      - VDD VSS RFP RFN LO0 LO90 LO180 LO270 IFIP IFIN IFQP IFQN
    * - luzsh_pair
-     - VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO IFIP IFIN IFQP IFQN
+     - VDD VSS RFP RFN GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB_LO PBIAS IFIP IFIN IFQP IFQN
    * - luzsh_lo_split
      - LO0 LO90 LO180 LO270 GI0 GI90 GI180 GI270 GQ45 GQ135 GQ225 GQ315 VB VSS
 

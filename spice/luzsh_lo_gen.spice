@@ -1,6 +1,6 @@
 * luzsh_lo_gen: eight LO phases at a set amplitude from one differential LO
 
-* CML stage with rppd loads, tail mirrored from NB (39 uA a finger)
+* CML stage with rppd loads, tail mirrored from NB (about 42 uA a finger at tt)
 .subckt luzsh_lo_cml VDD INP INN OUTP OUTN NB VSS w=4u ng=1 r=6.6u tail=12
 XRP VDD OUTN VSS rppd w=2u l={r}
 XRN VDD OUTP VSS rppd w=2u l={r}
@@ -21,13 +21,13 @@ XRBN GN VGB VSS rppd w=1u l=38u
 XMP DP GP TAIL VSS sg13_lv_nmos w=56u l=0.13u ng=14
 XMN DN GN TAIL VSS sg13_lv_nmos w=56u l=0.13u ng=14
 * The cascode gates sit on VDD so that the drain's crest at VDD + A (about
-* 1.9 V at ff_cold) is shared between the cascode and the switching device.
+* 2.1 V at ff_cold) is shared between the cascode and the switching device.
 XMCP OUTN VDD DP VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XMCN OUTP VDD DN VSS sg13_lv_nmos w=32u l=0.13u ng=8
 XMT TAIL VTAIL VSS VSS sg13_lv_nmos w=112u l=0.5u ng=28
 
 * tank, its coil (luzsh_lo_coil) outside the cell from the outputs to VDD
-* MIM top-up across the outputs, about 80 fF a side, so the gates'
+* MIM top-up across the outputs, about 0.1 pF a side, so the gates'
 * share of the tank stays near 40 %
 XCT OUTP OUTN cap_cmim w=5.8u l=5.8u
 * 4.06 kohm across, Q about 4.5 with the coil's own loss
@@ -136,7 +136,7 @@ XO45 VDD D45 D225 P45 P225 VGB VTAIL VSS luzsh_lo_out
 XO90 VDD D90 D270 P90 P270 VGB VTAIL VSS luzsh_lo_out
 XO135 VDD D135 D315 P135 P315 VGB VTAIL VSS luzsh_lo_out
 
-* CML and output tails, 84 uA at tt from VREF across 8.1 kohm of rppd
+* CML and output tails, about 85 uA at tt from VREF across 8.1 kohm of rppd
 * VREF copies the bias's VB_LO replica and stays within 50 mV of 0.69 V over
 * the corners. The loads and tanks are rppd too, so every stage's swing and
 * the output amplitude follow neither IREF nor the sheet resistance.
@@ -156,10 +156,10 @@ XCPG PG VDD cap_cmim w=25.8u l=25.8u
 XMPR NB PG VDD VDD sg13_lv_pmos w=32u l=0.5u ng=8
 XMNR NB NB VSS VSS sg13_lv_nmos w=8u l=0.5u ng=2
 
-* input common mode, a diode at the first stage's density
+* input common mode, a diode near the first stage's density
 XVCM VDD VCM PBIAS VSS luzsh_lo_vb units=2 w=1.35u r=10u
 
-* output gate bias, a diode at the output pair's density over 0.2 V, so
+* output gate bias, a diode near the output pair's density over 0.2 V, so
 * the tails sit near 0.2 V
 XVGB VDD VGB PBIAS VSS luzsh_lo_vb units=1 w=2u r=20u
 

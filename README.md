@@ -85,7 +85,7 @@ The IP has no logic, so it has no logic bench, no reset test and no OpenROAD flo
 
 ## The quadrature pair
 
-luzsh_iq is the pair for a zero-IF receiver with four LO phases. Both channels are built from the single channel's cells and share the RF pins, one bias generator and the four LO pins. The Q channel's quads take the phases 45, 135, 225 and 315 degrees from the capacitive interpolator luzsh_lo_split, so its doubled LO lags the I channel's by 90 degrees at 5.6 GHz. The two cores' tail diodes share one IREF and one HOLD net, so both tails mirror from one gate and a diode's Vt mismatch moves both channels alike. luzsh_pair is the pair without the interpolator, with its eight gate nets as ports, for the on-chip LO generator that comes next. The design, the choice of C_T = 1 pF a gate net and the tail sharing are in the note Quadrature pair.
+luzsh_iq is the pair for a zero-IF receiver with four LO phases. Both channels are built from the single channel's cells and share the RF pins, one bias generator and the four LO pins. The Q channel's quads take the phases 45, 135, 225 and 315 degrees from the capacitive interpolator luzsh_lo_split, so its doubled LO lags the I channel's by 90 degrees at 5.6 GHz. The two cores' tail diodes share one IREF and one HOLD net, so both tails mirror from one gate and a diode's Vt mismatch moves both channels alike. luzsh_pair is the pair without the interpolator, with its eight gate nets as ports, which the receiver luzsh_rx drives from its on-chip LO generator. The design, the choice of C_T = 1 pF a gate net and the tail sharing are in the note Quadrature pair.
 
 ```
   LO0 LO90 LO180 LO270 ── luzsh_lo_split ──┬── GI0 GI90 GI180 GI270 ───── I: core, coils, load ── IFIP IFIN
@@ -190,7 +190,7 @@ The tests, that is the unit tests of the measurement and netlist code, the model
 
     make test
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 2303 s (38.4 minutes) at commit a6db18b, over the 30-minute aim. The sign-off run of `signoff/luzsh.toml` is most of it: 941 s for its rows and 1057 s for its three faults, whose check gives each fault a share of the cores, and load_narrow's rerun of the 30 model samples at tt is the longest of them (a model sample takes 80 to 86 s with eight runs on the machine). `signoff/luzsh_iq.toml` took 107 s for its rows and 47 s for its fault, `signoff/luzsh_core.toml` about a minute, and the unit tests, the model's build, the layout and the extraction the rest. Each new deck's time step was tried at twice its value first: iq_conv and iq_idle moved under 0.012 dB and run at 4 ps, while the single channel's conv moved its gain by 0.020 dB and idle its worst leakage by 0.027 dB, so both stay at 2 ps (note Quadrature pair). No row was dropped for time.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 3075 s (51.3 minutes) at commit 55f5e7d, over the 30-minute aim and under the 120-minute limit. The sign-off run of `signoff/luzsh.toml` is most of it: 1134 s for its rows and 1054 s for its three faults, whose check gives each fault a share of the cores, and load_narrow's rerun of the 30 model samples at tt is the longest of them. `signoff/luzsh_rx.toml` took 515 s for its rows and 39 s for its fault, where rx_conv at 2 ps (about 8 CPU-minutes a corner) and rx_quiet's 1 us ramp (about 7 CPU-minutes a corner) are the longest runs. `signoff/luzsh_iq.toml` took 120 s for its rows and 46 s for its fault, `signoff/luzsh_core.toml` about a minute and a half, and the unit tests, the model's build, the layout and the extraction the rest. Each new deck's time step was tried at twice its value first: rx_phase moved by 0.004 dB and 0.015 degrees and runs at 4 ps, rx_quiet by under 0.0001 mV and runs at 10 ps, while rx_conv moved its gains by 0.05 dB at 4 ps and stays at 2 ps (note LO generator, section Time steps). The pair's iq_conv and iq_idle run at 4 ps and the single channel's conv and idle at 2 ps, as before (note Quadrature pair). No row was dropped for time.
 
 Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make rx-lo-sweep`, `make rx-band` and `make rx-irr-mismatch` (the receiver over its LO input power, over the LO band and over 30 mismatch samples, note Receiver LO power sweep, note Receiver band sweep, note Receiver image rejection over mismatch), the bench rx_headroom (the generator's output stage, run with `--schematic`), `python3 -m luzsh_model.rx_lo` (the model's IIP2 with the generator's LO imbalance, note Receiver LO imbalance in the model's IIP2), `make datasheet-plots`, `make datasheet-pair-plot` and `make datasheet-rx-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
