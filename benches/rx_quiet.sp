@@ -33,9 +33,10 @@ rifq ifqp ifqn 1k
 cifq ifqp ifqn 1p
 
 * Start from 0 V with uic so that the bias must start by itself. Only 1.010 to
-* 1.025 us is written, after the kick has passed. 5 ps gives the same quiet_mv
-* and tail_ratio to 0.1 % at tt.
-.tran 10p 1.025u 1.010u 10p uic
+* 1.026 us is written, and the post judges from 1.016 us, 21 tank time
+* constants (2Q/w, 0.51 ns at Q 4.5) after the kick. 5 ps gave the same
+* quiet_mv and tail_ratio to 0.1 % at tt.
+.tran 10p 1.026u 1.010u 10p uic
 .save v(xdut.p0) v(xdut.p45) v(xdut.p90) v(xdut.p135) v(xdut.p180) v(xdut.p225) v(xdut.p270) v(xdut.p315) i(vddlo)
 
 .control

@@ -14,6 +14,6 @@ Fix
 The third harmonic is taken down before the first stage that can limit:
 
 - The input became a two-section L-match from 50 ohm a side, its series coils lumped in luzsh_rx and its shunt caps in the generator. Its low-pass leaves the third harmonic at about 1.2 % of the fundamental at the filter's output, where one section left 3.7 %.
-- The filter became three stages with poles near 2.2, 2.8 and 3.5 GHz and shunt caps at its outputs. Two stages left up to 1 degree between their notches at tt. Three hold the quadrature within 0.13 degrees from res and cap wcs to bcs in a scratch run of the filter alone with a sine.
+- The filter became three stages with poles near 2.2, 2.8 and 3.5 GHz and shunt caps at its outputs. Two stages left up to 1 degree between their notches at tt. Three hold the quadrature within 0.13 degrees from res and cap wcs to bcs in a scratch run of the filter alone with a sine (schematic).
 
-With both in place an ideal limiter behind the filter reads within 0.7 degrees of quadrature at the three passive corners, and the receiver's output pairs are within 0.3 degrees of their ideal phases at every corner (sign-off run ``signoff run signoff/luzsh_rx.toml``, row rx_lo_phase).
+With both in place an ideal limiter behind the filter reads within 0.7 degrees of quadrature at the three passive corners, and the receiver's output pairs are within 0.46 degrees of their ideal phases at every corner without mismatch (sign-off run ``signoff run signoff/luzsh_rx.toml`` at commit dc48d4e, cores extracted, generator schematic, row rx_lo_phase).

@@ -6,7 +6,7 @@ Without mismatch the generator's output pairs are within 0.5 degrees of their id
 What was seen
 -------------
 
-In the first sign-off run of the generator (``signoff run signoff/luzsh_rx.toml`` at commit c9dafe8) the samples' largest pair errors were 0.41, 0.53, 0.36, 0.43, 1.25, 1.25 and 0.75 degrees for samples 1 to 7, and the row read 1.83 degrees as mean plus three sigma. The error is random from pair to pair. In sample 5 it is the 135/315 pair (+1.25 degrees) and in sample 6 the 90/270 pair (-1.25 degrees), while the other pairs of the same sample stay within 0.3 degrees. So it comes from what each pair has on its own, that is its limiting chain, its output stage, its tank and its gate nets, and not from the polyphase filter or the first stage, which the 90/270 and both 45-degree pairs share.
+In the first sign-off run of the generator (``signoff run signoff/luzsh_rx.toml`` at commit c9dafe8, cores extracted, generator schematic) the samples' largest pair errors were 0.41, 0.53, 0.36, 0.43, 1.25, 1.25 and 0.75 degrees for samples 1 to 7, and the row read 1.83 degrees as mean plus three sigma. The error is random from pair to pair. In sample 5 it is the 135/315 pair (+1.25 degrees) and in sample 6 the 90/270 pair (-1.25 degrees), while the other pairs of the same sample stay within 0.3 degrees. So it comes from what each pair has on its own, that is its limiting chain, its output stage, its tank and its gate nets, and not from the polyphase filter or the first stage, which the 90/270 and both 45-degree pairs share.
 
 Attempts
 --------

@@ -38,11 +38,11 @@ Quadrature. A three-stage RC polyphase filter in rppd and MIM, poles near 2.2, 2
 
 Eight phases. The first CML stage (one for 0/180, one for 90/270) drives a resistive network of equal 10 kohm units, ten to every node. A 45-degree node takes five units from each neighbouring quadrature phase and sits exactly half way. A direct node takes seven from its own phase and three to the pair's midpoint, which gives it 0.700 against the 45-degree nodes' 0.707. All eight nodes see the same 1 kohm source and the same resistor parasitics, so the four pairs reach the limiting chains with the same size, shape and delay (note Eight phases from four).
 
-Limiting. Each pair has two CML stages (8 um, 14 tail fingers of about 42 uA at tt, 685 ohm) and a driver (16 um, 20 fingers, 555 ohm) into its output pair's gates. The first stage has 30 fingers into 555 ohm, because it drives the resistive network.
+Limiting. Each pair has two CML stages (8 um, 14 tail fingers of about 40 to 45 uA at tt, 685 ohm) and a driver (16 um, 20 fingers, 555 ohm) into its output pair's gates. The first stage has 30 fingers into 555 ohm, because it drives the resistive network.
 
-Output. Each pair is a cascoded NMOS pair (56 um switches, 32 um cascodes with their gates on VDD), its gates AC-coupled through 0.7 pF and biased at VGB, a diode near the pair's density over 0.2 V, and a tail of 28 fingers (1.26 mA at tt). Its tank is a centre-tapped 25 nH coil (Q 8.7, halves coupled at k = 0.7) from the outputs to the supply, a MIM top-up and 4.06 kohm across, for a tank Q of about 4.5. The gate nets through their 1 pF couplings are about 40 % of the tank's capacitance.
+Output. Each pair is a cascoded NMOS pair (56 um switches, 32 um cascodes with their gates on VDD), its gates AC-coupled through 0.7 pF and biased at VGB, a diode near the pair's density over 0.2 V, and a tail of 28 fingers (1.20 mA at tt in an operating point without the LO, schematic). Its tank is a centre-tapped 25 nH coil (Q 8.7, halves coupled at k = 0.7) from the outputs to the supply, a MIM top-up and 4.06 kohm across, for a tank Q of about 4.5. The gate nets through their 1 pF couplings are about 40 % of the tank's capacitance.
 
-Bias. Every CML tail and the output tails mirror from one reference, about 85 uA at tt, which an OTA sets by holding VREF across 8.1 kohm of rppd. VREF is a copy of the bias's VB_LO replica, fed from PBIAS, and it stays within 0.655 to 0.701 V over the corners. Since the loads and the tanks are rppd too, the CML swing and the output amplitude follow neither IREF nor the sheet resistance. The tail ratio puts the amplitude at ss_hot at the centre of the single channel's LO window there (design review, R37).
+Bias. Every CML tail and the output tails mirror from one reference, about 90 uA at tt (operating point without the LO), which an OTA sets by holding VREF across 8.1 kohm of rppd. VREF is a copy of the bias's VB_LO replica, fed from PBIAS, and it stays within 0.655 to 0.701 V over the corners. Since the loads and the tanks are rppd too, the CML swing and the output amplitude follow neither IREF nor the sheet resistance. The tail ratio puts the amplitude at ss_hot at the centre of the single channel's LO window there (design review, R37).
 
 Headroom
 --------
@@ -145,7 +145,7 @@ From the sign-off run ``signoff run signoff/luzsh_rx.toml`` at commit dc48d4e, w
 
 At tt the generator with its tanks draws 15.77 mA and the pair 6.02 mA, and the leakage into the RF source without mismatch is -119.7 dBm at 5.6 GHz and -103.8 dBm at 2.8 GHz. Over the 10 mismatch samples at tt the worst pair's phase error ranges from 0.35 to 1.25 degrees, 1.83 degrees as mean plus three sigma, against the 1 degree of the project's own row (note LO phase over mismatch). The amplitude's spread over the corners misses its high row (note LO amplitude over the corners).
 
-rx_quiet ramps the supply from 0 in 1 us without an operating point, kicks LOP and LON differentially at 1.005 us and judges 1.015 to 1.025 us, about 25 tank time constants later. The generator's current was within 0.4 to 0.8 % of its operating point at every corner, so each figure counts (design review, R32).
+rx_quiet ramps the supply from 0 in 1 us without an operating point, kicks LOP and LON differentially at 1.005 us and judges 1.016 to 1.026 us, 21 tank time constants (2Q/omega, 0.51 ns at Q 4.5) after the kick. The sign-off run at dc48d4e judged from 1.015 us, 19.4 time constants after it, which is under the 20 that the plan asks for, so the window was moved after that run. The generator's current was within 0.4 to 0.8 % of its operating point at every corner, so each figure counts (design review, R32).
 
 Time steps
 ----------

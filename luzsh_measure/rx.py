@@ -9,7 +9,7 @@ from .waveform import MeasureError, column, dbm, mean, peak_to_peak, read_wrdata
 
 NETS = (0, 45, 90, 135, 180, 225, 270, 315)
 PHASE_WINDOW = (10e-9, 30e-9)
-QUIET_WINDOW = (1.015e-6, 1.025e-6)
+QUIET_WINDOW = (1.016e-6, 1.026e-6)
 
 # A fundamental under 1 uV counts as none, because a flat net's DFT is not exactly zero.
 NO_LO_V = 1e-6

@@ -136,7 +136,7 @@ XO45 VDD D45 D225 P45 P225 VGB VTAIL VSS luzsh_lo_out
 XO90 VDD D90 D270 P90 P270 VGB VTAIL VSS luzsh_lo_out
 XO135 VDD D135 D315 P135 P315 VGB VTAIL VSS luzsh_lo_out
 
-* CML and output tails, about 85 uA at tt from VREF across 8.1 kohm of rppd
+* CML and output tails, about 90 uA at tt from VREF across 8.1 kohm of rppd
 * VREF copies the bias's VB_LO replica and stays within 50 mV of 0.69 V over
 * the corners. The loads and tanks are rppd too, so every stage's swing and
 * the output amplitude follow neither IREF nor the sheet resistance.
@@ -163,7 +163,7 @@ XVCM VDD VCM PBIAS VSS luzsh_lo_vb units=2 w=1.35u r=10u
 * the tails sit near 0.2 V
 XVGB VDD VGB PBIAS VSS luzsh_lo_vb units=1 w=2u r=20u
 
-* output tails, 28 x 45 uA at tt from the same reference as the CML tails
+* output tails, 1.2 mA at tt from 28 fingers on the same reference as the CML tails
 * Full switching makes the amplitude 0.64 of the tail current times the tank.
 XMPT VTAIL PG VDD VDD sg13_lv_pmos w=17u l=0.5u ng=5
 XMTD VTAIL VTAIL VSS VSS sg13_lv_nmos w=4u l=0.5u ng=1

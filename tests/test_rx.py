@@ -34,7 +34,7 @@ def gate_columns(lags=None, amplitudes=None, thirds=None):
 
 def quiet_columns(swings, tail=1.0e-3):
     """Outputs with a kick before the window and the given swings in it, and the generator's current."""
-    time = [1.010e-6 + index * STEP for index in range(3001)]
+    time = [1.010e-6 + index * STEP for index in range(3201)]
     columns = {"time": time}
     for net in rx.NETS:
         swing = swings.get(net, 0.0)
