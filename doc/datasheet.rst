@@ -376,9 +376,9 @@ luzsh_rx is the pair driven by its own LO generator, luzsh_lo_gen, from one diff
    * - LOP, LON
      - One differential LO at 2.8 GHz, 0 dBm available from 100 ohm differential nominal, square or sine. Each pin goes through the ladder's series coils (2.4 and 5.6 nH) to the generator. Edges of 60 ps were simulated, with a 22 % third harmonic.
    * - LO input range
-     - About -3.4 dBm to beyond +4 dBm differential, where the weaker channel keeps at least 0 dB at tt, ss_hot and ff_hot. The lower edge is set by ss_hot (note Receiver LO power sweep). The gate amplitude follows the LO power by 2.5 to 4.5 dB over the 10 dB swept, and above 0 dBm the image rejection falls at tt and ff_hot (39.9 dB at tt and +4 dBm).
+     - About -3.4 dBm to beyond +4 dBm differential at 2.8 GHz, where the weaker channel keeps at least 0 dB at tt, ss_hot and ff_hot. The lower edge is set by ss_hot (note Receiver LO power sweep). At ss_hot the upper band edge fails the 0 dB gain with the LO at the low end of this range. The gate amplitude follows the LO power by 2.5 to 4.5 dB over the 10 dB swept, and above 0 dBm the image rejection falls at tt and ff_hot (39.9 dB at tt and +4 dBm).
    * - LO band
-     - 2.58 to 2.93 GHz swept at tt, ss_hot and ff_cold. The weaker channel keeps at least 0.14 dB (ss_hot at 2.93 GHz, the tight edge) and the image rejection at least 43.5 dB (ff_cold at 2.58 GHz), note Receiver band sweep.
+     - 2.58 to 2.93 GHz at the nominal 0 dBm, swept at tt, ss_hot and ff_cold. The weaker channel keeps 0.02 dB at ss_hot and 2.93 GHz, the tight edge (``signoff sim signoff/luzsh_rx.toml rx_conv --corner ss_hot --samples 0 --at lo_freq=2.93e9 --at tstep=4e-12`` at commit f5cfd02, cores extracted), and the image rejection at least 43.5 dB (ff_cold at 2.58 GHz), note Receiver band sweep.
    * - RFP, RFN, IFIP, IFIN, IFQP, IFQN
      - As the pair.
    * - Generator outputs P0 to P315
@@ -388,7 +388,7 @@ The performance of the receiver at every corner is in the README (section The re
 
 .. image:: datasheet_rx.png
 
-The receiver's weaker channel (left) and image rejection (right) against the LO power at LOP and LON at tt, ss_hot and ff_hot, from ``make rx-lo-sweep`` at a 4 ps step with both cores extracted. Both sweeps ran on commit c9dafe8, whose output tails carried 6 % more current than this page's, so their gains and gate amplitudes read up to about 0.5 dB high against the sign-off table, and at 4 ps they read the gains about 0.02 dB and the image rejection up to about 2 dB low against the sign-off deck's 2 ps. With this page's tails the band's tight edge, ss_hot at 2.93 GHz, reads 0.02 dB (``signoff sim signoff/luzsh_rx.toml rx_conv --corner ss_hot --samples 0 --at lo_freq=2.93e9 --at tstep=4e-12`` at commit f5cfd02, cores extracted), so the upper band edge at ss_hot has no margin left. The plot is drawn by ``make datasheet-rx-plot``.
+The receiver's weaker channel (left) and image rejection (right) against the LO power at LOP and LON at tt, ss_hot and ff_hot, from ``make rx-lo-sweep`` at a 4 ps step with both cores extracted. Both sweeps ran on commit c9dafe8, whose output tails carried 6 % more current than this page's, so their gains and gate amplitudes read up to about 0.5 dB high against the sign-off table, and at 4 ps they read the gains about 0.02 dB and the image rejection up to about 2 dB low against the sign-off deck's 2 ps. The plot is drawn by ``make datasheet-rx-plot``.
 
 Limits of use
 -------------

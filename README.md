@@ -156,7 +156,7 @@ The figures below come from the sign-off run `signoff run signoff/luzsh_rx.toml`
 
 Two of the generator's own rows are open, and both stand in `signoff/pending` with their best figures after three recorded attempts each. The amplitude spreads over 3.9 dB from ss_hot to ff_cold, because it is set open loop from VREF and the limiting chains switch the output pairs less fully at the slow, hot corners. The low row holds and the high row does not, at tt, ss_cold and ff_cold (note LO amplitude over the corners). Over mismatch the pairs' phase errors are random from pair to pair and reach 1.25 degrees on the worst of the 10 samples, which comes from each pair's own chain and not from the resistors or the tanks (note LO phase over mismatch). The locked rows rx_function_typ and rx_gain are met at every corner, and the image rejection stays at least 48 dB.
 
-Three records outside CI ran on commit c9dafe8, whose output tails carried 6 % more current than this page's, at a 4 ps step with both cores extracted. `make rx-lo-sweep` (tt, ss_hot and ff_hot, -6 to +4 dBm differential) puts the receiver's LO input window at about -3.4 dBm to beyond +4 dBm, with ss_hot setting the lower edge, and shows that the generator does not limit hard: the gate amplitude rises 2.5 to 4.5 dB over the 10 dB swept (note Receiver LO power sweep). `make rx-band` (2.58, 2.80 and 2.93 GHz at tt, ss_hot and ff_cold) keeps the weaker channel at 0.14 dB or more, the least at ss_hot and 2.93 GHz, and the image rejection at 43.5 dB or more (note Receiver band sweep). Rerun on this page's circuit, that tight point reads 0.02 dB (`signoff sim signoff/luzsh_rx.toml rx_conv --corner ss_hot --samples 0 --at lo_freq=2.93e9 --at tstep=4e-12` at commit f5cfd02), (cores extracted), so the band's upper edge at ss_hot has no margin left. `make rx-irr-mismatch` was stopped after 11 of its 30 samples at tt, whose worst image rejection is 36.9 dB (sample 5, 1.60 degrees of I/Q phase error), mean 47.3 dB and sigma 7.4 dB, so a sample under 35 dB among the 30 cannot be ruled out (note Receiver image rejection over mismatch). Fed once into the model of the single channel, the worst rx_phase sample's LO imbalance on the I nets takes the model's IIP2 from 110.3 to 100.1 dBm, far above the +35 dBm row (note Receiver LO imbalance in the model's IIP2).
+Three records outside CI ran on commit c9dafe8, whose output tails carried 6 % more current than this page's, at a 4 ps step with both cores extracted. `make rx-lo-sweep` (tt, ss_hot and ff_hot, -6 to +4 dBm differential) puts the receiver's LO input range at about -3.4 dBm to beyond +4 dBm differential at 2.8 GHz, with ss_hot setting the lower edge, and shows that the generator does not limit hard: the gate amplitude rises 2.5 to 4.5 dB over the 10 dB swept (note Receiver LO power sweep). At ss_hot the upper band edge fails the 0 dB gain with the LO at the low end of this range. `make rx-band` (2.58, 2.80 and 2.93 GHz at tt, ss_hot and ff_cold, at the nominal 0 dBm) keeps the image rejection at 43.5 dB or more, the least at ff_cold and 2.58 GHz (note Receiver band sweep). Over that band of 2.58 to 2.93 GHz at the nominal 0 dBm, the weaker channel keeps 0.02 dB at ss_hot and 2.93 GHz, the tight edge, on this page's circuit (`signoff sim signoff/luzsh_rx.toml rx_conv --corner ss_hot --samples 0 --at lo_freq=2.93e9 --at tstep=4e-12` at commit f5cfd02, cores extracted), so the band's upper edge at ss_hot has no margin left. `make rx-irr-mismatch` was stopped after 11 of its 30 samples at tt, whose worst image rejection is 36.9 dB (sample 5, 1.60 degrees of I/Q phase error), mean 47.3 dB and sigma 7.4 dB, so a sample under 35 dB among the 30 cannot be ruled out (note Receiver image rejection over mismatch). Fed once into the model of the single channel, the worst rx_phase sample's LO imbalance on the I nets takes the model's IIP2 from 110.3 to 100.1 dBm, far above the +35 dBm row (note Receiver LO imbalance in the model's IIP2).
 
 The output stage's headroom (`signoff sim signoff/luzsh_rx.toml rx_headroom --schematic`, on commit c9dafe8 with 6 % more tail current than this page) leaves the tail 22 to 37 mV at ff_hot and ff_cold and -19 mV at ss_hot. The switching device and the cascode leave saturation at the trough for part of each cycle (-52 to -104 mV and +97 to -308 mV while they carry at least half their peak current), as a limiting output stage does. At ff_cold the drain's crest is 2.16 V, and the largest voltage between two terminals of any output device is the cascode's 1.28 V, under the kit's 1.32 V (design review, R38).
 
