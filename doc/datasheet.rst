@@ -388,7 +388,7 @@ The performance of the receiver at every corner is in the README (section The re
 
 .. image:: datasheet_rx.png
 
-The receiver's weaker channel (left) and image rejection (right) against the LO power at LOP and LON at tt, ss_hot and ff_hot, from ``make rx-lo-sweep`` at a 4 ps step with both cores extracted. Both sweeps ran on commit c9dafe8, whose output tails carried 6 % more current than this page's, so their gains and gate amplitudes read up to about 0.5 dB high against the sign-off table, and at 4 ps they read the gains about 0.02 dB and the image rejection up to about 2 dB low against the sign-off deck's 2 ps. The plot is drawn by ``make datasheet-rx-plot``.
+The receiver's weaker channel (left) and image rejection (right) against the LO power at LOP and LON at tt, ss_hot and ff_hot, from ``make rx-lo-sweep`` at a 4 ps step with both cores extracted. This sweep and the band sweep of the row LO band (``make rx-band``) ran on the circuit of commit c9dafe8, whose output tails carried 6 % more current than this page's, so their gains and gate amplitudes read up to about 0.5 dB high against the sign-off table, and at 4 ps they read the gains about 0.02 dB and the image rejection up to about 2 dB low against the sign-off deck's 2 ps. The plot is drawn by ``make datasheet-rx-plot``.
 
 Limits of use
 -------------

@@ -190,7 +190,7 @@ The tests, that is the unit tests of the measurement and netlist code, the model
 
     make test
 
-The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 3075 s (51.3 minutes) at commit 55f5e7d, over the 30-minute aim and under the 120-minute limit. The sign-off run of `signoff/luzsh.toml` is most of it: 1134 s for its rows and 1054 s for its three faults, whose check gives each fault a share of the cores, and load_narrow's rerun of the 30 model samples at tt is the longest of them. `signoff/luzsh_rx.toml` took 515 s for its rows and 39 s for its fault, where rx_conv at 2 ps (about 8 CPU-minutes a corner) and rx_quiet's 1 us ramp (about 7 CPU-minutes a corner) are the longest runs. `signoff/luzsh_iq.toml` took 120 s for its rows and 46 s for its fault, `signoff/luzsh_core.toml` about a minute and a half, and the unit tests, the model's build, the layout and the extraction the rest. Each new deck's time step was tried at twice its value first: rx_phase moved by 0.004 dB and 0.015 degrees and runs at 4 ps, rx_quiet by under 0.0001 mV and runs at 10 ps, while rx_conv moved its gains by 0.05 dB at 4 ps and stays at 2 ps (note LO generator, section Time steps). The pair's iq_conv and iq_idle run at 4 ps and the single channel's conv and idle at 2 ps, as before (note Quadrature pair). No row was dropped for time.
+The whole CI run (`.ci/run` on a clean clone with an empty HOME, eight cores, `SIGNOFF_JOBS` = 8) took 2391 s (39.9 minutes) at commit 4ef3dc0, over the 30-minute aim and under the 120-minute limit. The sign-off run of `signoff/luzsh.toml` is most of it: 766 s for its rows and 901 s for its three faults, whose check gives each fault a share of the cores. `signoff/luzsh_rx.toml` took 423 s for its rows and 34 s for its fault, `signoff/luzsh_iq.toml` 101 s for its rows and 49 s for its fault, `signoff/luzsh_core.toml` about a minute (48 s for its rows, 4 s for its fault, 12 s for DRC, LVS and extraction), and the unit tests, the model's build, the layout and the extraction the rest. The same CI took 3075 s at commit 55f5e7d, on the same circuits with rx_quiet's record 1 ns shorter; this machine's run times vary by about a third from run to run. In that run load_narrow's rerun of the 30 model samples at tt was the longest fault, and rx_conv at 2 ps (about 8 CPU-minutes a corner) and rx_quiet's 1 us ramp (about 7 CPU-minutes a corner) the longest runs of the receiver. Each new deck's time step was tried at twice its value first: rx_phase moved by 0.004 dB and 0.015 degrees and runs at 4 ps, rx_quiet by under 0.0001 mV and runs at 10 ps, while rx_conv moved its gains by 0.05 dB at 4 ps and stays at 2 ps (note LO generator, section Time steps). The pair's iq_conv and iq_idle run at 4 ps and the single channel's conv and idle at 2 ps, as before (note Quadrature pair). No row was dropped for time.
 
 Design records that CI does not run: `make lo-sweep` (conv and headroom at tt, ss_hot and ff_hot over the LO power), `make crossings` (conv, idle, startup and headroom at the three crossings, from `design/luzsh_crossings.toml`), `make budget` (the error budget over the model's 30 samples at tt), `make iip2-cross` (two-tone transients of the whole mixer for the model's five worst samples), `make iq-lo-sweep` (the pair's conv bench at tt, ss_hot and ff_hot over the LO power), `make iq-crossings` (the pair's conv bench at the three crossings, from `design/luzsh_iq_crossings.toml`), `make iq-noise` (the pair's NF estimate at the five corners), `make rf-impedance` (the RF input impedance of the channel and the pair with the LO running), `make rx-lo-sweep`, `make rx-band` and `make rx-irr-mismatch` (the receiver over its LO input power, over the LO band and over 30 mismatch samples, note Receiver LO power sweep, note Receiver band sweep, note Receiver image rejection over mismatch), the bench rx_headroom (the generator's output stage, run with `--schematic`), `python3 -m luzsh_model.rx_lo` (the model's IIP2 with the generator's LO imbalance, note Receiver LO imbalance in the model's IIP2), `make datasheet-plots`, `make datasheet-pair-plot` and `make datasheet-rx-plot` (the datasheet's plots, which install matplotlib from PyPI first) and `make layout-png` (the picture of the core).
 
